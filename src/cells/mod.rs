@@ -1,0 +1,74 @@
+// ============================================================================
+// cells/mod.rs -- the bit cell, its strap and tile, and their abstracts
+// ============================================================================
+
+pub mod cell6t;
+pub mod strap;
+pub mod tile;
+
+use crate::cell::{Abstract, Cell, Library, Pin, PinDirection, PinUse, Shape};
+use crate::tech::Layer;
+
+/// Every cell that sign-off names, with the cells below it.
+pub fn signed_off() -> (Library, Vec<&'static str>) {
+    let mut lib = Library::default();
+    let bit = cell6t::Cell6t::default().build();
+    let strap = strap::Strap::for_cell(&cell6t::Cell6t::default()).build();
+    let tile = tile::tile(&bit, &strap);
+    lib.add(bit);
+    lib.add(strap);
+    lib.add(tile);
+    (lib, vec![tile::NAME])
+}
+
+fn usage_of(net: &str) -> PinUse {
+    match net {
+        "vdd" => PinUse::Power,
+        "vss" => PinUse::Ground,
+        _ => PinUse::Signal,
+    }
+}
+
+fn direction_of(net: &str) -> PinDirection {
+    match net {
+        "wl" => PinDirection::Input,
+        _ => PinDirection::Inout,
+    }
+}
+
+/// Pins from the port labels of the top cell, each the labelled rectangle;
+/// every other piece of routing metal, flattened, is an obstruction.
+pub fn abstract_of(cell: &Cell, flat: &[Shape]) -> Abstract {
+    let bbox = cell.layout.boundary;
+    let mut pins: Vec<Pin> = Vec::new();
+    for label in cell.layout.labels.iter().filter(|l| l.port) {
+        let shape = Shape { layer: label.layer, rect: label.rect };
+        match pins.iter_mut().find(|p| p.name == label.text) {
+            Some(pin) => pin.shapes.push(shape),
+            None => pins.push(Pin {
+                name: label.text.clone(),
+                direction: direction_of(&label.text),
+                usage: usage_of(&label.text),
+                shapes: vec![shape],
+            }),
+        }
+    }
+    let pin_shapes: Vec<&Shape> = pins.iter().flat_map(|p| p.shapes.iter()).collect();
+    let obstructions = flat
+        .iter()
+        .filter(|s| s.layer.is_routing())
+        .filter(|s| !pin_shapes.iter().any(|p| p.layer == s.layer && p.rect.contains(&s.rect)))
+        .cloned()
+        .collect();
+    Abstract { size: (bbox.width(), bbox.height()), pins, obstructions }
+}
+
+/// Bounding box of every drawn shape but the outline.
+pub fn extent(lib: &Library, name: &str) -> crate::geom::Rect {
+    lib.flatten(name)
+        .iter()
+        .filter(|s| s.layer != Layer::Boundary)
+        .map(|s| s.rect)
+        .reduce(|a, b| a.union(&b))
+        .expect("cell has no shapes")
+}

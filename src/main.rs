@@ -1,0 +1,53 @@
+// ============================================================================
+// main.rs -- the sirlay command
+// ============================================================================
+
+use sirlay::{cells, emit, post};
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+const USAGE: &str = "\
+usage: sirlay build [--out DIR]     write GDS, LEF and SPICE of every signed-off cell (default DIR: build)
+       sirlay snm [--dir DIR]       print hold_snm_mv and read_snm_mv from a butterfly run (default DIR: $SIGNOFF_DIR)";
+
+fn build(args: &[String]) -> Result<(), String> {
+    let out = match args {
+        [] => PathBuf::from("build"),
+        [flag, dir] if flag == "--out" => PathBuf::from(dir),
+        _ => return Err(USAGE.to_string()),
+    };
+    let (lib, tops) = cells::signed_off();
+    for sub in ["gds", "lef", "spice"] {
+        fs::create_dir_all(out.join(sub)).map_err(|e| format!("{}: {e}", out.join(sub).display()))?;
+    }
+    for top in tops {
+        let gds_path = out.join("gds").join(format!("{top}.gds"));
+        emit::gds(&lib, top).save(&gds_path).map_err(|e| format!("{}: {e:?}", gds_path.display()))?;
+        let lef_path = out.join("lef").join(format!("{top}.lef"));
+        emit::lef(&lib, top).save(&lef_path).map_err(|e| format!("{}: {e:?}", lef_path.display()))?;
+        write(&out.join("spice").join(format!("{top}.spice")), &emit::spice(&lib, top))?;
+        println!("{top}: {}, {}", gds_path.display(), lef_path.display());
+    }
+    Ok(())
+}
+
+fn write(path: &Path, text: &str) -> Result<(), String> {
+    fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let result = match args.first().map(String::as_str) {
+        Some("build") => build(&args[1..]),
+        Some("snm") => post::snm_main(&args[1..]),
+        _ => Err(USAGE.to_string()),
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("sirlay: {message}");
+            ExitCode::FAILURE
+        }
+    }
+}
