@@ -1,0 +1,30 @@
+# ============================================================================
+# Makefile -- views, tests and sign-off of sirlay
+# ============================================================================
+
+CARGO   ?= cargo
+SIRLAY  := target/release/sirlay
+SIGNOFF ?= signoff
+
+.PHONY: views test signoff crosscheck clean
+
+# ---- views of every signed-off cell
+views:
+	$(CARGO) build --release --locked
+	$(SIRLAY) build
+
+# ---- unit tests, the SNM cross-check, then the whole sign-off run
+test: views
+	$(CARGO) test --release --locked
+	bash benches/snm_crosscheck.sh
+	$(SIGNOFF) run signoff/sram.toml
+
+signoff: views
+	$(SIGNOFF) run signoff/sram.toml
+
+# ---- butterfly SNM against the noise-source method, tt, schematic
+crosscheck: views
+	bash benches/snm_crosscheck.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+<!-- ======================================================================
+     README.md -- sirlay, SKY130 layout primitives and SRAM banks
+     ====================================================================== -->
+
+# sirlay
+
+sirlay is a Rust crate that draws layout primitives and SRAM bit cells for the
+SkyWater SKY130 process at 1.8 V. Every cell is one Rust value that emits its
+SPICE netlist, its GDS layout and its LEF abstract together, so the three
+views cannot drift apart. Only `sky130_fd_pr__nfet_01v8` and
+`sky130_fd_pr__pfet_01v8` are drawn, under the logic design rules, on the
+5 nm grid.
+
+## 1 Set-up
+
+Two commands set the project up, from a clone with the tools of section 4 on
+the PATH and `PDK_ROOT` pointing at the kits.
+
+| command      | what it does |
+|--------------|--------------|
+| `make views` | builds the crate and writes GDS, LEF and SPICE of every signed-off cell into `build/` |
+| `make test`  | rebuilds the views, runs `cargo test`, then the whole sign-off run `signoff run signoff/sram.toml` |
+
+CI runs `.ci/run`, which installs what is missing, calls `make test` and
+prints `signoff/pending`.
+
+## 2 Cells
+
+The cells that are built are listed in the following table.
+
+| cell           | contents | views |
+|----------------|----------|-------|
+| `cell6t`       | full-CMOS 6T bit cell, tapless, at array pitch (6.59 um by 0.905 um) | GDS (inside the tile) |
+| `cell6t_strap` | p taps, n tap, VSS and VDD bars above one cell | GDS (inside the tile) |
+| `cell6t_tile`  | one `cell6t` with its strap, flat schematic with inner nets `q` and `qb` | GDS, LEF, SPICE |
+
+The device sizes are pull-down 1.50/0.15 um, access 1.00/0.15 um and
+pull-up 0.42/0.15 um. The n-well runs along the column, through the middle
+of the cell, so strap rows of the array run across the wells. Bit lines
+(met2), supplies (met2) and the n-well run along the column. The word line
+runs along the row in poly, is contacted at both cell edges and is strapped
+in met1 across every cell. The datasheet of the cell is `doc/cell6t.rst`.
+
+`views/` holds the committed SPICE and LEF views, which the sign-off run
+holds equal to the built ones. GDS and extraction output are never committed.
+
+## 3 Sign-off
+
+The project is signed off by `signoff`, a tool the project needs, with
+`signoff run signoff/sram.toml` from the project root. Only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed stands in `signoff/pending`, the list of rows, cells, benches and
+faults that are not yet built or not yet met, each with its reason.
+
+`signoff/sram.limits.toml` is an exact copy of the locked specification and
+is never edited. The benches are plain ngspice decks in `benches/`.
+
+## 4 Tools
+
+The tools and crates used are listed in the following table.
+
+| tool or crate | version |
+|---------------|---------|
+| Rust          | 1.95 |
+| gds21, lef21  | 3.0.0-pre.2 (the newest the registry serves) |
+| rust_decimal  | 1 |
+| ngspice       | 45 |
+| Magic, Netgen | 8.3.629, 1.5.321 |
+| KLayout       | 0.30 |
+| signoff       | 1.6 |
+| PDK           | sky130A under `$PDK_ROOT` |
