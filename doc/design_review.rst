@@ -121,8 +121,9 @@ first.
      - The butterfly SNM is compared with the noise-source method at tt on
        the schematic. The N-curve figures get their own hand check.
      - ``sirlay snm`` unit tests against a hand-calculated butterfly, and the
-       noise-source cross-check in ``doc/cell6t.rst``, section 3. The
-       N-curve hand check is pending (``sirlay:bench:ncurve``).
+       noise-source cross-check ``benches/snm_crosscheck.sh``, run in every
+       CI run and recorded in ``doc/cell6t.rst``, section 3. The N-curve
+       hand check is pending (``sirlay:bench:ncurve``).
    * - R9
      - Under a layout fault signoff keeps only the inner nets labelled in the
        top cell, so the butterfly's force on ``xdut.q`` finds no node in the
