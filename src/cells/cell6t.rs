@@ -13,6 +13,7 @@
 // with the mirrored neighbour.
 
 use crate::cell::{Cell, Layout, Mos, MosKind, Schematic};
+use crate::cells::contact_columns;
 use crate::geom::{Rect, Transform};
 use crate::tech::{self, Layer};
 
@@ -69,17 +70,6 @@ pub struct Frame {
     pub vdd_x: i64,
     /// Poly contact of the left storage node's gate line, lower left corner
     pub gate_contact: (i64, i64),
-}
-
-fn contact_row(x0: i64, x1: i64, enclosure: i64) -> Vec<i64> {
-    // lower-left x of each contact, centred in [x0, x1]
-    let size = tech::LICON_SIZE.nm;
-    let pitch = size + tech::LICON_SPACE.nm;
-    let room = x1 - x0 - 2 * enclosure;
-    let count = ((room + tech::LICON_SPACE.nm) / pitch).max(1);
-    let span = count * size + (count - 1) * tech::LICON_SPACE.nm;
-    let first = (x0 + (x1 - x0 - span) / 2).div_euclid(tech::GRID) * tech::GRID;
-    (0..count).map(|i| first + i * pitch).collect()
 }
 
 impl Cell6t {
@@ -204,10 +194,10 @@ impl Cell6t {
 
         // ---- diffusion contacts: VSS and VDD row, storage node row, bit-line row
         let narrow_left = pd_left.max(pass_left);
-        let vss_cols = contact_row(pd_left, f.nmos_inner, tech::DIFF_ENC_LICON.nm);
-        let node_cols = contact_row(narrow_left, f.nmos_inner, tech::DIFF_ENC_LICON.nm);
-        let bl_cols = contact_row(pass_left, f.nmos_inner, tech::DIFF_ENC_LICON.nm);
-        let vdd_cols = contact_row(f.pmos_left, f.pmos_right, tech::DIFF_ENC_LICON.nm);
+        let vss_cols = contact_columns(pd_left, f.nmos_inner, tech::DIFF_ENC_LICON.nm);
+        let node_cols = contact_columns(narrow_left, f.nmos_inner, tech::DIFF_ENC_LICON.nm);
+        let bl_cols = contact_columns(pass_left, f.nmos_inner, tech::DIFF_ENC_LICON.nm);
+        let vdd_cols = contact_columns(f.pmos_left, f.pmos_right, tech::DIFF_ENC_LICON.nm);
         for &x in &vss_cols {
             add(Layer::Licon, Rect::new(x, -half, x + size, half));
         }

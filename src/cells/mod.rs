@@ -7,7 +7,7 @@ pub mod strap;
 pub mod tile;
 
 use crate::cell::{Abstract, Cell, Library, Pin, PinDirection, PinUse, Shape};
-use crate::tech::Layer;
+use crate::tech::{self, Layer};
 
 /// Every cell that sign-off names, with the cells below it.
 pub fn signed_off() -> (Library, Vec<&'static str>) {
@@ -71,4 +71,26 @@ pub fn extent(lib: &Library, name: &str) -> crate::geom::Rect {
         .map(|s| s.rect)
         .reduce(|a, b| a.union(&b))
         .expect("cell has no shapes")
+}
+
+/// Lower-left x of each licon of a row centred in [x0, x1], at the licon pitch.
+pub fn contact_columns(x0: i64, x1: i64, enclosure: i64) -> Vec<i64> {
+    let size = tech::LICON_SIZE.nm;
+    let pitch = size + tech::LICON_SPACE.nm;
+    let room = x1 - x0 - 2 * enclosure;
+    let count = ((room + tech::LICON_SPACE.nm) / pitch).max(1);
+    let span = count * size + (count - 1) * tech::LICON_SPACE.nm;
+    let first = (x0 + (x1 - x0 - span) / 2).div_euclid(tech::GRID) * tech::GRID;
+    (0..count).map(|i| first + i * pitch).collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn contact_row_is_centred_and_enclosed() {
+        assert_eq!(contact_columns(275, 1775, 40), vec![430, 770, 1110, 1450]);
+        assert_eq!(contact_columns(2295, 2715, 40), vec![2420]);
+    }
 }

@@ -8,6 +8,7 @@
 
 use crate::cell::{Cell, Layout, Schematic};
 use crate::cells::cell6t::{Cell6t, Frame};
+use crate::cells::contact_columns;
 use crate::geom::Rect;
 use crate::tech::{self, Layer};
 
@@ -49,7 +50,7 @@ impl Strap {
         for tap in [ptap_left, ptap_right] {
             layout.add(Layer::Tap, tap);
             layout.add(Layer::Psdm, tap.grow(implant, implant));
-            let cols = contacts(tap.x0, tap.x1);
+            let cols = contact_columns(tap.x0, tap.x1, tap_enc);
             for &x in &cols {
                 layout.add(Layer::Licon, Rect::new(x, VSS_ROW - half, x + size, VSS_ROW + half));
             }
@@ -65,7 +66,7 @@ impl Strap {
         let ntap = Rect::new(f.nwell_left + 485, TAP_BOTTOM, w - f.nwell_left - 485, VDD_ROW + half + tap_enc);
         layout.add(Layer::Tap, ntap);
         layout.add(Layer::Nsdm, ntap.grow(implant, implant));
-        let cols = contacts(ntap.x0, ntap.x1);
+        let cols = contact_columns(ntap.x0, ntap.x1, tap_enc);
         for &x in &cols {
             layout.add(Layer::Licon, Rect::new(x, VDD_ROW - half, x + size, VDD_ROW + half));
         }
@@ -85,14 +86,4 @@ fn stack(layout: &mut Layout, x: i64, y: i64) {
     layout.add(Layer::Mcon, Rect::centred(x, y, 170, 170));
     layout.add(Layer::Via1, Rect::centred(x, y, 150, 150));
     layout.add(Layer::Met2, Rect::new(x - 130, 0, x + 130, y + 75 + 85));
-}
-
-fn contacts(x0: i64, x1: i64) -> Vec<i64> {
-    let size = tech::LICON_SIZE.nm;
-    let pitch = size + tech::LICON_SPACE.nm;
-    let room = x1 - x0 - 2 * tech::TAP_ENC_LICON.nm;
-    let count = ((room + tech::LICON_SPACE.nm) / pitch).max(1);
-    let span = count * size + (count - 1) * tech::LICON_SPACE.nm;
-    let first = (x0 + (x1 - x0 - span) / 2).div_euclid(tech::GRID) * tech::GRID;
-    (0..count).map(|i| first + i * pitch).collect()
 }
