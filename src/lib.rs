@@ -3,8 +3,12 @@
 // ============================================================================
 
 pub mod cell;
+pub mod cellarea;
 pub mod cells;
 pub mod emit;
 pub mod geom;
+pub mod ncurve;
 pub mod post;
+pub mod retention;
 pub mod tech;
+pub mod writetrip;

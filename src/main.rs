@@ -2,14 +2,18 @@
 // main.rs -- the sirlay command
 // ============================================================================
 
-use sirlay::{cells, emit, post};
+use sirlay::{cellarea, cells, emit, ncurve, post, retention, writetrip};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 const USAGE: &str = "\
 usage: sirlay build [--out DIR]     write GDS, LEF and SPICE of every signed-off cell (default DIR: build)
-       sirlay snm [--dir DIR]       print hold_snm_mv and read_snm_mv from a butterfly run (default DIR: $SIGNOFF_DIR)";
+       sirlay snm [--dir DIR]       print hold_snm_mv and read_snm_mv from a butterfly run (default DIR: $SIGNOFF_DIR)
+       sirlay write-trip ...        print write_margin_mv from a write-trip run
+       sirlay retention ...         print drv_mv from a retention search
+       sirlay ncurve ...            print the N-curve margins
+       sirlay cellarea [LEF]        print bitcell_um2 from the LEF of cell6t";
 
 fn build(args: &[String]) -> Result<(), String> {
     let out = match args {
@@ -41,6 +45,10 @@ fn main() -> ExitCode {
     let result = match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
         Some("snm") => post::snm_main(&args[1..]),
+        Some("write-trip") => writetrip::main(&args[1..]),
+        Some("retention") => retention::main(&args[1..]),
+        Some("ncurve") => ncurve::main(&args[1..]),
+        Some("cellarea") => cellarea::main(&args[1..]),
         _ => Err(USAGE.to_string()),
     };
     match result {
