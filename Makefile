@@ -17,6 +17,7 @@ views:
 test: views
 	$(CARGO) test --release --locked
 	bash benches/snm_crosscheck.sh
+	$(SIGNOFF) sim signoff/sram.toml ncurve
 	$(SIGNOFF) run signoff/sram.toml
 
 signoff: views

@@ -158,6 +158,22 @@ pub fn lef(lib: &Library, top: &str) -> LefLibrary {
     out
 }
 
+/// LEF text of a cell. lef21 3.0.0-pre.2 writes `MACRO name ;`, which its own
+/// reader and other LEF readers refuse, so the semicolon is dropped here.
+pub fn lef_text(lib: &Library, top: &str) -> Result<String, String> {
+    let text = lef(lib, top).to_string().map_err(|e| format!("LEF of {top}: {e:?}"))?;
+    let mut out = String::with_capacity(text.len());
+    for line in text.lines() {
+        let trimmed = line.trim_end();
+        match trimmed.strip_prefix("MACRO ").and_then(|rest| rest.strip_suffix(" ;")) {
+            Some(name) => out.push_str(&format!("MACRO {}", name.trim())),
+            None => out.push_str(trimmed),
+        }
+        out.push('\n');
+    }
+    Ok(out)
+}
+
 // ----------------------------------------------------------------------------
 // SPICE
 // ----------------------------------------------------------------------------
@@ -197,4 +213,24 @@ pub fn spice(lib: &Library, top: &str) -> String {
         writeln!(out, ".ends {}", cell.name).unwrap();
     }
     out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cells;
+
+    #[test]
+    fn lef_reads_back() {
+        let (lib, tops) = cells::signed_off();
+        for top in tops {
+            let text = lef_text(&lib, top).unwrap();
+            assert!(text.lines().any(|l| l == format!("MACRO {top}")), "{text}");
+            let path = std::env::temp_dir().join(format!("sirlay-{}-{top}.lef", std::process::id()));
+            std::fs::write(&path, &text).unwrap();
+            let back = LefLibrary::open(&path).unwrap_or_else(|e| panic!("{top}: {e:?}"));
+            std::fs::remove_file(&path).unwrap();
+            assert_eq!(back.macros[0].name, top);
+        }
+    }
 }

@@ -29,7 +29,7 @@ fn build(args: &[String]) -> Result<(), String> {
         let gds_path = out.join("gds").join(format!("{top}.gds"));
         emit::gds(&lib, top).save(&gds_path).map_err(|e| format!("{}: {e:?}", gds_path.display()))?;
         let lef_path = out.join("lef").join(format!("{top}.lef"));
-        emit::lef(&lib, top).save(&lef_path).map_err(|e| format!("{}: {e:?}", lef_path.display()))?;
+        write(&lef_path, &emit::lef_text(&lib, top)?)?;
         write(&out.join("spice").join(format!("{top}.spice")), &emit::spice(&lib, top))?;
         println!("{top}: {}, {}", gds_path.display(), lef_path.display());
     }

@@ -244,18 +244,24 @@ pub fn snm_main(args: &[String]) -> Result<(), String> {
 }
 
 /// Both figures as printed, or the first problem found; nothing is printed on failure.
-pub fn snm_report(args: &[String], signoff_dir: Option<OsString>) -> Result<String, String> {
+/// The run folder of a post: `--dir DIR`, or else SIGNOFF_DIR.
+pub fn bench_dir(args: &[String], signoff_dir: Option<OsString>, usage: &str) -> Result<PathBuf, String> {
     let dir = match args {
         [flag, dir] if flag == "--dir" => PathBuf::from(dir),
         [] => match signoff_dir {
             Some(dir) if !dir.is_empty() => PathBuf::from(dir),
-            _ => return Err(format!("no bench directory, give --dir DIR or set SIGNOFF_DIR\n{USAGE}")),
+            _ => return Err(format!("no bench directory, give --dir DIR or set SIGNOFF_DIR\n{usage}")),
         },
-        _ => return Err(USAGE.to_string()),
+        _ => return Err(usage.to_string()),
     };
     if !dir.is_dir() {
         return Err(format!("{}: no such directory", dir.display()));
     }
+    Ok(dir)
+}
+
+pub fn snm_report(args: &[String], signoff_dir: Option<OsString>) -> Result<String, String> {
+    let dir = bench_dir(args, signoff_dir, USAGE)?;
 
     let hold = butterfly(&dir, "hold")?;
     let read = butterfly(&dir, "read")?;

@@ -2,7 +2,533 @@
 // retention.rs -- data retention voltage search
 // ============================================================================
 
+use std::ffi::OsString;
+use std::fs;
+use std::path::Path;
+
+const USAGE: &str = "usage: sirlay retention [--dir DIR]   (default DIR: $SIGNOFF_DIR)";
+
+const TABLE: &str = "retention.dat";
+
+const COLUMNS: [&str; 6] = ["supply", "state", "survived", "held", "drift", "restored"];
+
+/// Supply of every corner, in volts.
+const VDD: f64 = 1.8;
+
+/// Widest bracket the search may leave, in volts.
+const RESOLUTION: f64 = 1e-3;
+
+/// Trial criteria of benches/retention.sp, in volts.
+const HELD_MIN: f64 = 10e-3;
+const DRIFT_MAX: f64 = 1e-3;
+
+/// Allowance for supplies read back from the simulation, in volts.
+const SLACK: f64 = 1e-6;
+
+// ----------------------------------------------------------------------------
+// Trial table
+// ----------------------------------------------------------------------------
+
+/// One retention trial: the cell stored `q_high`, dwelt at `supply` and came back.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Trial {
+    pub line: usize,
+    pub supply: f64,
+    pub q_high: bool,
+    pub survived: bool,
+    /// Stored-state polarity of q - qb at the end of the dwell.
+    pub held: f64,
+    /// Change of `held` over the last quarter of the dwell.
+    pub drift: f64,
+    /// Stored-state polarity of q - qb after the return to full supply.
+    pub restored: f64,
+}
+
+impl Trial {
+    /// The bench's own verdict, recomputed from the voltages.
+    fn holds(&self) -> bool {
+        self.held >= HELD_MIN && self.drift.abs() <= DRIFT_MAX && self.restored >= 0.5 * VDD
+    }
+}
+
+pub fn read_trials(path: &Path) -> Result<Vec<Trial>, String> {
+    let text = fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    parse_trials(&path.display().to_string(), &text)
+}
+
+pub fn parse_trials(name: &str, text: &str) -> Result<Vec<Trial>, String> {
+    let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty());
+    let Some((index, header)) = lines.next() else {
+        return Err(format!("{name}: file is empty"));
+    };
+    let names: Vec<String> = header.split_whitespace().map(str::to_lowercase).collect();
+    if names != COLUMNS {
+        return Err(format!("{name}:{}: expected the header `{}`, found `{}`", index + 1, COLUMNS.join(" "), header.trim()));
+    }
+
+    let mut trials = Vec::new();
+    for (index, line) in lines {
+        let number = index + 1;
+        let fields: Vec<&str> = line.split_whitespace().collect();
+        if fields.len() != COLUMNS.len() {
+            return Err(format!("{name}:{number}: expected {} columns, found {}", COLUMNS.len(), fields.len()));
+        }
+        let mut values = [0.0; 6];
+        for (value, (field, column)) in values.iter_mut().zip(fields.iter().zip(COLUMNS)) {
+            *value = field
+                .parse::<f64>()
+                .ok()
+                .filter(|v| v.is_finite())
+                .ok_or_else(|| format!("{name}:{number}: {column} `{field}` is not a finite number"))?;
+        }
+        let [supply, state, survived, held, drift, restored] = values;
+        if !(supply > 0.0 && supply <= VDD + SLACK) {
+            return Err(format!("{name}:{number}: supply {supply} V is outside 0 to {VDD} V"));
+        }
+        let flag = |column: &str, value: f64| match value {
+            v if v == 1.0 => Ok(true),
+            v if v == 0.0 => Ok(false),
+            _ => Err(format!("{name}:{number}: {column} is {value}, not 0 or 1")),
+        };
+        let trial = Trial {
+            line: number,
+            supply,
+            q_high: flag("state", state)?,
+            survived: flag("survived", survived)?,
+            held,
+            drift,
+            restored,
+        };
+        if trial.survived != trial.holds() {
+            return Err(format!(
+                "{name}:{number}: survived is {survived} but held {held} V, drift {drift} V and restored {restored} V say {}",
+                u8::from(trial.holds())
+            ));
+        }
+        trials.push(trial);
+    }
+    if trials.is_empty() {
+        return Err(format!("{name}: header line only, no trials"));
+    }
+    Ok(trials)
+}
+
+// ----------------------------------------------------------------------------
+// Retention voltage
+// ----------------------------------------------------------------------------
+
+/// Retention voltage of one stored state, and any passing trials below a failing one.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Search {
+    pub drv: f64,
+    pub failing: f64,
+    pub inversions: Vec<Trial>,
+}
+
+fn state_name(q_high: bool) -> &'static str {
+    if q_high { "q high" } else { "q low" }
+}
+
+/// Lowest passing supply above the highest failing one, for one stored state.
+///
+/// A pass below a failing trial does not lower the figure. A bank at that supply would still
+/// lose the state at the higher one on its way down or under a small supply error, so the
+/// figure stays above every failure and the inversion is returned for a warning.
+pub fn search(trials: &[Trial], q_high: bool) -> Result<Search, String> {
+    let state = state_name(q_high);
+    let own: Vec<&Trial> = trials.iter().filter(|trial| trial.q_high == q_high).collect();
+    if own.is_empty() {
+        return Err(format!("no trial with {state}"));
+    }
+    if !own.iter().any(|trial| trial.survived) {
+        return Err(format!("no trial with {state} survives, not even at {VDD} V"));
+    }
+    if !own.iter().any(|trial| trial.survived && trial.supply >= VDD - SLACK) {
+        return Err(format!("no trial with {state} survives at {VDD} V"));
+    }
+
+    let failing = own
+        .iter()
+        .filter(|trial| !trial.survived)
+        .map(|trial| trial.supply)
+        .reduce(f64::max)
+        .ok_or_else(|| format!("every trial with {state} survives, so the bracket is not closed from below"))?;
+    let drv = own
+        .iter()
+        .filter(|trial| trial.survived && trial.supply > failing)
+        .map(|trial| trial.supply)
+        .fold(f64::INFINITY, f64::min);
+    if !drv.is_finite() {
+        return Err(format!("no trial with {state} survives above the failure at {:.2} mV", failing * 1e3));
+    }
+    if drv - failing > RESOLUTION + SLACK {
+        return Err(format!(
+            "{state}: bracket {:.2} mV to {:.2} mV is wider than the {} mV resolution",
+            failing * 1e3,
+            drv * 1e3,
+            RESOLUTION * 1e3
+        ));
+    }
+
+    let inversions = own
+        .iter()
+        .filter(|trial| trial.survived && trial.supply <= failing)
+        .map(|&&trial| trial)
+        .collect();
+    Ok(Search { drv, failing, inversions })
+}
+
+/// Rounds up to 0.01 mV so a voltage just over its limit never prints as the limit.
+/// `post::millivolts` rounds down, which suits margins but not a maximum.
+pub fn millivolts_up(volts: f64) -> String {
+    format!("{:.2}", (volts * 1e5 - 1e-6).ceil() / 100.0)
+}
+
+// ----------------------------------------------------------------------------
+// sirlay retention
+// ----------------------------------------------------------------------------
+
 /// Entry point of `sirlay retention`.
-pub fn main(_args: &[String]) -> Result<(), String> {
-    Err("sirlay retention is not written yet".to_string())
+pub fn main(args: &[String]) -> Result<(), String> {
+    let (figures, warnings) = report(args, std::env::var_os("SIGNOFF_DIR"))?;
+    for warning in warnings {
+        eprintln!("sirlay retention: {warning}");
+    }
+    print!("{figures}");
+    Ok(())
+}
+
+/// The figures as printed and any warnings, or the first problem found.
+pub fn report(args: &[String], signoff_dir: Option<OsString>) -> Result<(String, Vec<String>), String> {
+    let dir = crate::post::bench_dir(args, signoff_dir, USAGE)?;
+
+    let path = dir.join(TABLE);
+    let trials = read_trials(&path)?;
+    let high = search(&trials, true).map_err(|e| format!("{}: {e}", path.display()))?;
+    let low = search(&trials, false).map_err(|e| format!("{}: {e}", path.display()))?;
+
+    let mut warnings = Vec::new();
+    for (q_high, result) in [(true, &high), (false, &low)] {
+        for trial in &result.inversions {
+            warnings.push(format!(
+                "{}:{}: {} survives at {:.2} mV below the failure at {:.2} mV, so the higher bracket is kept",
+                path.display(),
+                trial.line,
+                state_name(q_high),
+                trial.supply * 1e3,
+                result.failing * 1e3
+            ));
+        }
+    }
+    let figures = format!(
+        "drv_mv = {}\ndrv_q1_mv = {}\ndrv_q0_mv = {}\n",
+        millivolts_up(high.drv.max(low.drv)),
+        millivolts_up(high.drv),
+        millivolts_up(low.drv)
+    );
+    Ok((figures, warnings))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+    use crate::post;
+
+    const HEADER: &str = " supply            state             survived          held              drift             restored\n";
+
+    /// A bench row whose voltages agree with its verdict.
+    fn row(supply: f64, q_high: bool, survived: bool) -> String {
+        let (held, restored) = if survived { (0.5 * supply, VDD) } else { (2e-8, 1e-14) };
+        format!(
+            " {supply:.10e}  {:.10e}  {:.10e}  {held:.10e}  {:.10e}  {restored:.10e}\n",
+            f64::from(u8::from(q_high)),
+            f64::from(u8::from(survived)),
+            -1e-10
+        )
+    }
+
+    /// Grid from the top down to 50 mV, then bisection to 1 mV, as the bench runs it.
+    fn searched(q_high: bool, drv: f64) -> String {
+        let holds = |supply: f64| supply >= drv - 1e-12;
+        let mut text = String::new();
+        let (mut low, mut high) = (0.0, 0.0);
+        let grid = [VDD, 0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1, 0.05];
+        for supply in grid {
+            text.push_str(&row(supply, q_high, holds(supply)));
+            if low == 0.0 {
+                if holds(supply) { high = supply } else { low = supply }
+            }
+        }
+        while low > 0.0 && high > 0.0 && high - low >= 1.00001e-3 {
+            let trial = (5000.0 * (low + high) + 0.5f64).floor() / 10000.0;
+            text.push_str(&row(trial, q_high, holds(trial)));
+            if holds(trial) { high = trial } else { low = trial }
+        }
+        text
+    }
+
+    fn table(q1_drv: f64, q0_drv: f64) -> String {
+        format!("{HEADER}{}{}", searched(true, q1_drv), searched(false, q0_drv))
+    }
+
+    fn figures(text: &str) -> Result<(String, Vec<String>), String> {
+        let trials = parse_trials("retention.dat", text)?;
+        let high = search(&trials, true)?;
+        let low = search(&trials, false)?;
+        let figures = format!(
+            "{} {} {}",
+            millivolts_up(high.drv.max(low.drv)),
+            millivolts_up(high.drv),
+            millivolts_up(low.drv)
+        );
+        let inversions = high.inversions.iter().chain(&low.inversions).map(|trial| format!("{}", trial.supply)).collect();
+        Ok((figures, inversions))
+    }
+
+    fn bench_dir(name: &str, text: &str) -> PathBuf {
+        let dir = std::env::temp_dir().join(format!("sirlay-retention-{}-{name}", std::process::id()));
+        fs::create_dir_all(&dir).unwrap();
+        fs::write(dir.join(TABLE), text).unwrap();
+        dir
+    }
+
+    // ------------------------------------------------------------------------
+    // Search
+    // ------------------------------------------------------------------------
+
+    // A pass at 136.0 mV over a failure at 135.2 mV sets 136.00. Midpoints are rounded to
+    // 0.1 mV, so a 100 mV bracket of the grid closes to 0.8 mV or 0.7 mV in seven steps.
+    #[test]
+    fn lowest_pass_above_the_highest_failure() {
+        let text = format!("{HEADER}{}{}", searched(true, 0.136), searched(false, 0.136));
+        let trials = parse_trials("retention.dat", &text).unwrap();
+        let result = search(&trials, true).unwrap();
+        assert!((result.drv - 0.136).abs() < 1e-12, "{result:?}");
+        assert!((result.failing - 0.1352).abs() < 1e-12, "{result:?}");
+        assert!(result.inversions.is_empty());
+        assert_eq!(trials.len(), 36);
+    }
+
+    #[test]
+    fn higher_state_sets_the_figure_in_both_orders() {
+        let (q1_first, _) = figures(&table(0.3125, 0.2414)).unwrap();
+        assert_eq!(q1_first, "312.50 312.50 241.40");
+        let (q0_first, _) = figures(&table(0.2414, 0.3125)).unwrap();
+        assert_eq!(q0_first, "312.50 241.40 312.50");
+    }
+
+    #[test]
+    fn figures_just_past_the_limit() {
+        // The limit of 600 mV is judged by signoff, so exactly what was searched must print
+        let (past, _) = figures(&table(0.6008, 0.2)).unwrap();
+        assert_eq!(past, "600.80 600.80 200.00");
+        let (at, _) = figures(&table(0.2, 0.6)).unwrap();
+        assert_eq!(at, "600.00 200.00 600.00");
+    }
+
+    #[test]
+    fn rounds_up_near_a_limit() {
+        assert_eq!(millivolts_up(0.6), "600.00");
+        assert_eq!(millivolts_up(0.6000001), "600.01");
+        assert_eq!(millivolts_up(0.136), "136.00");
+        assert_eq!(millivolts_up(0.599991), "600.00");
+        assert_eq!(millivolts_up(0.59999), "599.99");
+        assert_eq!(millivolts_up(0.5999899), "599.99");
+    }
+
+    #[test]
+    fn unclosed_bracket_is_an_error() {
+        // Every trial holds, down to 50 mV
+        let text = format!("{HEADER}{}{}", searched(true, 0.03), searched(false, 0.2));
+        let error = figures(&text).unwrap_err();
+        assert!(error.contains("q high survives, so the bracket is not closed"), "{error}");
+
+        // Bisection stopped at 3.1 mV
+        let text = format!(
+            "{HEADER}{}{}{}{}",
+            searched(false, 0.2),
+            row(VDD, true, true),
+            row(0.3, true, true),
+            row(0.2969, true, false)
+        );
+        let error = figures(&text).unwrap_err();
+        assert!(error.contains("bracket 296.90 mV to 300.00 mV is wider than the 1 mV resolution"), "{error}");
+        let text = format!("{HEADER}{}{}{}{}", searched(false, 0.2), row(VDD, true, true), row(0.3, true, true), row(0.299, true, false));
+        assert_eq!(figures(&text).unwrap().0, "300.00 300.00 200.00");
+    }
+
+    #[test]
+    fn no_passing_trial_is_an_error() {
+        let failing: String = [VDD, 0.9, 0.5, 0.1].iter().map(|&v| row(v, false, false)).collect();
+        let text = format!("{HEADER}{}{failing}", searched(true, 0.2));
+        let error = figures(&text).unwrap_err();
+        assert!(error.contains("no trial with q low survives"), "{error}");
+
+        // Passes below a failure at the top do not count
+        let text = format!("{HEADER}{}{}{}", searched(true, 0.2), row(VDD, false, false), row(0.5, false, true));
+        let error = figures(&text).unwrap_err();
+        assert!(error.contains("no trial with q low survives at 1.8 V"), "{error}");
+    }
+
+    #[test]
+    fn missing_state_is_an_error() {
+        let text = format!("{HEADER}{}", searched(true, 0.2));
+        let error = figures(&text).unwrap_err();
+        assert_eq!(error, "no trial with q low");
+    }
+
+    #[test]
+    fn pass_below_a_failure_keeps_the_higher_bracket() {
+        for q_high in [true, false] {
+            let mut text = format!("{HEADER}{}{}", searched(q_high, 0.3125), searched(!q_high, 0.2));
+            text.push_str(&row(0.25, q_high, true));
+            let (found, inversions) = figures(&text).unwrap();
+            assert!(found.starts_with("312.50 "), "{found}");
+            assert_eq!(inversions, ["0.25"]);
+        }
+    }
+
+    // ------------------------------------------------------------------------
+    // Hold butterflies
+    // ------------------------------------------------------------------------
+
+    fn hold_snm(millivolts: &str) -> f64 {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/retention/snm_tt");
+        let forward = post::read_sweep(&dir.join(format!("hold_fwd_{millivolts}.dat"))).unwrap();
+        let reverse = post::read_sweep(&dir.join(format!("hold_rev_{millivolts}.dat"))).unwrap();
+        post::lobes(&forward, &reverse).unwrap().snm()
+    }
+
+    // Schematic at tt. The hold butterflies of benches/retention_snm.sp have no eyes at
+    // 135.5 mV and two at 136.0 mV. The search of benches/retention.sp fails at 135.2 mV
+    // and passes at 136.0 mV, so the two brackets overlap.
+    #[test]
+    fn agrees_with_the_hold_butterflies() {
+        let closed = hold_snm("135.5");
+        let open = hold_snm("136.0");
+        assert_eq!(closed, 0.0);
+        assert!(open > 0.0, "{open}");
+
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/retention/tt_schematic/retention.dat");
+        let trials = read_trials(&path).unwrap();
+        for q_high in [true, false] {
+            let found = search(&trials, q_high).unwrap();
+            assert!(found.inversions.is_empty());
+            assert!(found.failing < 0.136 && found.drv > 0.1355, "{found:?}");
+            assert!((found.drv - 0.136).abs() <= RESOLUTION + 2e-3, "{found:?}");
+        }
+    }
+
+    // ------------------------------------------------------------------------
+    // Files and command line
+    // ------------------------------------------------------------------------
+
+    #[test]
+    fn parses_the_bench_table() {
+        let text = "\
+ supply            state             survived          held              drift             restored         
+ 1.8000000000e+00  1.0000000000e+00  1.0000000000e+00  1.7999999529e+00 -7.8381745539e-14  1.7999999529e+00 
+ 1.3520000000e-01  0.0000000000e+00  0.0000000000e+00  2.5221365880e-06 -2.3848133519e-09 -1.7999999529e+00 
+ 1.3600000000e-01  0.0000000000e+00  1.0000000000e+00  1.1635840452e-02 -7.0164233498e-06  1.7999999529e+00 
+";
+        let trials = parse_trials("retention.dat", text).unwrap();
+        assert_eq!(trials.len(), 3);
+        assert_eq!(trials[0].line, 2);
+        assert!(trials[0].q_high && trials[0].survived);
+        assert_eq!(trials[1].supply, 0.1352);
+        assert!(!trials[1].q_high && !trials[1].survived);
+        assert_eq!(trials[2].held, 1.1635840452e-02);
+        assert_eq!(trials[2].drift, -7.0164233498e-06);
+    }
+
+    #[test]
+    fn bad_tables_are_rejected() {
+        let good = row(0.3, true, true);
+        let cases = [
+            (String::new(), "retention.dat: file is empty"),
+            ("\n \n".to_string(), "retention.dat: file is empty"),
+            (HEADER.to_string(), "retention.dat: header line only"),
+            (good.clone(), "retention.dat:1: expected the header"),
+            (" supply state survived held restored drift\n".to_string() + &good, "retention.dat:1: expected the header"),
+            (format!("{HEADER}{good} 0.2 1 0 0.1 0\n"), "retention.dat:3: expected 6 columns, found 5"),
+            (format!("{HEADER} 0.2 1 0 abc 0 1.8\n"), "retention.dat:2: held `abc` is not a finite number"),
+            (format!("{HEADER} 0.2 1 0 0.1 nan 1.8\n"), "retention.dat:2: drift `nan` is not a finite number"),
+            (format!("{HEADER} 0.2 2 0 0 0 0\n"), "retention.dat:2: state is 2, not 0 or 1"),
+            (format!("{HEADER} 0.2 1 0.5 0 0 0\n"), "retention.dat:2: survived is 0.5, not 0 or 1"),
+            (format!("{HEADER} 0 1 0 0 0 0\n"), "retention.dat:2: supply 0 V is outside"),
+            (format!("{HEADER} 1.9 1 1 1.9 0 1.8\n"), "retention.dat:2: supply 1.9 V is outside"),
+        ];
+        for (text, expected) in cases {
+            let error = parse_trials("retention.dat", &text).unwrap_err();
+            assert!(error.starts_with(expected), "`{error}` should start with `{expected}`");
+        }
+    }
+
+    #[test]
+    fn verdict_must_match_the_voltages() {
+        // Each row breaks one criterion but claims to have survived, then the reverse
+        let cases = [
+            " 0.2 1 1 0.009 0 1.8\n",
+            " 0.2 1 1 0.05 0.0011 1.8\n",
+            " 0.2 1 1 0.05 -0.0011 1.8\n",
+            " 0.2 1 1 0.05 0 0.89\n",
+            " 0.2 1 0 0.011 0.0009 0.91\n",
+        ];
+        for case in cases {
+            let error = parse_trials("retention.dat", &format!("{HEADER}{case}")).unwrap_err();
+            assert!(error.starts_with("retention.dat:2: survived is"), "{error}");
+        }
+    }
+
+    #[test]
+    fn prints_the_figures_from_a_directory() {
+        let dir = bench_dir("good", &table(0.2414, 0.3125));
+        let (figures, warnings) = report(&["--dir".to_string(), dir.display().to_string()], None).unwrap();
+        assert_eq!(figures, "drv_mv = 312.50\ndrv_q1_mv = 241.40\ndrv_q0_mv = 312.50\n");
+        assert!(warnings.is_empty());
+        let (from_env, _) = report(&[], Some(dir.clone().into_os_string())).unwrap();
+        assert_eq!(from_env, figures);
+        fs::remove_dir_all(dir).unwrap();
+    }
+
+    #[test]
+    fn inversion_is_named_in_a_warning() {
+        let mut text = table(0.2, 0.3125);
+        text.push_str(&row(0.25, false, true));
+        let dir = bench_dir("inversion", &text);
+        let (figures, warnings) = report(&["--dir".to_string(), dir.display().to_string()], None).unwrap();
+        assert_eq!(figures, "drv_mv = 312.50\ndrv_q1_mv = 200.00\ndrv_q0_mv = 312.50\n");
+        assert_eq!(warnings.len(), 1);
+        let line = text.lines().count();
+        assert!(
+            warnings[0].ends_with(&format!(
+                "retention.dat:{line}: q low survives at 250.00 mV below the failure at 311.70 mV, so the higher bracket is kept"
+            )),
+            "{}",
+            warnings[0]
+        );
+        fs::remove_dir_all(dir).unwrap();
+    }
+
+    #[test]
+    fn missing_inputs_are_rejected() {
+        let error = read_trials(Path::new("/nonexistent/sirlay/retention.dat")).unwrap_err();
+        assert!(error.starts_with("/nonexistent/sirlay/retention.dat: "), "{error}");
+
+        let dir = bench_dir("empty", "");
+        fs::remove_file(dir.join(TABLE)).unwrap();
+        let error = report(&["--dir".to_string(), dir.display().to_string()], None).unwrap_err();
+        assert!(error.starts_with(&dir.join(TABLE).display().to_string()), "{error}");
+        fs::remove_dir_all(dir).unwrap();
+
+        let error = report(&[], None).unwrap_err();
+        assert!(error.contains("SIGNOFF_DIR") && error.contains("--dir"), "{error}");
+        let error = report(&[], Some(OsString::new())).unwrap_err();
+        assert!(error.contains("SIGNOFF_DIR"), "{error}");
+        let error = report(&["--dir".to_string(), "/nonexistent/sirlay".to_string()], None).unwrap_err();
+        assert!(error.contains("/nonexistent/sirlay: no such directory"), "{error}");
+        let error = report(&["--out".to_string()], None).unwrap_err();
+        assert!(error.starts_with("usage:"), "{error}");
+    }
 }

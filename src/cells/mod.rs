@@ -9,7 +9,7 @@ pub mod tile;
 use crate::cell::{Abstract, Cell, Library, Pin, PinDirection, PinUse, Shape};
 use crate::tech::{self, Layer};
 
-/// Every cell that sign-off names, with the cells below it.
+/// Every cell that sign-off or a bench names, with the cells below it.
 pub fn signed_off() -> (Library, Vec<&'static str>) {
     let mut lib = Library::default();
     let bit = cell6t::Cell6t::default().build();
@@ -18,7 +18,7 @@ pub fn signed_off() -> (Library, Vec<&'static str>) {
     lib.add(bit);
     lib.add(strap);
     lib.add(tile);
-    (lib, vec![tile::NAME])
+    (lib, vec![tile::NAME, cell6t::NAME])
 }
 
 fn usage_of(net: &str) -> PinUse {
@@ -54,11 +54,12 @@ pub fn abstract_of(cell: &Cell, flat: &[Shape]) -> Abstract {
         }
     }
     let pin_shapes: Vec<&Shape> = pins.iter().flat_map(|p| p.shapes.iter()).collect();
+    // Shapes shared with an abutting neighbour are clipped to the outline.
     let obstructions = flat
         .iter()
         .filter(|s| s.layer.is_routing())
         .filter(|s| !pin_shapes.iter().any(|p| p.layer == s.layer && p.rect.contains(&s.rect)))
-        .cloned()
+        .filter_map(|s| s.rect.clip(&bbox).map(|rect| Shape { layer: s.layer, rect }))
         .collect();
     Abstract { size: (bbox.width(), bbox.height()), pins, obstructions }
 }
