@@ -13,8 +13,10 @@ design rules for a 1.8 V supply. It is tapless and drawn at array pitch.
 well taps, and it is the cell that the benches and sign-off use.
 
 Unless a figure names another run, every figure below comes from the CI run
-of commit ``9065825`` on a clean clone, which ended at 21:36 UTC on
-2026-12-24 (``signoff run signoff/sram.toml``, ``SIGNOFF OPEN``).
+of commit ``0007311`` on a clean clone, which ended at 22:20 UTC on
+2026-12-24 (``.ci/run``, with ``signoff run signoff/sram.toml`` ending in
+``SIGNOFF OPEN``). All corners are at 1.8 V, and every bench runs on the
+tile extracted by Magic with its wiring capacitance.
 
 1 Circuit
 ---------
@@ -115,8 +117,15 @@ The drawn sizes are given in the following table.
 
 The tile is clean in Magic's full DRC, including the 15 um tap distance
 rules, and in the kit's KLayout deck. LVS in netgen matches 6 devices and 5
-ports. The footprint row (``cell_area``, a stretch row) is not measured until
-the cellarea bench reads the pitch from the LEF of ``cell6t``.
+ports. The footprint row (``cell_area``, a stretch row of at most 8 um2) is
+met at 5.9639 um2, which the cellarea bench reads from the SIZE of the built
+LEF of ``cell6t``. The bench also refuses a netlist whose devices differ from
+the drawn cell, so the figure belongs to the circuit that is signed off.
+
+The planted fault ``bl_blb_short`` (``tests/faults/bl_blb_short.patch``)
+adds a met3 bridge between the two bit lines. The bridge is clean in DRC, and
+the fault run reports that LVS catches it (``the ports bl and blb are
+shorted``).
 
 3 Static noise margin
 ---------------------
@@ -199,9 +208,183 @@ figures of the CI run named above are given in the following table.
      - 338.65
      - 0.05
 
-4 Open items
+The butterflies of the tt corner are shown below. ``doc/plot_cell6t.py``
+draws them from the data that the sign-off run leaves in
+``build/signoff/sram/spec/butterfly/tt``.
+
+.. image:: img/cell6t_butterfly_tt.png
+
+4 Write margin
+--------------
+
+The write-trip bench stores a state, holds one bit line at 0 V and the other
+at VDD, and ramps the word line from 0 V to VDD in 4 us. The write margin is
+VDD minus the word-line voltage at which q and qb cross, and the smaller of
+the two stored states is reported. A run in which the cell never flips is an
+error, never a figure. The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - write margin (mV)
+   * - tt
+     - 833.22
+   * - ss_cold
+     - 807.53
+   * - ss_hot
+     - 815.93
+   * - ff_cold
+     - 856.30
+   * - ff_hot
+     - 846.22
+   * - sf_cold
+     - 929.97
+   * - sf_hot
+     - 927.29
+   * - fs_cold
+     - 741.33
+   * - fs_hot
+     - 743.59
+
+The lowest margin is 741.33 mV at fs_cold, against the 300 mV row. Halving
+the ramp rate moved every corner by less than 0.5 mV. A second simulation,
+``benches/write_trip_dc.sp``, sweeps the word line in DC from the stored
+state and gives 834.17 mV at tt on the schematic, against 833.34 mV from the
+ramp (``ngspice -b benches/write_trip_dc.sp`` and ``signoff sim
+signoff/sram.toml write_trip --corner tt --schematic``, both at 22:00 UTC on
+2026-12-24). The unit test ``writetrip::tests::agrees_with_the_dc_sweep`` holds the
+stored ramp data to the DC figure within 2 mV.
+
+5 Data retention voltage
+------------------------
+
+The retention bench lowers the supply of the tile, with the word line low
+and both bit lines following the supply, dwells 100 ms and returns to 1.8 V.
+A trial passes only if the cell still leans towards the stored state by at
+least 10 mV at the end of the dwell, has stopped drifting, and holds the
+state again at 1.8 V. A coarse scan and a bisection find the lowest passing
+supply to 1 mV for each stored state, and the higher of the two is reported.
+The figures are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - retention voltage (mV)
+   * - tt
+     - 136.0
+   * - ss_cold
+     - 318.0
+   * - ss_hot
+     - 150.8
+   * - ff_cold
+     - 130.5
+   * - ff_hot
+     - 204.0
+   * - sf_cold
+     - 343.8
+   * - sf_hot
+     - 71.9
+   * - fs_cold
+     - 223.5
+   * - fs_hot
+     - 343.0
+
+The highest is 343.8 mV at sf_cold, against the 600 mV row. As a second
+simulation, ``benches/retention_snm.sp`` computes hold butterflies at tt on
+the schematic and finds that their eyes close between 135.5 mV and
+136.0 mV, which agrees with the search (``ngspice -b
+benches/retention_snm.sp`` at 22:12 UTC and ``signoff sim signoff/sram.toml
+retention --corner tt --schematic`` at 22:13 UTC on 2026-12-24). The unit test
+``retention::tests::agrees_with_the_hold_butterflies`` holds the two.
+
+6 N-curve
+---------
+
+The N-curve bench holds the word line and both bit lines at VDD, sweeps one
+storage node with a source while the other is free, and records the current
+that the source drives into the node. The crossings A (stable, node low), B
+(trip point) and C (stable, node high) give the static voltage noise margin
+(A to B), the static current noise margin (the peak current between A and
+B), the write-trip voltage (B to C) and the write-trip current (the size of
+the negative peak between B and C), after Grossar et al., *Read Stability and
+Write-Ability Analysis of SRAM Cells for Nanometer Technologies*. Both nodes
+are swept. The noise margins report the smaller side, and the write figures
+the larger side, because a larger write-trip voltage or current makes the
+cell harder to write. No row of the specification uses these figures, so
+only ``signoff sim signoff/sram.toml ncurve`` runs them. The figures of that
+step of the CI run named above are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - SVNM (mV)
+     - SINM (uA)
+     - WTV (mV)
+     - WTI (uA)
+   * - tt
+     - 620.84
+     - 478.79
+     - 965.71
+     - 27.50
+   * - ss_cold
+     - 640.16
+     - 543.85
+     - 974.63
+     - 19.74
+   * - ss_hot
+     - 610.69
+     - 389.47
+     - 970.80
+     - 24.25
+   * - ff_cold
+     - 639.76
+     - 584.70
+     - 958.64
+     - 30.55
+   * - ff_hot
+     - 607.65
+     - 432.84
+     - 953.11
+     - 36.83
+   * - sf_cold
+     - 559.57
+     - 530.73
+     - 902.35
+     - 16.26
+   * - sf_hot
+     - 588.12
+     - 378.53
+     - 973.99
+     - 22.58
+   * - fs_cold
+     - 664.32
+     - 589.29
+     - 950.38
+     - 32.40
+   * - fs_hot
+     - 638.26
+     - 434.16
+     - 942.76
+     - 36.80
+
+At sf_cold the N-curve crosses zero five times, like the read butterfly,
+and the outer trip points set the figures. The voltage margin of the
+N-curve is a different quantity from the read SNM, and the two are not
+compared. The crossings of the tt curve were compared with operating points
+of the intact extracted cell in read, from an ngspice run with a node set on
+each state at 21:59 UTC on 2026-12-24 (A at 0.2134 V, B at 0.8343 V, C at 1.8000 V, each
+within 2 uV), and the source current at the two peaks with the SINM and WTI
+(478.79 uA and 27.50 uA). The unit test
+``ncurve::tests::tt_run_against_operating_points`` holds these values.
+
+.. image:: img/cell6t_ncurve_tt.png
+
+7 Open items
 ------------
 
-The write margin, retention voltage, N-curve figures, footprint, the sizing
-checker and the two planted faults of the cell are not built yet. Each stands
-as a row of ``signoff/pending`` with its reason.
+The sizing checker of eq. 1 and eq. 2, its device bench and study, and the
+pull-down fault are not built yet. They stand as rows of ``signoff/pending``
+with their reasons.

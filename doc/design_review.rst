@@ -123,7 +123,8 @@ first.
      - ``sirlay snm`` unit tests against a hand-calculated butterfly, and the
        noise-source cross-check ``benches/snm_crosscheck.sh``, run in every
        CI run and recorded in ``doc/cell6t.rst``, section 3. The N-curve
-       hand check is pending (``sirlay:bench:ncurve``).
+       figures are held to a hand-built cubic and to operating points of the
+       cell (``ncurve::tests``), recorded in ``doc/cell6t.rst``, section 6.
    * - R9
      - Under a layout fault signoff keeps only the inner nets labelled in the
        top cell, so the butterfly's force on ``xdut.q`` finds no node in the

@@ -30,7 +30,7 @@ The cells that are built are listed in the following table.
 
 | cell           | contents | views |
 |----------------|----------|-------|
-| `cell6t`       | full-CMOS 6T bit cell, tapless, at array pitch (6.59 um by 0.905 um) | GDS (inside the tile) |
+| `cell6t`       | full-CMOS 6T bit cell, tapless, at array pitch (6.59 um by 0.905 um) | GDS, LEF (size and obstructions), SPICE |
 | `cell6t_strap` | p taps, n tap, VSS and VDD bars above one cell | GDS (inside the tile) |
 | `cell6t_tile`  | one `cell6t` with its strap, flat schematic with inner nets `q` and `qb` | GDS, LEF, SPICE |
 
@@ -53,7 +53,22 @@ that failed stands in `signoff/pending`, the list of rows, cells, benches and
 faults that are not yet built or not yet met, each with its reason.
 
 `signoff/sram.limits.toml` is an exact copy of the locked specification and
-is never edited. The benches are plain ngspice decks in `benches/`.
+is never edited. The benches are plain ngspice decks in `benches/`, each with
+a `sirlay` subcommand as its post-processor. They are listed in the following
+table.
+
+| bench        | figures | post |
+|--------------|---------|------|
+| butterfly    | hold_snm_mv, read_snm_mv | `sirlay snm` |
+| write_trip   | write_margin_mv | `sirlay write-trip` |
+| retention    | drv_mv | `sirlay retention` |
+| ncurve       | svnm_mv, sinm_ua, wtv_mv, wti_ua (datasheet only) | `sirlay ncurve` |
+| cellarea     | bitcell_um2 | `sirlay cellarea` (a command bench) |
+
+`benches/snm_crosscheck.sh` compares the butterfly SNM with the noise-source
+method at tt, and `write_trip_dc.sp` and `retention_snm.sp` are the second
+simulations of the write margin and retention voltage. The planted fault
+`tests/faults/bl_blb_short.patch` must fail LVS in every sign-off run.
 
 ## 4 Tools
 
