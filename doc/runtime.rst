@@ -66,8 +66,8 @@ Inside the sign-off run of the CI run below, DRC in Magic and KLayout took
 4 s, the spec check 28 s and the planted fault 5 s on 8 cores. The spec check
 runs the butterfly bench 49 times (nine corners and 40 mismatch samples at
 tt), and the write-trip, retention and cellarea benches at nine corners, each
-on the extracted tile. The retention search is the longest bench, about 3 s
-of one core for each corner.
+on the extracted tile. The retention search is the longest bench, about 16 s
+of one core for each corner (tt, in the 8-core pass above).
 
 2 Whole CI run
 --------------
