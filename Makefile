@@ -6,7 +6,7 @@ CARGO   ?= cargo
 SIRLAY  := target/release/sirlay
 SIGNOFF ?= signoff
 
-.PHONY: views test signoff crosscheck clean
+.PHONY: views test signoff crosscheck devices study clean
 
 # ---- views of every signed-off cell
 views:
@@ -26,6 +26,13 @@ signoff: views
 # ---- butterfly SNM against the noise-source method, tt, schematic
 crosscheck: views
 	bash benches/snm_crosscheck.sh
+
+# ---- device table for the sizing checker, and the sizing study
+devices: views
+	bash benches/devices_table.sh
+
+study: views
+	bash benches/sizing_study.sh
 
 clean:
 	rm -rf build

@@ -10,5 +10,6 @@ pub mod geom;
 pub mod ncurve;
 pub mod post;
 pub mod retention;
+pub mod sizing;
 pub mod tech;
 pub mod writetrip;

@@ -2,7 +2,7 @@
 // main.rs -- the sirlay command
 // ============================================================================
 
-use sirlay::{cellarea, cells, emit, ncurve, post, retention, writetrip};
+use sirlay::{cellarea, cells, emit, ncurve, post, retention, sizing, writetrip};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -13,7 +13,8 @@ usage: sirlay build [--out DIR]     write GDS, LEF and SPICE of every signed-off
        sirlay write-trip ...        print write_margin_mv from a write-trip run
        sirlay retention ...         print drv_mv from a retention search
        sirlay ncurve ...            print the N-curve margins
-       sirlay cellarea [LEF]        print bitcell_um2 from the LEF of cell6t";
+       sirlay cellarea [LEF]        print bitcell_um2 from the LEF of cell6t
+       sirlay sizing [TABLE]        print the eq. 1 and eq. 2 bounds and margins per corner";
 
 fn build(args: &[String]) -> Result<(), String> {
     let out = match args {
@@ -49,6 +50,7 @@ fn main() -> ExitCode {
         Some("retention") => retention::main(&args[1..]),
         Some("ncurve") => ncurve::main(&args[1..]),
         Some("cellarea") => cellarea::main(&args[1..]),
+        Some("sizing") => sizing::main(&args[1..]),
         _ => Err(USAGE.to_string()),
     };
     match result {

@@ -139,7 +139,8 @@ impl Cell6t {
             step_y,
             node_row_y,
             bl_x: nmos_inner - self.access.width / 2,
-            vss_x: 600,
+            // one met2 pitch outside the bit line, so it clears it for any pull-down width
+            vss_x: nmos_inner - self.access.width / 2 - 260 - tech::MET2_SPACE.nm,
             vdd_x: pmos_left + self.pullup.width / 2,
             gate_contact,
         }
@@ -236,8 +237,10 @@ impl Cell6t {
         add(Layer::Li, Rect::new(vss_x0, -half - li_end, last(&vss_cols), half + li_end));
         // VDD
         add(Layer::Li, Rect::new(first(&vdd_cols), -half - li_end, last(&vdd_cols), half + li_end));
-        // bit line
-        add(Layer::Li, Rect::new(first(&bl_cols), top - half - li_end, last(&bl_cols), top + half + li_end));
+        // bit line; the bar already has its li.5 ends in y, so it may stop short of the word-line
+        // contact, which it reaches when the access device is the wider one
+        let bl_li_x0 = first(&bl_cols).max(half + li_end + tech::LI_SPACE.nm);
+        add(Layer::Li, Rect::new(bl_li_x0, top - half - li_end, last(&bl_cols), top + half + li_end));
         // node q: NMOS drain to PMOS drain to the gate contact of N2 and P6
         let contact_q = Rect::new(gcx, gcy, gcx + size, gcy + size);
         add(Layer::Li, Rect::new(first(&node_cols), f.node_row_y, contact_q.x1, f.node_row_y + size));

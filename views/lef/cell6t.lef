@@ -19,16 +19,16 @@ MACRO cell6t
             RECT 2.95 0.345 3.12 0.8 ;
             RECT 3.47 0.105 3.64 0.56 ;
         LAYER met1 ;
-            RECT 0.44 0 0.76 0.13 ;
-            RECT 5.83 0.775 6.15 0.905 ;
+            RECT 0.715 0 1.035 0.13 ;
+            RECT 5.555 0.775 5.875 0.905 ;
             RECT 2.345 0 2.665 0.13 ;
             RECT 3.925 0.775 4.245 0.905 ;
             RECT 1.115 0.775 1.435 0.905 ;
             RECT 5.155 0 5.475 0.13 ;
             RECT 0 0.335 6.59 0.57 ;
         LAYER met2 ;
-            RECT 0.47 0 0.73 0.905 ;
-            RECT 5.86 0 6.12 0.905 ;
+            RECT 0.745 0 1.005 0.905 ;
+            RECT 5.585 0 5.845 0.905 ;
             RECT 2.375 0 2.635 0.905 ;
             RECT 3.955 0 4.215 0.905 ;
             RECT 1.145 0 1.405 0.905 ;

@@ -41,7 +41,7 @@ MACRO cell6t_tile
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.625 1.97 6.335 2.23 ;
+                RECT 0.9 1.97 6.06 2.23 ;
         END
     END vss
     OBS
@@ -66,19 +66,19 @@ MACRO cell6t_tile
         LAYER met1 ;
             RECT 3.075 1.065 3.365 1.355 ;
             RECT 3.595 0.2 3.885 0.49 ;
-            RECT 0.625 0.195 0.945 0.455 ;
-            RECT 6.015 1.1 6.335 1.36 ;
+            RECT 0.9 0.195 1.22 0.455 ;
+            RECT 5.74 1.1 6.06 1.36 ;
             RECT 2.53 0.195 2.85 0.455 ;
             RECT 4.11 1.1 4.43 1.36 ;
             RECT 1.3 1.1 1.62 1.36 ;
             RECT 5.34 0.195 5.66 0.455 ;
         LAYER met2 ;
-            RECT 0.655 0.165 0.915 1.39 ;
-            RECT 6.045 0.165 6.305 1.39 ;
+            RECT 0.93 0.165 1.19 1.39 ;
+            RECT 5.77 0.165 6.03 1.39 ;
             RECT 2.56 0.165 2.82 1.39 ;
             RECT 4.14 0.165 4.4 1.39 ;
-            RECT 0.655 1.23 0.915 2.26 ;
-            RECT 6.045 1.23 6.305 2.26 ;
+            RECT 0.93 1.23 1.19 2.26 ;
+            RECT 5.77 1.23 6.03 2.26 ;
             RECT 2.56 1.23 2.82 2.67 ;
             RECT 4.14 1.23 4.4 2.67 ;
     END
