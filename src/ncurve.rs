@@ -2,9 +2,8 @@
 // ncurve.rs -- N-curve noise and write margins
 // ============================================================================
 
-use crate::post::millivolts;
+use crate::post::{millivolts, parse_table, read_table, Columns, Header, Names, Scale, Width};
 use std::ffi::OsString;
-use std::fs;
 use std::path::Path;
 
 const USAGE: &str = "usage: sirlay ncurve [--dir DIR]   (default DIR: $SIGNOFF_DIR)";
@@ -16,6 +15,13 @@ const RANGE_MATCH: f64 = 1e-3;
 
 /// Name of the current column that the deck writes after the sweep.
 const CURRENT_COLUMN: &str = "i_in";
+
+const CURVE: Columns = Columns {
+    width:      Width::AtLeast(2),
+    names:      Names::Optional,
+    rising:     Some(Scale { quantity: "voltage", unit: "V" }),
+    min_points: MIN_POINTS,
+};
 
 // ----------------------------------------------------------------------------
 // Curve files
@@ -29,71 +35,25 @@ pub struct Curve {
     pub current: Vec<f64>,
 }
 
-/// Reads an ngspice `wrdata` table of the N-curve bench.
 pub fn read_curve(path: &Path) -> Result<Curve, String> {
-    let text = fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    parse_curve(&path.display().to_string(), &text)
+    read_table(path, parse_curve)
 }
 
 /// Parses a table whose current rises and falls, which post::parse_sweep would reject.
 pub fn parse_curve(name: &str, text: &str) -> Result<Curve, String> {
-    if text.trim().is_empty() {
-        return Err(format!("{name}: file is empty"));
-    }
-
-    let mut curve = Curve::default();
-    let mut first = true;
-    let mut previous_line = 0;
-    for (index, line) in text.lines().enumerate() {
-        let number = index + 1;
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        if fields.is_empty() {
-            continue;
-        }
-        let header = first && fields.iter().all(|field| field.parse::<f64>().is_err());
-        first = false;
-        if header {
-            match fields.get(1) {
-                Some(&column) if column == CURRENT_COLUMN => continue,
-                Some(column) => {
-                    return Err(format!("{name}:{number}: second column is `{column}`, expected `{CURRENT_COLUMN}`"))
-                }
-                None => return Err(format!("{name}:{number}: header names one column, expected `{CURRENT_COLUMN}` second")),
-            }
-        }
-
-        if fields.len() < 2 {
-            return Err(format!("{name}:{number}: expected two columns, found `{}`", line.trim()));
-        }
-        let voltage = number_at(name, number, fields[0])?;
-        let current = number_at(name, number, fields[1])?;
-        if let Some(&last) = curve.voltage.last() {
-            if voltage <= last {
-                return Err(format!(
-                    "{name}:{number}: voltage {voltage} V does not rise above {last} V of line {previous_line}"
-                ));
-            }
-        }
-        curve.voltage.push(voltage);
-        curve.current.push(current);
-        previous_line = number;
-    }
-
-    match curve.voltage.len() {
-        0 => Err(format!("{name}: header line only, no data")),
-        count if count < MIN_POINTS => Err(format!("{name}: {count} points, at least {MIN_POINTS} are needed")),
-        _ => Ok(curve),
-    }
-}
-
-fn number_at(name: &str, number: usize, field: &str) -> Result<f64, String> {
-    let value: f64 = field
-        .parse()
-        .map_err(|_| format!("{name}:{number}: `{field}` is not a number"))?;
-    if !value.is_finite() {
-        return Err(format!("{name}:{number}: `{field}` is not a finite number"));
-    }
-    Ok(value)
+    let check_header = |header: &Header| match header.names.get(1) {
+        Some(column) if column == CURRENT_COLUMN => Ok(()),
+        Some(column) => Err(format!(
+            "{name}:{}: second column is `{column}`, expected `{CURRENT_COLUMN}`",
+            header.line
+        )),
+        None => Err(format!(
+            "{name}:{}: header names one column, expected `{CURRENT_COLUMN}` second",
+            header.line
+        )),
+    };
+    let table = parse_table(name, text, &CURVE, check_header, |_, _| Ok(()))?;
+    Ok(Curve { voltage: table.column(0), current: table.column(1) })
 }
 
 // ----------------------------------------------------------------------------
@@ -319,6 +279,7 @@ pub fn microamps(amperes: f64) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::fs;
     use std::path::PathBuf;
 
     const VDD: f64 = 1.8;
@@ -637,7 +598,7 @@ mod tests {
             (&garbled, "ncurve_q.dat:2: `abc` is not a number"),
             (&falling, "ncurve_q.dat:13: voltage 0.5 V does not rise above"),
             (&infinite, "ncurve_q.dat:13: `nan` is not a finite number"),
-            (&one_column, "ncurve_q.dat:13: expected two columns"),
+            (&one_column, "ncurve_q.dat:13: expected at least 2 columns, found 1"),
             (&wrong_header, "ncurve_q.dat:1: second column is `v(xdut.qb)`, expected `i_in`"),
             (&short_header, "ncurve_q.dat:1: header names one column"),
             (&rows(9), "ncurve_q.dat: 9 points, at least 10 are needed"),

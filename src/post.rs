@@ -17,8 +17,164 @@ const RANGE_MATCH: f64 = 1e-3;
 const TOUCH: f64 = 1e-6;
 
 // ----------------------------------------------------------------------------
+// wrdata tables
+// ----------------------------------------------------------------------------
+
+/// Fields a data line must carry. Only the first `count` are read from a line that may carry more.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Width {
+    Exactly(usize),
+    AtLeast(usize),
+}
+
+/// Whether the first line must be a header of vector names or may be left out.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Names {
+    Optional,
+    Required,
+}
+
+/// Name and unit of a first column that must rise strictly from line to line.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Scale {
+    pub quantity: &'static str,
+    pub unit: &'static str,
+}
+
+/// Layout of one kind of table.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Columns {
+    pub width: Width,
+    pub names: Names,
+    pub rising: Option<Scale>,
+    pub min_points: usize,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Header {
+    pub line: usize,
+    pub names: Vec<String>,
+}
+
+/// One data line: its line number in the file and its values.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Row {
+    pub line: usize,
+    pub values: Vec<f64>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Table {
+    pub header: Option<Header>,
+    pub rows: Vec<Row>,
+}
+
+impl Table {
+    pub fn column(&self, index: usize) -> Vec<f64> {
+        self.rows.iter().map(|row| row.values[index]).collect()
+    }
+}
+
+/// Reads a table file and hands its text to `parse` under the file's own name.
+pub fn read_table<T>(path: &Path, parse: impl FnOnce(&str, &str) -> Result<T, String>) -> Result<T, String> {
+    let text = fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    parse(&path.display().to_string(), &text)
+}
+
+/// Parses an ngspice `wrdata` table (single scale) laid out as `columns`.
+///
+/// The caller's own checks run in file order with the shared ones, so the first problem in the
+/// file is the one reported: `check_header` on the header line, and `check_row` on every data
+/// line after its numbers and rising first column have passed, with the data line before it.
+pub fn parse_table(
+    name: &str,
+    text: &str,
+    columns: &Columns,
+    check_header: impl FnOnce(&Header) -> Result<(), String>,
+    mut check_row: impl FnMut(&Row, Option<&Row>) -> Result<(), String>,
+) -> Result<Table, String> {
+    let mut lines = text
+        .lines()
+        .enumerate()
+        .map(|(index, line)| (index + 1, line.split_whitespace().collect::<Vec<&str>>()))
+        .filter(|(_, fields)| !fields.is_empty())
+        .peekable();
+    if lines.peek().is_none() {
+        return Err(format!("{name}: file is empty"));
+    }
+
+    // Header line
+    let header = lines
+        .next_if(|(_, fields)| {
+            columns.names == Names::Required || fields.iter().all(|field| field.parse::<f64>().is_err())
+        })
+        .map(|(line, fields)| Header { line, names: fields.into_iter().map(str::to_string).collect() });
+    if let Some(header) = &header {
+        check_header(header)?;
+    }
+
+    // Data lines
+    let mut rows: Vec<Row> = Vec::new();
+    for (line, fields) in lines {
+        let count = match columns.width {
+            Width::Exactly(count) if fields.len() != count => {
+                return Err(format!("{name}:{line}: expected {count} columns, found {}", fields.len()));
+            }
+            Width::AtLeast(count) if fields.len() < count => {
+                return Err(format!("{name}:{line}: expected at least {count} columns, found {}", fields.len()));
+            }
+            Width::Exactly(count) | Width::AtLeast(count) => count,
+        };
+        let values = fields[..count]
+            .iter()
+            .map(|field| finite(name, line, field))
+            .collect::<Result<Vec<f64>, String>>()?;
+        let row = Row { line, values };
+
+        let previous = rows.last();
+        if let (Some(scale), Some(previous)) = (columns.rising, previous) {
+            let (value, last) = (row.values[0], previous.values[0]);
+            if value <= last {
+                let Scale { quantity, unit } = scale;
+                return Err(format!(
+                    "{name}:{line}: {quantity} {value} {unit} does not rise above {last} {unit} of line {}",
+                    previous.line
+                ));
+            }
+        }
+        check_row(&row, previous)?;
+        rows.push(row);
+    }
+
+    match rows.len() {
+        0 => Err(format!("{name}: header line only, no data")),
+        count if count < columns.min_points => {
+            Err(format!("{name}: {count} points, at least {} are needed", columns.min_points))
+        }
+        _ => Ok(Table { header, rows }),
+    }
+}
+
+fn finite(name: &str, line: usize, field: &str) -> Result<f64, String> {
+    let value: f64 = field
+        .parse()
+        .map_err(|_| format!("{name}:{line}: `{field}` is not a number"))?;
+    if !value.is_finite() {
+        return Err(format!("{name}:{line}: `{field}` is not a finite number"));
+    }
+    Ok(value)
+}
+
+// ----------------------------------------------------------------------------
 // Sweep files
 // ----------------------------------------------------------------------------
+
+const SWEEP: Columns = Columns {
+    width:      Width::AtLeast(2),
+    names:      Names::Optional,
+    rising:     Some(Scale { quantity: "swept voltage", unit: "V" }),
+    min_points: MIN_POINTS,
+};
 
 /// One DC transfer curve: the swept node voltage and the recorded one, in volts.
 #[derive(Clone, Debug, Default, PartialEq)]
@@ -27,74 +183,30 @@ pub struct Sweep {
     pub recorded: Vec<f64>,
 }
 
-/// Reads an ngspice `wrdata` table (single scale, optional header of vector names).
 pub fn read_sweep(path: &Path) -> Result<Sweep, String> {
-    let text = fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    parse_sweep(&path.display().to_string(), &text)
+    read_table(path, parse_sweep)
 }
 
+/// Parses a sweep table, swept voltage first and recorded voltage second.
 pub fn parse_sweep(name: &str, text: &str) -> Result<Sweep, String> {
-    if text.trim().is_empty() {
-        return Err(format!("{name}: file is empty"));
-    }
-
-    let mut sweep = Sweep::default();
-    let mut first = true;
-    let mut previous_line = 0;
-    for (index, line) in text.lines().enumerate() {
-        let number = index + 1;
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        if fields.is_empty() {
-            continue;
-        }
-        let header = first && fields.iter().all(|field| field.parse::<f64>().is_err());
-        first = false;
-        if header {
-            continue;
-        }
-
-        if fields.len() < 2 {
-            return Err(format!("{name}:{number}: expected two columns, found `{}`", line.trim()));
-        }
-        let swept = volts(name, number, fields[0])?;
-        let recorded = volts(name, number, fields[1])?;
+    let table = parse_table(name, text, &SWEEP, |_| Ok(()), |row, previous| {
+        let Some(previous) = previous else {
+            return Ok(());
+        };
+        let (swept, recorded) = (row.values[0], row.values[1]);
+        let (last_swept, last_recorded) = (previous.values[0], previous.values[1]);
 
         // A transfer curve must fall, so the recorded node may never gain as much as the sweep.
-        if let (Some(&last_swept), Some(&last_recorded)) = (sweep.swept.last(), sweep.recorded.last()) {
-            if swept <= last_swept {
-                return Err(format!(
-                    "{name}:{number}: swept voltage {swept} V does not rise above {last_swept} V of line {previous_line}"
-                ));
-            }
-            if recorded - last_recorded >= swept - last_swept {
-                return Err(format!(
-                    "{name}:{number}: recorded voltage rises from {last_recorded} V to {recorded} V, \
-                     as fast as the sweep, so this is not an inverter transfer curve"
-                ));
-            }
+        if recorded - last_recorded >= swept - last_swept {
+            return Err(format!(
+                "{name}:{}: recorded voltage rises from {last_recorded} V to {recorded} V, \
+                 as fast as the sweep, so this is not an inverter transfer curve",
+                row.line
+            ));
         }
-        sweep.swept.push(swept);
-        sweep.recorded.push(recorded);
-        previous_line = number;
-    }
-
-    match sweep.swept.len() {
-        0 => Err(format!("{name}: header line only, no data")),
-        count if count < MIN_POINTS => {
-            Err(format!("{name}: {count} points, at least {MIN_POINTS} are needed"))
-        }
-        _ => Ok(sweep),
-    }
-}
-
-fn volts(name: &str, number: usize, field: &str) -> Result<f64, String> {
-    let value: f64 = field
-        .parse()
-        .map_err(|_| format!("{name}:{number}: `{field}` is not a number"))?;
-    if !value.is_finite() {
-        return Err(format!("{name}:{number}: `{field}` is not a finite voltage"));
-    }
-    Ok(value)
+        Ok(())
+    })?;
+    Ok(Sweep { swept: table.column(0), recorded: table.column(1) })
 }
 
 // ----------------------------------------------------------------------------
@@ -552,14 +664,101 @@ mod tests {
             (&garbled, "hold_fwd.dat:2: `abc` is not a number"),
             (&falling, "hold_fwd.dat:13: swept voltage 0.5 V does not rise above"),
             (&rising, "hold_fwd.dat:13: recorded voltage rises"),
-            (&infinite, "hold_fwd.dat:13: `inf` is not a finite voltage"),
-            (&one_column, "hold_fwd.dat:13: expected two columns"),
+            (&infinite, "hold_fwd.dat:13: `inf` is not a finite number"),
+            (&one_column, "hold_fwd.dat:13: expected at least 2 columns, found 1"),
             (&table(9), "hold_fwd.dat: 9 points, at least 10 are needed"),
         ];
         for (text, expected) in cases {
             let error = parse_sweep("hold_fwd.dat", text).unwrap_err();
             assert!(error.starts_with(expected), "`{error}` should start with `{expected}`");
         }
+    }
+
+    // ------------------------------------------------------------------------
+    // Shared table reader
+    // ------------------------------------------------------------------------
+
+    const PLAIN: Columns = Columns {
+        width:      Width::Exactly(3),
+        names:      Names::Optional,
+        rising:     Some(Scale { quantity: "time", unit: "s" }),
+        min_points: 3,
+    };
+
+    fn plain(text: &str) -> Result<Table, String> {
+        parse_table("run.dat", text, &PLAIN, |_| Ok(()), |_, _| Ok(()))
+    }
+
+    #[test]
+    fn reads_a_good_table() {
+        let text = "\n time  v(a)  v(b)\n 0 1.8 0\n\n 1e-9 1.7e0 0.1\n 2e-9 -1.6 2E-1\n";
+        let table = plain(text).unwrap();
+        assert_eq!(table.header, Some(Header { line: 2, names: vec!["time".into(), "v(a)".into(), "v(b)".into()] }));
+        assert_eq!(table.rows.iter().map(|row| row.line).collect::<Vec<_>>(), [3, 5, 6]);
+        assert_eq!(table.rows[2].values, [2e-9, -1.6, 0.2]);
+        assert_eq!(table.column(1), [1.8, 1.7, -1.6]);
+
+        let bare = plain("0 1 2\n1 1 2\n2 1 2\n").unwrap();
+        assert_eq!(bare.header, None);
+        assert_eq!(bare.rows[0].line, 1);
+    }
+
+    #[test]
+    fn table_faults_are_rejected() {
+        let cases = [
+            ("", "run.dat: file is empty"),
+            (" \n\t\n", "run.dat: file is empty"),
+            ("time v(a) v(b)\n", "run.dat: header line only, no data"),
+            ("time v(a) v(b)\n0 1 2\n1 1,5 2\n", "run.dat:3: `1,5` is not a number"),
+            ("0 1 2\n1 NaN 2\n", "run.dat:2: `NaN` is not a finite number"),
+            ("0 1 2\n1 1 2\n-inf 1 2\n", "run.dat:3: `-inf` is not a finite number"),
+            ("0 1 2\n2 1 2\n1 1 2\n", "run.dat:3: time 1 s does not rise above 2 s of line 2"),
+            ("0 1 2\n0 1 2\n", "run.dat:2: time 0 s does not rise above 0 s of line 1"),
+            ("0 1 2\n1 1\n", "run.dat:2: expected 3 columns, found 2"),
+            ("0 1 2\n1 1 2 3\n", "run.dat:2: expected 3 columns, found 4"),
+            ("t a b\n0 1 2\n1 1 2\n", "run.dat: 2 points, at least 3 are needed"),
+        ];
+        for (text, expected) in cases {
+            let error = plain(text).unwrap_err();
+            assert_eq!(error, expected);
+        }
+    }
+
+    #[test]
+    fn layout_options() {
+        // Extra fields past a minimum width are not read, and a falling first column is allowed
+        let loose = Columns { width: Width::AtLeast(2), names: Names::Optional, rising: None, min_points: 2 };
+        let table = parse_table("run.dat", "3 1 x\n2 1 x y\n", &loose, |_| Ok(()), |_, _| Ok(())).unwrap();
+        assert_eq!(table.column(0), [3.0, 2.0]);
+        let error = parse_table("run.dat", "3 1\n2\n", &loose, |_| Ok(()), |_, _| Ok(())).unwrap_err();
+        assert_eq!(error, "run.dat:2: expected at least 2 columns, found 1");
+
+        // A required header is the first line, numbers or not
+        let named = Columns { names: Names::Required, ..loose };
+        let table = parse_table("run.dat", "1 2\n3 4\n5 6\n", &named, |_| Ok(()), |_, _| Ok(())).unwrap();
+        assert_eq!(table.header.unwrap().names, ["1", "2"]);
+        assert_eq!(table.rows.len(), 2);
+    }
+
+    #[test]
+    fn caller_checks_run_in_file_order() {
+        let refuse_header = |header: &Header| Err(format!("header on line {}", header.line));
+        let error = parse_table("run.dat", "a b c\n", &PLAIN, refuse_header, |_, _| Ok(())).unwrap_err();
+        assert_eq!(error, "header on line 1");
+
+        // The second data line fails its own check before the garbled third is read
+        let text = "0 1 2\n1 5 2\n2 x 2\n";
+        let mut seen = Vec::new();
+        let error = parse_table("run.dat", text, &PLAIN, |_| Ok(()), |row, previous| {
+            seen.push((row.line, previous.map(|row| row.line)));
+            match previous {
+                Some(previous) if row.values[1] > previous.values[1] => Err(format!("line {} rises", row.line)),
+                _ => Ok(()),
+            }
+        })
+        .unwrap_err();
+        assert_eq!(error, "line 2 rises");
+        assert_eq!(seen, [(1, None), (2, Some(1))]);
     }
 
     #[test]

@@ -2,8 +2,8 @@
 // retention.rs -- data retention voltage search
 // ============================================================================
 
+use crate::post::{parse_table, read_table, Columns, Header, Names, Row, Width};
 use std::ffi::OsString;
-use std::fs;
 use std::path::Path;
 
 const USAGE: &str = "usage: sirlay retention [--dir DIR]   (default DIR: $SIGNOFF_DIR)";
@@ -11,6 +11,13 @@ const USAGE: &str = "usage: sirlay retention [--dir DIR]   (default DIR: $SIGNOF
 const TABLE: &str = "retention.dat";
 
 const COLUMNS: [&str; 6] = ["supply", "state", "survived", "held", "drift", "restored"];
+
+const TRIALS: Columns = Columns {
+    width:      Width::Exactly(COLUMNS.len()),
+    names:      Names::Required,
+    rising:     None,
+    min_points: 1,
+};
 
 /// Supply of every corner, in volts.
 const VDD: f64 = 1.8;
@@ -52,65 +59,58 @@ impl Trial {
 }
 
 pub fn read_trials(path: &Path) -> Result<Vec<Trial>, String> {
-    let text = fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    parse_trials(&path.display().to_string(), &text)
+    read_table(path, parse_trials)
 }
 
 pub fn parse_trials(name: &str, text: &str) -> Result<Vec<Trial>, String> {
-    let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty());
-    let Some((index, header)) = lines.next() else {
-        return Err(format!("{name}: file is empty"));
+    let check_header = |header: &Header| {
+        if header.names.iter().map(|column| column.to_lowercase()).eq(COLUMNS) {
+            return Ok(());
+        }
+        Err(format!(
+            "{name}:{}: expected the header `{}`, found `{}`",
+            header.line,
+            COLUMNS.join(" "),
+            header.names.join(" ")
+        ))
     };
-    let names: Vec<String> = header.split_whitespace().map(str::to_lowercase).collect();
-    if names != COLUMNS {
-        return Err(format!("{name}:{}: expected the header `{}`, found `{}`", index + 1, COLUMNS.join(" "), header.trim()));
-    }
-
     let mut trials = Vec::new();
-    for (index, line) in lines {
-        let number = index + 1;
-        let fields: Vec<&str> = line.split_whitespace().collect();
-        if fields.len() != COLUMNS.len() {
-            return Err(format!("{name}:{number}: expected {} columns, found {}", COLUMNS.len(), fields.len()));
-        }
-        let mut values = [0.0; 6];
-        for (value, (field, column)) in values.iter_mut().zip(fields.iter().zip(COLUMNS)) {
-            *value = field
-                .parse::<f64>()
-                .ok()
-                .filter(|v| v.is_finite())
-                .ok_or_else(|| format!("{name}:{number}: {column} `{field}` is not a finite number"))?;
-        }
-        let [supply, state, survived, held, drift, restored] = values;
-        if !(supply > 0.0 && supply <= VDD + SLACK) {
-            return Err(format!("{name}:{number}: supply {supply} V is outside 0 to {VDD} V"));
-        }
-        let flag = |column: &str, value: f64| match value {
-            v if v == 1.0 => Ok(true),
-            v if v == 0.0 => Ok(false),
-            _ => Err(format!("{name}:{number}: {column} is {value}, not 0 or 1")),
-        };
-        let trial = Trial {
-            line: number,
-            supply,
-            q_high: flag("state", state)?,
-            survived: flag("survived", survived)?,
-            held,
-            drift,
-            restored,
-        };
-        if trial.survived != trial.holds() {
-            return Err(format!(
-                "{name}:{number}: survived is {survived} but held {held} V, drift {drift} V and restored {restored} V say {}",
-                u8::from(trial.holds())
-            ));
-        }
-        trials.push(trial);
-    }
-    if trials.is_empty() {
-        return Err(format!("{name}: header line only, no trials"));
-    }
+    parse_table(name, text, &TRIALS, check_header, |row, _| {
+        trials.push(trial(name, row)?);
+        Ok(())
+    })?;
     Ok(trials)
+}
+
+fn trial(name: &str, row: &Row) -> Result<Trial, String> {
+    let number = row.line;
+    let values = &row.values;
+    let (supply, state, survived) = (values[0], values[1], values[2]);
+    let (held, drift, restored) = (values[3], values[4], values[5]);
+    if !(supply > 0.0 && supply <= VDD + SLACK) {
+        return Err(format!("{name}:{number}: supply {supply} V is outside 0 to {VDD} V"));
+    }
+    let flag = |column: &str, value: f64| match value {
+        v if v == 1.0 => Ok(true),
+        v if v == 0.0 => Ok(false),
+        _ => Err(format!("{name}:{number}: {column} is {value}, not 0 or 1")),
+    };
+    let trial = Trial {
+        line: number,
+        supply,
+        q_high: flag("state", state)?,
+        survived: flag("survived", survived)?,
+        held,
+        drift,
+        restored,
+    };
+    if trial.survived != trial.holds() {
+        return Err(format!(
+            "{name}:{number}: survived is {survived} but held {held} V, drift {drift} V and restored {restored} V say {}",
+            u8::from(trial.holds())
+        ));
+    }
+    Ok(trial)
 }
 
 // ----------------------------------------------------------------------------
@@ -232,6 +232,7 @@ pub fn report(args: &[String], signoff_dir: Option<OsString>) -> Result<(String,
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::fs;
     use std::path::PathBuf;
     use crate::post;
 
@@ -452,8 +453,8 @@ mod tests {
             (good.clone(), "retention.dat:1: expected the header"),
             (" supply state survived held restored drift\n".to_string() + &good, "retention.dat:1: expected the header"),
             (format!("{HEADER}{good} 0.2 1 0 0.1 0\n"), "retention.dat:3: expected 6 columns, found 5"),
-            (format!("{HEADER} 0.2 1 0 abc 0 1.8\n"), "retention.dat:2: held `abc` is not a finite number"),
-            (format!("{HEADER} 0.2 1 0 0.1 nan 1.8\n"), "retention.dat:2: drift `nan` is not a finite number"),
+            (format!("{HEADER} 0.2 1 0 abc 0 1.8\n"), "retention.dat:2: `abc` is not a number"),
+            (format!("{HEADER} 0.2 1 0 0.1 nan 1.8\n"), "retention.dat:2: `nan` is not a finite number"),
             (format!("{HEADER} 0.2 2 0 0 0 0\n"), "retention.dat:2: state is 2, not 0 or 1"),
             (format!("{HEADER} 0.2 1 0.5 0 0 0\n"), "retention.dat:2: survived is 0.5, not 0 or 1"),
             (format!("{HEADER} 0 1 0 0 0 0\n"), "retention.dat:2: supply 0 V is outside"),

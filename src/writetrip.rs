@@ -2,9 +2,8 @@
 // writetrip.rs -- write margin from a word-line ramp
 // ============================================================================
 
-use crate::post::millivolts;
+use crate::post::{millivolts, parse_table, read_table, Columns, Header, Names, Row, Scale, Width};
 use std::ffi::OsString;
-use std::fs;
 use std::path::Path;
 
 const USAGE: &str = "usage: sirlay write-trip [--dir DIR]   (default DIR: $SIGNOFF_DIR)";
@@ -12,6 +11,13 @@ const USAGE: &str = "usage: sirlay write-trip [--dir DIR]   (default DIR: $SIGNO
 const COLUMNS: [&str; 5] = ["time", "v(wl)", "v(xdut.q)", "v(xdut.qb)", "v(vdd)"];
 
 const MIN_POINTS: usize = 10;
+
+const RAMP: Columns = Columns {
+    width:      Width::Exactly(COLUMNS.len()),
+    names:      Names::Required,
+    rising:     Some(Scale { quantity: "time", unit: "s" }),
+    min_points: MIN_POINTS,
+};
 
 /// Largest gap allowed between the word line and 0 V at the start of the ramp, or VDD at its end.
 const RAMP_ENDS: f64 = 1e-3;
@@ -30,78 +36,38 @@ pub struct Ramp {
     pub supply: Vec<f64>,
 }
 
-/// Reads an ngspice `wrdata` table of `COLUMNS`, single scale, with its header of vector names.
 pub fn read_ramp(path: &Path) -> Result<Ramp, String> {
-    let text = fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    parse_ramp(&path.display().to_string(), &text)
+    read_table(path, parse_ramp)
 }
 
+/// Parses a ramp table of `COLUMNS`, headed by their names.
 pub fn parse_ramp(name: &str, text: &str) -> Result<Ramp, String> {
-    let mut lines = text
-        .lines()
-        .enumerate()
-        .map(|(index, line)| (index + 1, line.split_whitespace().collect::<Vec<&str>>()))
-        .filter(|(_, fields)| !fields.is_empty());
-
-    let Some((number, header)) = lines.next() else {
-        return Err(format!("{name}: file is empty"));
-    };
-    if header != COLUMNS {
-        return Err(format!(
-            "{name}:{number}: expected the header `{}`, found `{}`",
+    let check_header = |header: &Header| {
+        if header.names == COLUMNS {
+            return Ok(());
+        }
+        Err(format!(
+            "{name}:{}: expected the header `{}`, found `{}`",
+            header.line,
             COLUMNS.join(" "),
-            header.join(" ")
-        ));
-    }
-
-    let mut ramp = Ramp::default();
-    let mut previous_line = number;
-    for (number, fields) in lines {
-        if fields.len() != COLUMNS.len() {
-            return Err(format!(
-                "{name}:{number}: expected {} columns, found {}",
-                COLUMNS.len(),
-                fields.len()
-            ));
-        }
-        let mut values = [0.0f64; 5];
-        for (value, field) in values.iter_mut().zip(&fields) {
-            *value = field
-                .parse()
-                .map_err(|_| format!("{name}:{number}: `{field}` is not a number"))?;
-            if !value.is_finite() {
-                return Err(format!("{name}:{number}: `{field}` is not finite"));
-            }
-        }
-        let [time, word_line, q, qb, supply] = values;
-
-        if let (Some(&last_time), Some(&last_word_line)) = (ramp.time.last(), ramp.word_line.last()) {
-            if time <= last_time {
-                return Err(format!(
-                    "{name}:{number}: time {time} s does not rise above {last_time} s of line {previous_line}"
-                ));
-            }
-            if word_line < last_word_line {
-                return Err(format!(
-                    "{name}:{number}: word line falls from {last_word_line} V to {word_line} V"
-                ));
-            }
-        }
-        ramp.time.push(time);
-        ramp.word_line.push(word_line);
-        ramp.q.push(q);
-        ramp.qb.push(qb);
-        ramp.supply.push(supply);
-        previous_line = number;
-    }
-
-    match ramp.time.len() {
-        0 => Err(format!("{name}: header line only, no data")),
-        count if count < MIN_POINTS => {
-            Err(format!("{name}: {count} points, at least {MIN_POINTS} are needed"))
-        }
-        _ => Ok(ramp),
-    }
+            header.names.join(" ")
+        ))
+    };
+    let check_row = |row: &Row, previous: Option<&Row>| match previous {
+        Some(previous) if row.values[1] < previous.values[1] => Err(format!(
+            "{name}:{}: word line falls from {} V to {} V",
+            row.line, previous.values[1], row.values[1]
+        )),
+        _ => Ok(()),
+    };
+    let table = parse_table(name, text, &RAMP, check_header, check_row)?;
+    Ok(Ramp {
+        time: table.column(0),
+        word_line: table.column(1),
+        q: table.column(2),
+        qb: table.column(3),
+        supply: table.column(4),
+    })
 }
 
 // ----------------------------------------------------------------------------
@@ -226,6 +192,7 @@ fn trip_in(dir: &Path, stored: Stored) -> Result<Trip, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::fs;
     use std::path::PathBuf;
 
     const VDD: f64 = 1.8;
@@ -412,7 +379,7 @@ mod tests {
             (table(12)[HEADER.len()..].to_string(), "write_q1.dat:1: expected the header"),
             (reordered, "write_q1.dat:1: expected the header `time v(wl) v(xdut.q) v(xdut.qb) v(vdd)`"),
             (with(12, "1e-6 0.1 abc 0.2 1.8"), "write_q1.dat:14: `abc` is not a number"),
-            (with(12, "1e-6 0.1 1.7 inf 1.8"), "write_q1.dat:14: `inf` is not finite"),
+            (with(12, "1e-6 0.1 1.7 inf 1.8"), "write_q1.dat:14: `inf` is not a finite number"),
             (with(12, "1e-6 0.1 1.7 0.1"), "write_q1.dat:14: expected 5 columns, found 4"),
             (with(12, "1e-9 0.2 1.7 0.1 1.8"), "write_q1.dat:14: time 0.000000001 s does not rise above"),
             (with(12, "1e-6 0.01 1.7 0.1 1.8"), "write_q1.dat:14: word line falls from"),
