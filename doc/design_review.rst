@@ -54,9 +54,12 @@ first.
        is drawn with pull-down 1.50/0.15, access 1.00/0.15 and pull-up
        0.42/0.15 um (cell ratio 1.5), so the fault (cell ratio 0.42) lies
        below eq. 1 at sf_hot and ff_hot.
-     - Drawn sizes in ``cell6t``. Checker unit tests on the patched sizes at
-       sf_hot and ff_hot (``sirlay:sizing:checker``) and the fault on
-       read_snm (``sirlay:fault:pulldown_below_eq1``) are pending.
+     - ``sizing::tests::pulldown_fault_breaks_eq1_where_read_snm_fails``
+       applies the patched sizes to the checker with the committed device
+       table and finds eq. 1 violated at sf_hot and ff_hot. The fault
+       ``pulldown_below_eq1`` is caught by spec:read_snm in every sign-off
+       run. At sf_cold the read SNM of the fault also fails (43.95 mV) while
+       eq. 1 holds, a listed miss (``pulldown_fault_breaks_eq1_at_sf_cold_too``).
    * - R3
      - A bank bench of 256 accesses at 10 ns over nine corners needs about
        550 CPU minutes against 480 available on 8 cores in one hour, and a
@@ -134,8 +137,10 @@ first.
      - The nets q and qb carry met1 labels in the top cell of
        ``cell6t_tile``. Each fault is tried once with ``signoff sim`` before
        its entry is added.
-     - Labels placed in ``src/cells/tile.rs``. The fault run is pending
-       (``sirlay:fault:pulldown_below_eq1``).
+     - Labels placed in ``src/cells/tile.rs``. The fault
+       ``pulldown_below_eq1`` was tried with ``signoff sim`` before its entry
+       was added, and in every sign-off run its butterfly bench reaches
+       ``xdut.q`` and reads a failing read SNM.
    * - R10
      - An offset printed as a magnitude shrinks the spread, and a signed
        offset hides a systematic mean, so a 3-sigma row alone can pass an
