@@ -13,7 +13,7 @@ design rules for a 1.8 V supply. It is tapless and drawn at array pitch.
 well taps, and it is the cell that the benches and sign-off use.
 
 Unless a figure names another run, every figure below comes from the CI run
-of commit ``0007311`` on a clean clone, which ended at 22:20 UTC on
+of commit ``c693ad9`` on a clean clone, which ended at 22:32 UTC on
 2026-12-24 (``.ci/run``, with ``signoff run signoff/sram.toml`` ending in
 ``SIGNOFF OPEN``). All corners are at 1.8 V, and every bench runs on the
 tile extracted by Magic with its wiring capacitance.
@@ -112,7 +112,7 @@ The drawn sizes are given in the following table.
      - 20.149 um2
      - sign-off run, ``cell6t_tile.area_um2``
    * - cell6t_tile, wiring capacitance
-     - 5.19 fF
+     - 5.29 fF
      - sign-off run, ``cell6t_tile.wiring_fF``
 
 The tile is clean in Magic's full DRC, including the 15 um tap distance
@@ -382,9 +382,32 @@ within 2 uV), and the source current at the two peaks with the SINM and WTI
 
 .. image:: img/cell6t_ncurve_tt.png
 
-7 Open items
+7 Sizing against eq. 1 and eq. 2
+--------------------------------
+
+``sirlay sizing`` checks the drawn sizes against eq. 1 and eq. 2 of section
+3 of the partitioning paper at every corner, with the square-law thresholds
+and transconductance parameters of ``doc/devices.csv``, which
+``benches/devices_table.sh`` writes from the device bench. Eq. 1 takes the
+lower VT,n of the pull-down and the access device. The drawn ratio
+(W/L)3/(W/L)1 is 0.667 against eq. 1 bounds from 1.97 (sf_hot) to 8.23
+(fs_cold), and (W/L)5/(W/L)3 is 0.42 against eq. 2 bounds from 2.09
+(fs_hot) to 6.20 (sf_cold), so both hold at all nine corners. The comparison
+of these bounds with simulated trip points is ``doc/sizing.rst``.
+
+The planted fault ``pulldown_below_eq1`` shrinks both pull-down devices to
+0.42/0.15 um, a cell ratio of 0.42. Its layout is clean in DRC and LVS, and
+its read SNM on the extracted tile falls to 21.82 mV at sf_hot, 43.95 mV at
+sf_cold and 79.52 mV at ff_hot (``signoff sim signoff/sram.toml butterfly``
+in a patched copy, 22:24 UTC on 2026-12-24), so spec:read_snm catches it.
+``signoff run signoff/sram.toml --only faults -v`` at 22:28 UTC reported the
+catch at 21.82 mV (sf_hot). The checker finds the patched sizes past eq. 1 at sf_hot (bound
+1.97 against 2.38) and ff_hot (2.37 against 2.38, a margin of 0.6 percent).
+At sf_cold eq. 1 still holds (bound 3.32) although the read SNM fails, which
+stays a listed miss (``sizing::tests::pulldown_fault_breaks_eq1_at_sf_cold_too``).
+
+8 Open items
 ------------
 
-The sizing checker of eq. 1 and eq. 2, its device bench and study, and the
-pull-down fault are not built yet. They stand as rows of ``signoff/pending``
-with their reasons.
+The bank, its periphery and the 8T read-port cell are not built yet. They
+stand as rows of ``signoff/pending`` with their reasons.

@@ -63,7 +63,8 @@ The steps are listed in the following table.
      - 410
 
 Inside the sign-off run of the CI run below, DRC in Magic and KLayout took
-4 s, the spec check 28 s and the planted fault 5 s on 8 cores. The spec check
+4 s, the spec check 28 s and the two planted faults 9 s on 8 cores. The
+second fault was added after the step table above was measured. The spec check
 runs the butterfly bench 49 times (nine corners and 40 mismatch samples at
 tt), and the write-trip, retention and cellarea benches at nine corners, each
 on the extracted tile. The retention search is the longest bench, about 16 s
@@ -72,7 +73,7 @@ of one core for each corner (tt, in the 8-core pass above).
 2 Whole CI run
 --------------
 
-``.ci/run`` on a clean clone of commit ``0007311`` with an empty ``HOME``
-and ``CI=true``, which ended at 22:20 UTC on 2026-12-24, took 67 s of wall
-time on 8 cores, with a peak of 407 MB, and exited with 0. The sign-off run
+``.ci/run`` on a clean clone of commit ``c693ad9`` with an empty ``HOME``
+and ``CI=true``, which ended at 22:32 UTC on 2026-12-24, took 69 s of wall
+time on 8 cores, with a peak of 409 MB, and exited with 0. The sign-off run
 ended in ``SIGNOFF OPEN``.

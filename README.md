@@ -64,11 +64,19 @@ table.
 | retention    | drv_mv | `sirlay retention` |
 | ncurve       | svnm_mv, sinm_ua, wtv_mv, wti_ua (datasheet only) | `sirlay ncurve` |
 | cellarea     | bitcell_um2 | `sirlay cellarea` (a command bench) |
+| devices      | square-law and constant-current thresholds, mu_n/mu_p (no row) | none |
 
 `benches/snm_crosscheck.sh` compares the butterfly SNM with the noise-source
 method at tt, and `write_trip_dc.sp` and `retention_snm.sp` are the second
-simulations of the write margin and retention voltage. The planted fault
-`tests/faults/bl_blb_short.patch` must fail LVS in every sign-off run.
+simulations of the write margin and retention voltage. The planted faults
+`tests/faults/bl_blb_short.patch` (must fail LVS) and
+`tests/faults/pulldown_below_eq1.patch` (must fail the read SNM row) are
+tried in every sign-off run.
+
+`sirlay sizing` checks the drawn sizes against eq. 1 and eq. 2 of section 3
+of *Low Power SRAM Design Using Block Partitioning* at every corner, from the
+device table `doc/devices.csv`. `make devices` rewrites that table and
+`make study` reruns the sizing study of `doc/sizing.rst`. Neither runs in CI.
 
 ## 4 Tools
 
