@@ -768,13 +768,21 @@ mod tests {
 
         let error = snm_report(&[], None).unwrap_err();
         assert!(error.contains("SIGNOFF_DIR") && error.contains("--dir"), "{error}");
-        let error = snm_report(&[], Some(OsString::new())).unwrap_err();
+    }
+
+    // Every post takes its run folder from here.
+    #[test]
+    fn bench_dir_arguments() {
+        let usage = "usage: sirlay post [--dir DIR]";
+        let error = bench_dir(&[], None, usage).unwrap_err();
+        assert!(error.contains("SIGNOFF_DIR") && error.contains("--dir"), "{error}");
+        let error = bench_dir(&[], Some(OsString::new()), usage).unwrap_err();
         assert!(error.contains("SIGNOFF_DIR"), "{error}");
-
-        let error = snm_report(&["--dir".to_string(), "/nonexistent/sirlay".to_string()], None).unwrap_err();
+        let error = bench_dir(&["--dir".to_string(), "/nonexistent/sirlay".to_string()], None, usage).unwrap_err();
         assert!(error.contains("/nonexistent/sirlay: no such directory"), "{error}");
-
-        let error = snm_report(&["--out".to_string()], None).unwrap_err();
-        assert!(error.starts_with("usage:"), "{error}");
+        let error = bench_dir(&["--out".to_string()], None, usage).unwrap_err();
+        assert_eq!(error, usage);
+        let here = std::env::temp_dir();
+        assert_eq!(bench_dir(&[], Some(here.clone().into_os_string()), usage).unwrap(), here);
     }
 }

@@ -406,11 +406,5 @@ mod tests {
 
         let error = report(&[], None).unwrap_err();
         assert!(error.contains("SIGNOFF_DIR") && error.contains("--dir"), "{error}");
-        let error = report(&[], Some(OsString::new())).unwrap_err();
-        assert!(error.contains("SIGNOFF_DIR"), "{error}");
-        let error = report(&["--dir".to_string(), "/nonexistent/sirlay".to_string()], None).unwrap_err();
-        assert!(error.contains("/nonexistent/sirlay: no such directory"), "{error}");
-        let error = report(&["--out".to_string()], None).unwrap_err();
-        assert!(error.starts_with("usage:"), "{error}");
     }
 }
