@@ -13,9 +13,10 @@ views:
 	$(CARGO) build --release --locked
 	$(SIRLAY) build
 
-# ---- unit tests, the SNM cross-check, then the whole sign-off run
+# ---- unit tests, the SNM cross-check, the N-curve, then the whole sign-off run
 test: views
 	$(CARGO) test --release --locked
+	python3 benches/sizing_study.py test
 	bash benches/snm_crosscheck.sh
 	$(SIGNOFF) sim signoff/sram.toml ncurve
 	$(SIGNOFF) run signoff/sram.toml
