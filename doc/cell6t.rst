@@ -51,7 +51,11 @@ following table.
      - 0.15
 
 The cell ratio (W/L of N1 over N3) is 1.5 and the pull-up ratio (P5 over N3)
-is 0.42. The ports of the tile are listed in the following table.
+is 0.42. Note that the 1.00 um access width sits exactly on the edge between
+two model bins of the kit, so a simulator may take either bin. The sizing
+study measured up to 1.13 mV of read SNM between the two (``doc/sizing.rst``,
+section 3), small against every margin above, but a later revision of the
+cell should move the width off the edge. The ports of the tile are listed in the following table.
 
 .. list-table::
    :header-rows: 1
