@@ -81,6 +81,19 @@ pub fn read_table<T>(path: &Path, parse: impl FnOnce(&str, &str) -> Result<T, St
     parse(&path.display().to_string(), &text)
 }
 
+/// Refuses a header that does not name exactly `expected`, in order; case is ignored.
+pub fn expect_names(name: &str, header: &Header, expected: &[&str]) -> Result<(), String> {
+    if header.names.iter().map(|column| column.to_lowercase()).eq(expected.iter().map(|c| c.to_lowercase())) {
+        return Ok(());
+    }
+    Err(format!(
+        "{name}:{}: expected the header `{}`, found `{}`",
+        header.line,
+        expected.join(" "),
+        header.names.join(" ")
+    ))
+}
+
 /// Parses an ngspice `wrdata` table (single scale) laid out as `columns`.
 ///
 /// The caller's own checks run in file order with the shared ones, so the first problem in the
@@ -768,6 +781,15 @@ mod tests {
 
         let error = snm_report(&[], None).unwrap_err();
         assert!(error.contains("SIGNOFF_DIR") && error.contains("--dir"), "{error}");
+    }
+
+    #[test]
+    fn header_names_in_order() {
+        let header = Header { line: 1, names: vec!["time".to_string(), "V(WL)".to_string()] };
+        expect_names("f.dat", &header, &["time", "v(wl)"]).unwrap();
+        let error = expect_names("f.dat", &header, &["v(wl)", "time"]).unwrap_err();
+        assert_eq!(error, "f.dat:1: expected the header `v(wl) time`, found `time V(WL)`");
+        assert!(expect_names("f.dat", &header, &["time"]).is_err());
     }
 
     // Every post takes its run folder from here.

@@ -63,17 +63,7 @@ pub fn read_trials(path: &Path) -> Result<Vec<Trial>, String> {
 }
 
 pub fn parse_trials(name: &str, text: &str) -> Result<Vec<Trial>, String> {
-    let check_header = |header: &Header| {
-        if header.names.iter().map(|column| column.to_lowercase()).eq(COLUMNS) {
-            return Ok(());
-        }
-        Err(format!(
-            "{name}:{}: expected the header `{}`, found `{}`",
-            header.line,
-            COLUMNS.join(" "),
-            header.names.join(" ")
-        ))
-    };
+    let check_header = |header: &Header| crate::post::expect_names(name, header, &COLUMNS);
     let mut trials = Vec::new();
     parse_table(name, text, &TRIALS, check_header, |row, _| {
         trials.push(trial(name, row)?);

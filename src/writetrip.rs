@@ -42,17 +42,7 @@ pub fn read_ramp(path: &Path) -> Result<Ramp, String> {
 
 /// Parses a ramp table of `COLUMNS`, headed by their names.
 pub fn parse_ramp(name: &str, text: &str) -> Result<Ramp, String> {
-    let check_header = |header: &Header| {
-        if header.names == COLUMNS {
-            return Ok(());
-        }
-        Err(format!(
-            "{name}:{}: expected the header `{}`, found `{}`",
-            header.line,
-            COLUMNS.join(" "),
-            header.names.join(" ")
-        ))
-    };
+    let check_header = |header: &Header| crate::post::expect_names(name, header, &COLUMNS);
     let check_row = |row: &Row, previous: Option<&Row>| match previous {
         Some(previous) if row.values[1] < previous.values[1] => Err(format!(
             "{name}:{}: word line falls from {} V to {} V",
