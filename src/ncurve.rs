@@ -232,9 +232,7 @@ pub fn margins(curve: &Curve, node: &str) -> Result<Margins, String> {
 
 /// Entry point of `sirlay ncurve`.
 pub fn main(args: &[String]) -> Result<(), String> {
-    let report = report(args, std::env::var_os("SIGNOFF_DIR"))?;
-    print!("{report}");
-    Ok(())
+    crate::post::print_report(args, report)
 }
 
 /// Every figure as printed, or the first problem found; nothing is printed on failure.

@@ -363,8 +363,16 @@ pub fn lobes(forward: &Sweep, reverse: &Sweep) -> Result<Lobes, String> {
 
 /// Entry point of `sirlay snm`.
 pub fn snm_main(args: &[String]) -> Result<(), String> {
-    let report = snm_report(args, std::env::var_os("SIGNOFF_DIR"))?;
-    print!("{report}");
+    print_report(args, snm_report)
+}
+
+/// Runs a post's report on SIGNOFF_DIR and prints it whole, or nothing on failure.
+pub fn print_report(
+    args: &[String],
+    report: fn(&[String], Option<OsString>) -> Result<String, String>,
+) -> Result<(), String> {
+    let text = report(args, std::env::var_os("SIGNOFF_DIR"))?;
+    print!("{text}");
     Ok(())
 }
 

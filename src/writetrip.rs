@@ -154,9 +154,7 @@ pub fn trip(ramp: &Ramp, stored: Stored) -> Result<Trip, String> {
 
 /// Entry point of `sirlay write-trip`.
 pub fn main(args: &[String]) -> Result<(), String> {
-    let report = report(args, std::env::var_os("SIGNOFF_DIR"))?;
-    print!("{report}");
-    Ok(())
+    crate::post::print_report(args, report)
 }
 
 /// The worse margin and both per-state margins as printed, or the first problem found.
