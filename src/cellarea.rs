@@ -86,8 +86,14 @@ pub fn main(args: &[String]) -> Result<(), String> {
         check_netlist(&text).map_err(|e| format!("{}: {e}", Path::new(&netlist).display()))?;
     }
     let area = footprint_of_file(Path::new(path), crate::cells::cell6t::NAME)?;
-    println!("bitcell_um2 = {area:.4}");
+    println!("bitcell_um2 = {}", square_microns_up(area));
     Ok(())
+}
+
+/// Four decimals, rounded up, because the row is a largest value and a
+/// footprint a hair over it must not print as met.
+pub fn square_microns_up(area: f64) -> String {
+    format!("{:.4}", (area * 1e4 - 1e-6).ceil() / 1e4)
 }
 
 #[cfg(test)]
@@ -104,6 +110,14 @@ mod tests {
         let drawn = (frame.width * frame.height) as f64 / 1e6;
         assert!((footprint(&lef, "cell6t").unwrap() - drawn).abs() < 1e-9);
         assert!((drawn - 6.590 * 0.905).abs() < 1e-9);
+    }
+
+    #[test]
+    fn footprints_just_past_the_limit() {
+        assert_eq!(square_microns_up(8.0), "8.0000");
+        assert_eq!(square_microns_up(8.00001), "8.0001");
+        assert_eq!(square_microns_up(7.99999), "8.0000");
+        assert_eq!(square_microns_up(6.590 * 0.905), "5.9640");
     }
 
     #[test]
