@@ -122,8 +122,9 @@ The drawn sizes are given in the following table.
 The tile is clean in Magic's full DRC, including the 15 um tap distance
 rules, and in the kit's KLayout deck. LVS in netgen matches 6 devices and 5
 ports. The footprint row (``cell_area``, a stretch row of at most 8 um2) is
-met at 5.9639 um2, which the cellarea bench reads from the SIZE of the built
-LEF of ``cell6t``. The bench also refuses a netlist whose devices differ from
+met at 5.9640 um2 (rounded up from 6.590 um by 0.905 um, in the CI run of
+commit ``70686d5``, which ended at 23:42 UTC on 2026-12-24), which the
+cellarea bench reads from the SIZE of the built LEF of ``cell6t``. The bench also refuses a netlist whose devices differ from
 the drawn cell, so the figure belongs to the circuit that is signed off.
 
 The planted fault ``bl_blb_short`` (``tests/faults/bl_blb_short.patch``)
