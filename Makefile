@@ -17,6 +17,7 @@ views:
 test: views
 	$(CARGO) test --release --locked
 	python3 benches/sizing_study.py test
+	bash tests/crosscheck/run.sh
 	bash benches/snm_crosscheck.sh
 	$(SIGNOFF) sim signoff/sram.toml ncurve
 	$(SIGNOFF) run signoff/sram.toml
