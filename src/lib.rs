@@ -2,14 +2,17 @@
 // lib.rs -- sirlay: SKY130 layout primitives and SRAM banks
 // ============================================================================
 
+// ---- drawing core
 pub mod cell;
-pub mod cellarea;
-pub mod cells;
 pub mod emit;
 pub mod geom;
-pub mod ncurve;
-pub mod post;
-pub mod retention;
-pub mod sizing;
 pub mod tech;
-pub mod writetrip;
+
+// ---- primitives, cells and banks
+pub mod bank;
+pub mod cells;
+pub mod prim;
+
+// ---- checks and bench post-processors
+pub mod post;
+pub mod sizing;

@@ -2,7 +2,8 @@
 // main.rs -- the sirlay command
 // ============================================================================
 
-use sirlay::{cellarea, cells, emit, ncurve, post, retention, sizing, writetrip};
+use sirlay::post::{cellarea, ncurve, retention, snm, writetrip};
+use sirlay::{cells, emit, sizing};
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
@@ -45,7 +46,7 @@ fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let result = match args.first().map(String::as_str) {
         Some("build") => build(&args[1..]),
-        Some("snm") => post::snm_main(&args[1..]),
+        Some("snm") => snm::snm_main(&args[1..]),
         Some("write-trip") => writetrip::main(&args[1..]),
         Some("retention") => retention::main(&args[1..]),
         Some("ncurve") => ncurve::main(&args[1..]),

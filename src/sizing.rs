@@ -3,7 +3,7 @@
 // ============================================================================
 
 use crate::cells::cell6t::{Cell6t, Size};
-use crate::post::millivolts;
+use crate::post::report::millivolts;
 use std::fs;
 use std::path::Path;
 

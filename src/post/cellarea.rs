@@ -1,5 +1,5 @@
 // ============================================================================
-// cellarea.rs -- bit-cell footprint from the built LEF
+// post/cellarea.rs -- bit-cell footprint from the built LEF
 // ============================================================================
 
 use lef21::LefLibrary;

@@ -1,8 +1,9 @@
 // ============================================================================
-// writetrip.rs -- write margin from a word-line ramp
+// post/writetrip.rs -- write margin from a word-line ramp
 // ============================================================================
 
-use crate::post::{millivolts, parse_table, read_table, Columns, Header, Names, Row, Scale, Width};
+use crate::post::report::{bench_dir, millivolts, print_report};
+use crate::post::table::{expect_names, parse_table, read_table, Columns, Header, Names, Row, Scale, Width};
 use std::ffi::OsString;
 use std::path::Path;
 
@@ -42,7 +43,7 @@ pub fn read_ramp(path: &Path) -> Result<Ramp, String> {
 
 /// Parses a ramp table of `COLUMNS`, headed by their names.
 pub fn parse_ramp(name: &str, text: &str) -> Result<Ramp, String> {
-    let check_header = |header: &Header| crate::post::expect_names(name, header, &COLUMNS);
+    let check_header = |header: &Header| expect_names(name, header, &COLUMNS);
     let check_row = |row: &Row, previous: Option<&Row>| match previous {
         Some(previous) if row.values[1] < previous.values[1] => Err(format!(
             "{name}:{}: word line falls from {} V to {} V",
@@ -154,12 +155,12 @@ pub fn trip(ramp: &Ramp, stored: Stored) -> Result<Trip, String> {
 
 /// Entry point of `sirlay write-trip`.
 pub fn main(args: &[String]) -> Result<(), String> {
-    crate::post::print_report(args, report)
+    print_report(args, report)
 }
 
 /// The worse margin and both per-state margins as printed, or the first problem found.
 pub fn report(args: &[String], signoff_dir: Option<OsString>) -> Result<String, String> {
-    let dir = crate::post::bench_dir(args, signoff_dir, USAGE)?;
+    let dir = bench_dir(args, signoff_dir, USAGE)?;
 
     let one = trip_in(&dir, Stored::One)?;
     let zero = trip_in(&dir, Stored::Zero)?;

@@ -1,8 +1,9 @@
 // ============================================================================
-// retention.rs -- data retention voltage search
+// post/retention.rs -- data retention voltage search
 // ============================================================================
 
-use crate::post::{parse_table, read_table, Columns, Header, Names, Row, Width};
+use crate::post::report::bench_dir;
+use crate::post::table::{expect_names, parse_table, read_table, Columns, Header, Names, Row, Width};
 use std::ffi::OsString;
 use std::path::Path;
 
@@ -63,7 +64,7 @@ pub fn read_trials(path: &Path) -> Result<Vec<Trial>, String> {
 }
 
 pub fn parse_trials(name: &str, text: &str) -> Result<Vec<Trial>, String> {
-    let check_header = |header: &Header| crate::post::expect_names(name, header, &COLUMNS);
+    let check_header = |header: &Header| expect_names(name, header, &COLUMNS);
     let mut trials = Vec::new();
     parse_table(name, text, &TRIALS, check_header, |row, _| {
         trials.push(trial(name, row)?);
@@ -169,7 +170,7 @@ pub fn search(trials: &[Trial], q_high: bool) -> Result<Search, String> {
 }
 
 /// Rounds up to 0.01 mV so a voltage just over its limit never prints as the limit.
-/// `post::millivolts` rounds down, which suits margins but not a maximum.
+/// `report::millivolts` rounds down, which suits margins but not a maximum.
 pub fn millivolts_up(volts: f64) -> String {
     format!("{:.2}", (volts * 1e5 - 1e-6).ceil() / 100.0)
 }
@@ -190,7 +191,7 @@ pub fn main(args: &[String]) -> Result<(), String> {
 
 /// The figures as printed and any warnings, or the first problem found.
 pub fn report(args: &[String], signoff_dir: Option<OsString>) -> Result<(String, Vec<String>), String> {
-    let dir = crate::post::bench_dir(args, signoff_dir, USAGE)?;
+    let dir = bench_dir(args, signoff_dir, USAGE)?;
 
     let path = dir.join(TABLE);
     let trials = read_trials(&path)?;
@@ -224,7 +225,7 @@ mod tests {
     use super::*;
     use std::fs;
     use std::path::PathBuf;
-    use crate::post;
+    use crate::post::butterfly;
 
     const HEADER: &str = " supply            state             survived          held              drift             restored\n";
 
@@ -386,9 +387,9 @@ mod tests {
 
     fn hold_snm(millivolts: &str) -> f64 {
         let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/retention/snm_tt");
-        let forward = post::read_sweep(&dir.join(format!("hold_fwd_{millivolts}.dat"))).unwrap();
-        let reverse = post::read_sweep(&dir.join(format!("hold_rev_{millivolts}.dat"))).unwrap();
-        post::lobes(&forward, &reverse).unwrap().snm()
+        let forward = butterfly::read_sweep(&dir.join(format!("hold_fwd_{millivolts}.dat"))).unwrap();
+        let reverse = butterfly::read_sweep(&dir.join(format!("hold_rev_{millivolts}.dat"))).unwrap();
+        butterfly::lobes(&forward, &reverse).unwrap().snm()
     }
 
     // Schematic at tt. The hold butterflies of benches/retention_snm.sp have no eyes at

@@ -1,8 +1,9 @@
 // ============================================================================
-// ncurve.rs -- N-curve noise and write margins
+// post/ncurve.rs -- N-curve noise and write margins
 // ============================================================================
 
-use crate::post::{millivolts, parse_table, read_table, Columns, Header, Names, Scale, Width};
+use crate::post::report::{bench_dir, millivolts, print_report};
+use crate::post::table::{parse_table, read_table, Columns, Header, Names, Scale, Width};
 use std::ffi::OsString;
 use std::path::Path;
 
@@ -39,7 +40,7 @@ pub fn read_curve(path: &Path) -> Result<Curve, String> {
     read_table(path, parse_curve)
 }
 
-/// Parses a table whose current rises and falls, which post::parse_sweep would reject.
+/// Parses a table whose current rises and falls, which butterfly::parse_sweep would reject.
 pub fn parse_curve(name: &str, text: &str) -> Result<Curve, String> {
     let check_header = |header: &Header| match header.names.get(1) {
         Some(column) if column == CURRENT_COLUMN => Ok(()),
@@ -232,12 +233,12 @@ pub fn margins(curve: &Curve, node: &str) -> Result<Margins, String> {
 
 /// Entry point of `sirlay ncurve`.
 pub fn main(args: &[String]) -> Result<(), String> {
-    crate::post::print_report(args, report)
+    print_report(args, report)
 }
 
 /// Every figure as printed, or the first problem found; nothing is printed on failure.
 pub fn report(args: &[String], signoff_dir: Option<OsString>) -> Result<String, String> {
-    let dir = crate::post::bench_dir(args, signoff_dir, USAGE)?;
+    let dir = bench_dir(args, signoff_dir, USAGE)?;
 
     let q_path = dir.join("ncurve_q.dat");
     let qb_path = dir.join("ncurve_qb.dat");
