@@ -5,7 +5,7 @@
 use crate::cell::{Cell, Library, PinDirection, PinUse, Shape};
 use crate::geom::Rect;
 use gds21::{
-    GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
+    GdsBoundary, GdsDateTime, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
     GdsTextElem, GdsUnits,
 };
 use lef21::{
@@ -19,12 +19,11 @@ use std::fmt::Write as _;
 // GDS
 // ----------------------------------------------------------------------------
 
-/// A GDS library holding the cell and every cell below it, dated at zero so
-/// that a rebuild writes the same bytes.
+/// A GDS library holding the cell and every cell below it.
 pub fn gds(lib: &Library, top: &str) -> GdsLibrary {
     let mut out = GdsLibrary::new(top);
     out.units = GdsUnits::new(1e-3, 1e-9);
-    out.dates = GdsDateTimes::default();
+    out.dates = epoch();
     for cell in lib.closure(top) {
         out.structs.push(gds_struct(cell));
     }
@@ -33,7 +32,7 @@ pub fn gds(lib: &Library, top: &str) -> GdsLibrary {
 
 fn gds_struct(cell: &Cell) -> GdsStruct {
     let mut st = GdsStruct::new(cell.name.clone());
-    st.dates = GdsDateTimes::default();
+    st.dates = epoch();
     for shape in &cell.layout.shapes {
         let (layer, datatype) = shape.layer.gds();
         st.elems.push(GdsElement::GdsBoundary(GdsBoundary {
@@ -78,6 +77,13 @@ fn gds_struct(cell: &Cell) -> GdsStruct {
         }));
     }
     st
+}
+
+/// gds21 dates a library at the time of writing by default. Every record is dated at the
+/// Unix epoch instead, so that a rebuild writes the same bytes.
+fn epoch() -> GdsDateTimes {
+    let start = GdsDateTime { year: 70, month: 1, day: 1, hour: 0, minute: 0, second: 0 };
+    GdsDateTimes { modified: start.clone(), accessed: start }
 }
 
 fn closed_ring(r: &Rect) -> Vec<GdsPoint> {
@@ -219,6 +225,23 @@ pub fn spice(lib: &Library, top: &str) -> String {
 mod tests {
     use super::*;
     use crate::cells;
+
+    #[test]
+    fn gds_is_the_same_on_every_build() {
+        let (lib, tops) = cells::signed_off();
+        for top in tops {
+            let bytes = |pass: u32| {
+                let path = std::env::temp_dir().join(format!("sirlay-{}-{pass}-{top}.gds", std::process::id()));
+                gds(&lib, top).save(&path).unwrap();
+                let bytes = std::fs::read(&path).unwrap();
+                std::fs::remove_file(&path).unwrap();
+                bytes
+            };
+            let first = bytes(1);
+            std::thread::sleep(std::time::Duration::from_millis(1100));
+            assert!(first == bytes(2), "{top} differs between two builds");
+        }
+    }
 
     #[test]
     fn lef_reads_back() {
