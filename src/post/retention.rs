@@ -20,9 +20,6 @@ const TRIALS: Columns = Columns {
     min_points: 1,
 };
 
-/// Supply of every corner, in volts.
-const VDD: f64 = 1.8;
-
 /// Widest bracket the search may leave, in volts.
 const RESOLUTION: f64 = 1e-3;
 
@@ -32,6 +29,9 @@ const DRIFT_MAX: f64 = 1e-3;
 
 /// Allowance for supplies read back from the simulation, in volts.
 const SLACK: f64 = 1e-6;
+
+/// Largest excess of a restored state over the full supply, in volts.
+const RESTORED_OVER: f64 = 10e-3;
 
 // ----------------------------------------------------------------------------
 // Trial table
@@ -54,8 +54,8 @@ pub struct Trial {
 
 impl Trial {
     /// The bench's own verdict, recomputed from the voltages.
-    fn holds(&self) -> bool {
-        self.held >= HELD_MIN && self.drift.abs() <= DRIFT_MAX && self.restored >= 0.5 * VDD
+    fn holds(&self, full: f64) -> bool {
+        self.held >= HELD_MIN && self.drift.abs() <= DRIFT_MAX && self.restored >= 0.5 * full
     }
 }
 
@@ -63,23 +63,62 @@ pub fn read_trials(path: &Path) -> Result<Vec<Trial>, String> {
     read_table(path, parse_trials)
 }
 
+/// Reads the trials in file order.
+///
+/// The bench reads its own supply before the search and runs the first trial of each stored
+/// state there, so the first row gives the full supply that every other row is judged against.
 pub fn parse_trials(name: &str, text: &str) -> Result<Vec<Trial>, String> {
     let check_header = |header: &Header| expect_names(name, header, &COLUMNS);
-    let mut trials = Vec::new();
+    let mut trials: Vec<Trial> = Vec::new();
+    let mut full: Option<(f64, usize)> = None;
     parse_table(name, text, &TRIALS, check_header, |row, _| {
-        trials.push(trial(name, row)?);
+        let (full, full_line) = match full {
+            Some(found) => found,
+            None => *full.insert((full_supply(name, row)?, row.line)),
+        };
+        let trial = trial(name, row, full)?;
+
+        // first trial of each state
+        if !trials.iter().any(|earlier| earlier.q_high == trial.q_high) && (trial.supply - full).abs() > SLACK {
+            return Err(format!(
+                "{name}:{}: the first trial with {} is at {} V, not at the full supply of {full} V of line {full_line}",
+                trial.line,
+                state_name(trial.q_high),
+                trial.supply
+            ));
+        }
+        trials.push(trial);
         Ok(())
     })?;
     Ok(trials)
 }
 
-fn trial(name: &str, row: &Row) -> Result<Trial, String> {
+fn full_supply(name: &str, first: &Row) -> Result<f64, String> {
+    let supply = first.values[0];
+    if supply <= 0.0 {
+        let line = first.line;
+        return Err(format!("{name}:{line}: the first trial is at {supply} V, so the table gives no full supply"));
+    }
+    Ok(supply)
+}
+
+fn trial(name: &str, row: &Row, full: f64) -> Result<Trial, String> {
     let number = row.line;
     let values = &row.values;
     let (supply, state, survived) = (values[0], values[1], values[2]);
     let (held, drift, restored) = (values[3], values[4], values[5]);
-    if !(supply > 0.0 && supply <= VDD + SLACK) {
-        return Err(format!("{name}:{number}: supply {supply} V is outside 0 to {VDD} V"));
+    if !(supply > 0.0 && supply <= full + SLACK) {
+        return Err(format!(
+            "{name}:{number}: supply {supply} V is outside 0 to {full} V, the full supply of the first trial"
+        ));
+    }
+
+    // A restored state well above the supply of the first row means that row was not the run's
+    // full supply, for instance because the top trials were cut from the table.
+    if restored.abs() > full + RESTORED_OVER {
+        return Err(format!(
+            "{name}:{number}: restored {restored} V is above the full supply of {full} V of the first trial"
+        ));
     }
     let flag = |column: &str, value: f64| match value {
         v if v == 1.0 => Ok(true),
@@ -95,10 +134,10 @@ fn trial(name: &str, row: &Row) -> Result<Trial, String> {
         drift,
         restored,
     };
-    if trial.survived != trial.holds() {
+    if trial.survived != trial.holds(full) {
         return Err(format!(
             "{name}:{number}: survived is {survived} but held {held} V, drift {drift} V and restored {restored} V say {}",
-            u8::from(trial.holds())
+            u8::from(trial.holds(full))
         ));
     }
     Ok(trial)
@@ -120,7 +159,8 @@ fn state_name(q_high: bool) -> &'static str {
     if q_high { "q high" } else { "q low" }
 }
 
-/// Lowest passing supply above the highest failing one, for one stored state.
+/// Lowest passing supply above the highest failing one, for one stored state, in trials as
+/// `parse_trials` returns them, with the full supply first.
 ///
 /// A pass below a failing trial does not lower the figure. A bank at that supply would still
 /// lose the state at the higher one on its way down or under a small supply error, so the
@@ -131,11 +171,12 @@ pub fn search(trials: &[Trial], q_high: bool) -> Result<Search, String> {
     if own.is_empty() {
         return Err(format!("no trial with {state}"));
     }
+    let full = trials[0].supply;
     if !own.iter().any(|trial| trial.survived) {
-        return Err(format!("no trial with {state} survives, not even at {VDD} V"));
+        return Err(format!("no trial with {state} survives, not even at {full} V"));
     }
-    if !own.iter().any(|trial| trial.survived && trial.supply >= VDD - SLACK) {
-        return Err(format!("no trial with {state} survives at {VDD} V"));
+    if !own.iter().any(|trial| trial.survived && trial.supply >= full - SLACK) {
+        return Err(format!("no trial with {state} survives at {full} V"));
     }
 
     let failing = own
@@ -229,9 +270,17 @@ mod tests {
 
     const HEADER: &str = " supply            state             survived          held              drift             restored\n";
 
+    /// Full supply of most tables below, in volts.
+    const VDD: f64 = 1.8;
+
     /// A bench row whose voltages agree with its verdict.
     fn row(supply: f64, q_high: bool, survived: bool) -> String {
-        let (held, restored) = if survived { (0.5 * supply, VDD) } else { (2e-8, 1e-14) };
+        row_under(VDD, supply, q_high, survived)
+    }
+
+    /// A bench row of a run at the full supply `full`.
+    fn row_under(full: f64, supply: f64, q_high: bool, survived: bool) -> String {
+        let (held, restored) = if survived { (0.5 * supply, full) } else { (2e-8, 1e-14) };
         format!(
             " {supply:.10e}  {:.10e}  {:.10e}  {held:.10e}  {:.10e}  {restored:.10e}\n",
             f64::from(u8::from(q_high)),
@@ -240,12 +289,17 @@ mod tests {
         )
     }
 
-    /// Grid from the top down to 50 mV, then bisection to 1 mV, as the bench runs it.
     fn searched(q_high: bool, drv: f64) -> String {
+        searched_under(VDD, q_high, drv)
+    }
+
+    /// Grid from the top down to 50 mV, then bisection to 1 mV, as the bench runs it.
+    fn searched_under(full: f64, q_high: bool, drv: f64) -> String {
         let holds = |supply: f64| supply >= drv - 1e-12;
+        let row = |supply: f64, q_high: bool, survived: bool| row_under(full, supply, q_high, survived);
         let mut text = String::new();
         let (mut low, mut high) = (0.0, 0.0);
-        let grid = [VDD, 0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1, 0.05];
+        let grid = [full, 0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1, 0.05];
         for supply in grid {
             text.push_str(&row(supply, q_high, holds(supply)));
             if low == 0.0 {
@@ -382,6 +436,115 @@ mod tests {
     }
 
     // ------------------------------------------------------------------------
+    // Full supply
+    // ------------------------------------------------------------------------
+
+    const LOW_VDD: f64 = 1.62;
+
+    fn parsed(text: &str) -> Result<Vec<Trial>, String> {
+        parse_trials("retention.dat", &format!("{HEADER}{text}"))
+    }
+
+    /// The table without the trial at full supply of each state.
+    fn cut_top(text: &str) -> String {
+        text.lines().skip(1).map(|line| format!("{line}\n")).collect()
+    }
+
+    #[test]
+    fn full_supply_from_the_first_trial() {
+        let (high, low) = (searched_under(LOW_VDD, true, 0.3125), searched_under(LOW_VDD, false, 0.2414));
+        let text = format!("{HEADER}{high}{low}");
+        assert_eq!(parse_trials("retention.dat", &text).unwrap()[0].supply, LOW_VDD);
+        assert_eq!(figures(&text).unwrap().0, "312.50 312.50 241.40");
+
+        // Restored against half of 1.62 V, not of 1.8 V
+        let first = row_under(LOW_VDD, LOW_VDD, true, true);
+        assert!(parsed(&format!("{first} 0.2 1 1 0.05 0 0.811\n")).unwrap()[1].survived);
+        assert!(!parsed(&format!("{first} 0.2 1 0 0.05 0 0.809\n")).unwrap()[1].survived);
+        for case in [" 0.2 1 0 0.05 0 0.811\n", " 0.2 1 1 0.05 0 0.809\n"] {
+            let error = parsed(&format!("{first}{case}")).unwrap_err();
+            assert!(error.starts_with("retention.dat:3: survived is"), "{error}");
+        }
+
+        let text = format!(
+            "{HEADER}{}{}{}",
+            searched_under(LOW_VDD, true, 0.2),
+            row_under(LOW_VDD, LOW_VDD, false, false),
+            row_under(LOW_VDD, 0.5, false, true)
+        );
+        let error = figures(&text).unwrap_err();
+        assert_eq!(error, "no trial with q low survives at 1.62 V");
+    }
+
+    #[test]
+    fn supplies_above_the_first_trial_are_rejected() {
+        let first = row_under(LOW_VDD, LOW_VDD, true, true);
+        let error = parsed(&format!("{first}{}", row_under(LOW_VDD, LOW_VDD + 2e-6, true, true))).unwrap_err();
+        assert!(error.starts_with("retention.dat:3: supply 1.620002 V is outside 0 to 1.62 V"), "{error}");
+        assert!(parsed(&format!("{first}{}", row_under(LOW_VDD, LOW_VDD + 0.9e-6, true, true))).is_ok());
+
+        // First row below the highest supply of the file
+        let text = format!("{}{}", row_under(1.5, 1.5, true, true), searched_under(LOW_VDD, false, 0.2));
+        let error = parsed(&text).unwrap_err();
+        assert!(error.starts_with("retention.dat:3: supply 1.62 V is outside 0 to 1.5 V"), "{error}");
+    }
+
+    #[test]
+    fn restored_above_the_full_supply_is_rejected() {
+        let first = row_under(LOW_VDD, LOW_VDD, true, true);
+        for case in [" 0.5 1 1 0.25 0 1.6301\n", " 0.5 1 0 2e-8 0 -1.6301\n"] {
+            let error = parsed(&format!("{first}{case}")).unwrap_err();
+            assert!(error.starts_with("retention.dat:3: restored "), "{error}");
+            assert!(error.contains("V is above the full supply of 1.62 V"), "{error}");
+        }
+        for case in [" 0.5 1 1 0.25 0 1.6299\n", " 0.5 1 0 2e-8 0 -1.6299\n"] {
+            assert!(parsed(&format!("{first}{case}")).is_ok(), "{case}");
+        }
+        let error = parsed(" 1.62 1 1 0.81 0 1.6301\n").unwrap_err();
+        assert!(error.starts_with("retention.dat:2: restored 1.6301 V"), "{error}");
+    }
+
+    #[test]
+    fn each_state_starts_at_the_full_supply() {
+        let high = searched_under(LOW_VDD, true, 0.2);
+        let line = 2 + high.lines().count();
+        let low = cut_top(&searched_under(LOW_VDD, false, 0.2));
+
+        let text = format!("{high}{}{low}", row_under(LOW_VDD, LOW_VDD - 2e-6, false, true));
+        let error = parsed(&text).unwrap_err();
+        let expected = "the first trial with q low is at 1.619998 V, not at the full supply of 1.62 V of line 2";
+        assert_eq!(error, format!("retention.dat:{line}: {expected}"));
+        let text = format!("{high}{}{low}", row_under(LOW_VDD, LOW_VDD - 0.9e-6, false, true));
+        assert!(parsed(&text).is_ok());
+
+        // States at different supplies, in both orders
+        let error = parsed(&format!("{}{}", searched(true, 0.2), searched_under(LOW_VDD, false, 0.2))).unwrap_err();
+        assert!(error.ends_with("the first trial with q low is at 1.62 V, not at the full supply of 1.8 V of line 2"), "{error}");
+        let error = parsed(&format!("{}{}", searched_under(LOW_VDD, false, 0.2), searched(true, 0.2))).unwrap_err();
+        assert!(error.contains("supply 1.8 V is outside 0 to 1.62 V"), "{error}");
+    }
+
+    #[test]
+    fn missing_full_supply_is_an_error() {
+        for first in [" 0 1 0 0 0 0\n", " -1.62 1 1 0.81 0 1.62\n"] {
+            let error = parsed(&format!("{first}{}", row_under(LOW_VDD, 0.9, true, true))).unwrap_err();
+            assert!(error.starts_with("retention.dat:2: the first trial is at "), "{error}");
+            assert!(error.ends_with("V, so the table gives no full supply"), "{error}");
+        }
+
+        // Top trials cut from both states, then from q high alone
+        let high = searched_under(LOW_VDD, true, 0.2);
+        let low = searched_under(LOW_VDD, false, 0.2);
+        for text in [format!("{}{}", cut_top(&high), cut_top(&low)), format!("{}{low}", cut_top(&high))] {
+            let error = parsed(&text).unwrap_err();
+            assert_eq!(error, "retention.dat:2: restored 1.62 V is above the full supply of 0.9 V of the first trial");
+        }
+
+        let error = parsed(" 1.62x 1 1 0.81 0 1.62\n").unwrap_err();
+        assert_eq!(error, "retention.dat:2: `1.62x` is not a number");
+    }
+
+    // ------------------------------------------------------------------------
     // Hold butterflies
     // ------------------------------------------------------------------------
 
@@ -412,6 +575,19 @@ mod tests {
         }
     }
 
+    // Extracted layout at tt with the supply at 1.62 V, from `signoff sim signoff/sram.toml
+    // retention --at vdd=1.62` at 00:52 UTC on 2026-12-25, whose post printed 136.00 mV for
+    // both states.
+    #[test]
+    fn reads_a_run_at_1v62() {
+        let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/retention/tt_1v62");
+        let trials = read_trials(&dir.join(TABLE)).unwrap();
+        assert_eq!(trials[0].supply, 1.62);
+        let (figures, warnings) = report(&["--dir".to_string(), dir.display().to_string()], None).unwrap();
+        assert_eq!(figures, "drv_mv = 136.00\ndrv_q1_mv = 136.00\ndrv_q0_mv = 136.00\n");
+        assert!(warnings.is_empty(), "{warnings:?}");
+    }
+
     // ------------------------------------------------------------------------
     // Files and command line
     // ------------------------------------------------------------------------
@@ -421,22 +597,24 @@ mod tests {
         let text = "\
  supply            state             survived          held              drift             restored         
  1.8000000000e+00  1.0000000000e+00  1.0000000000e+00  1.7999999529e+00 -7.8381745539e-14  1.7999999529e+00 
+ 1.8000000000e+00  0.0000000000e+00  1.0000000000e+00  1.7999999529e+00 -4.0412118096e-14  1.7999999529e+00 
  1.3520000000e-01  0.0000000000e+00  0.0000000000e+00  2.5221365880e-06 -2.3848133519e-09 -1.7999999529e+00 
  1.3600000000e-01  0.0000000000e+00  1.0000000000e+00  1.1635840452e-02 -7.0164233498e-06  1.7999999529e+00 
 ";
         let trials = parse_trials("retention.dat", text).unwrap();
-        assert_eq!(trials.len(), 3);
+        assert_eq!(trials.len(), 4);
         assert_eq!(trials[0].line, 2);
         assert!(trials[0].q_high && trials[0].survived);
-        assert_eq!(trials[1].supply, 0.1352);
-        assert!(!trials[1].q_high && !trials[1].survived);
-        assert_eq!(trials[2].held, 1.1635840452e-02);
-        assert_eq!(trials[2].drift, -7.0164233498e-06);
+        assert!(!trials[1].q_high && trials[1].survived);
+        assert_eq!(trials[2].supply, 0.1352);
+        assert!(!trials[2].q_high && !trials[2].survived);
+        assert_eq!(trials[3].held, 1.1635840452e-02);
+        assert_eq!(trials[3].drift, -7.0164233498e-06);
     }
 
     #[test]
     fn bad_tables_are_rejected() {
-        let good = row(0.3, true, true);
+        let good = row(VDD, true, true);
         let cases = [
             (String::new(), "retention.dat: file is empty"),
             ("\n \n".to_string(), "retention.dat: file is empty"),
@@ -448,8 +626,8 @@ mod tests {
             (format!("{HEADER} 0.2 1 0 0.1 nan 1.8\n"), "retention.dat:2: `nan` is not a finite number"),
             (format!("{HEADER} 0.2 2 0 0 0 0\n"), "retention.dat:2: state is 2, not 0 or 1"),
             (format!("{HEADER} 0.2 1 0.5 0 0 0\n"), "retention.dat:2: survived is 0.5, not 0 or 1"),
-            (format!("{HEADER} 0 1 0 0 0 0\n"), "retention.dat:2: supply 0 V is outside"),
-            (format!("{HEADER} 1.9 1 1 1.9 0 1.8\n"), "retention.dat:2: supply 1.9 V is outside"),
+            (format!("{HEADER}{good} 0 1 0 0 0 0\n"), "retention.dat:3: supply 0 V is outside"),
+            (format!("{HEADER}{good} 1.9 1 1 1.9 0 1.8\n"), "retention.dat:3: supply 1.9 V is outside 0 to 1.8 V"),
         ];
         for (text, expected) in cases {
             let error = parse_trials("retention.dat", &text).unwrap_err();
@@ -467,9 +645,10 @@ mod tests {
             " 0.2 1 1 0.05 0 0.89\n",
             " 0.2 1 0 0.011 0.0009 0.91\n",
         ];
+        let first = row(VDD, true, true);
         for case in cases {
-            let error = parse_trials("retention.dat", &format!("{HEADER}{case}")).unwrap_err();
-            assert!(error.starts_with("retention.dat:2: survived is"), "{error}");
+            let error = parse_trials("retention.dat", &format!("{HEADER}{first}{case}")).unwrap_err();
+            assert!(error.starts_with("retention.dat:3: survived is"), "{error}");
         }
     }
 
