@@ -235,3 +235,197 @@ open in its own pending row. The cases are listed in the following table.
      - not built yet
      - ``sirlay:review:S5``, with ``sirlay:bench:pattern`` and
        ``sirlay:bench:pattern_part``.
+
+3 Findings of the third review
+------------------------------
+
+A third round of review read the bank timing and benches as changed for S1
+to S5, which gave T1 to T5. It then read the work from the primitives to
+bank16, split into the primitives, the array, the row path, the column path
+and the bank, against the design, the drawn cell, the kit's model bins and
+the manual of signoff, which gave U1 to U5. None of the parts concerned is
+built yet, and each case stays open in its own pending row until its
+covering test or run lands. The cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 27 10 24
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - status
+     - covering test or run
+   * - T1
+     - If every input is only inverted outside its window, four row
+       registers that need 0.5 ns of hold capture row 15 - r in writes and
+       reads alike. Every read then returns the word written to its address
+       and every bench passes. A bit whose value does not change is also
+       valid long before the setup time, so its setup is never tested.
+     - serious
+     - Outside the window the address carries one fixed guard address, and
+       the data and the three enables carry their inverse, in every cycle
+       and for every bit. The guard word is written first and read back
+       last.
+     - not built yet
+     - Bank and pattern benches with the window stimulus, and one run with
+       the hold window widened past the bank's measured hold (U4), which
+       must catch the guard word (``sirlay:review:T1``, with
+       ``sirlay:bench:bank`` and ``sirlay:bench:pattern``).
+   * - T2
+     - No bench drives en low or leaves a cycle idle, and dout is compared
+       only after reads. A bank whose word line ignores en, or which fires
+       sense enable on a write, passes every row.
+     - serious
+     - Both marches add a cycle with en low and rd_en and wr_en high with
+       inverted data, an idle cycle, and a read that shows the word
+       unchanged. dout is compared after every cycle.
+     - not built yet
+     - Pattern and pattern_part benches (``sirlay:review:T2``, with
+       ``sirlay:bench:pattern`` and ``sirlay:bench:pattern_part``).
+   * - T3
+     - At 16 rows the bit lines fall at about 8 mV/ps, and the latch sits
+       behind the mux and isolation devices (10 to 20 ps). A bank that just
+       meets 120 mV on its bit lines gives the latch 35 to 58 mV, which a
+       latch at the offset limit misreads, while the extracted bank, which
+       carries no mismatch, reads correctly and passes.
+     - serious
+     - The bank bench prints ``latch_diff_mv`` across the latch's nodes when
+       the isolation devices turn off, and a project row holds it to the
+       120 mV offset limit at every corner. ``diff_mv`` is taken when sense
+       enable crosses VDD/2.
+     - not built yet
+     - Bank bench, ``latch_diff_mv`` row (``sirlay:review:T3``, with
+       ``sirlay:bench:bank``).
+   * - T4
+     - A replica word line that carries only k cells rises about four times
+       faster than a live word line of 57 fF, most of all at the fs corners.
+       A bank of few rows and many columns is the worst case for it, which
+       sign-off of the tallest and widest bank misses, and only the command
+       refused sizes not signed off.
+     - moderate
+     - The replica word line is driven through a copy of the decoder's last
+       stage and word-line driver and loaded like a live word line, with
+       the k cells at its far end, and k is tuned at nine corners. A range
+       of sizes is signed off at its four corner sizes, and the library
+       constructor refuses every other size.
+     - not built yet
+     - Bank bench at nine corners, and a constructor unit test that refuses
+       a size not signed off (``sirlay:review:T4``, with
+       ``sirlay:bench:bank`` and ``sirlay:cell:bank16``).
+   * - T5
+     - The runtime table priced both banks at a stand-in of 2,500 devices.
+       bank16p has about 4,100 devices and needs 4.5 GB a run, the total is
+       about 260 CPU minutes, and memory allows only about five bank runs
+       at once, so CI would run past 60 minutes.
+     - moderate
+     - The runtime table is priced from a measured stand-in (1.1 MB a
+       device, 90 s a load, 20 s a cycle), bank16 is measured before
+       bank16p is built, and the benches save only the nodes they measure.
+       When the budget does not fit, what gives way follows a fixed order
+       that never drops a corner of a binding row or a cycle that a review
+       row asks for.
+     - not built yet
+     - ``doc/runtime.rst`` from the first bank run (``sirlay:review:T5``,
+       with ``sirlay:doc:runtime_banks``).
+   * - U1
+     - signoff starts one run a core, so the nine corners of the bank bench
+       start eight rc bank runs at once. They need at least 25.6 GB against
+       23 GB, and the out-of-memory killer ends runs or CI. A 'tool:' row
+       would take the binding bit-line row out of gating, although
+       ``signoff run -j`` bounds the runs.
+     - serious
+     - CI calls ``signoff run -j N``, with N set from the measured peak
+       memory of one extracted bank run. No 'tool:' row is used while
+       ``-j`` serves.
+     - not built yet
+     - ``doc/runtime.rst`` records N and the peak, and CI passes within
+       60 minutes (``sirlay:review:U1``, with ``sirlay:doc:runtime_banks``).
+   * - U2
+     - In the bank bench no cycle reads back the address written in the
+       cycle with rd_en and wr_en high, and a control in which the read wins
+       returns the last read word. Every row then passes and S5 could be
+       closed on a wrong bank.
+     - serious
+     - The cycle with both enables high writes the inverse of the word
+       stored at an address whose word differs from the last dout. dout is
+       compared after it and must hold, and the next cycle reads that
+       address back.
+     - not built yet
+     - Bank bench (``sirlay:review:U2``, with ``sirlay:bench:bank``).
+       ``sirlay:review:S5`` stays open until it lands.
+   * - U3
+     - A bounded search pins at its bracket end. A sense-amplifier sample
+       with a 150 mV offset in a bracket of -100 to 100 mV prints 100 mV,
+       and both locked offset rows pass. A setup bracket of 0 to 0.5 ns
+       passes a flip-flop that needs 0.7 ns. The hold of a static flip-flop
+       is often negative (the kit's own flip-flop reaches -0.32 ns at ss),
+       and signoff fails a figure that meets a lone maximum only by being
+       negative unless the bench lists it in ``as_printed``.
+     - serious
+     - Every search bracket reaches well past its limit on both sides
+       (setup to 1 ns, hold from -1 to 0.5 ns, offset from -300 to
+       300 mV). A search that ends at a bracket end prints no figure, and
+       ``hold_ns`` is listed in ``as_printed``.
+     - not built yet
+     - Unit tests of each search post on a bracket-end case, the flip-flop
+       bench and the sense_offset bench (``sirlay:review:U3``, with
+       ``sirlay:bench:sense_offset``).
+   * - U4
+     - The bank's setup and hold were to come from the bare flip-flop, but
+       inside the bank the clock passes a buffer to 13 input registers, the
+       control and 32 precharge gates. With 0.1 to 0.2 ns of clock delay
+       the bench removes the inputs before the internal edge, the registers
+       take the guard address, ``diff_mv`` prints 0 on a correct bank, and
+       the T1 probe tests the wrong figure.
+     - serious
+     - The bank's setup and hold are measured at its ports, on the
+       extracted input-register block with the bank's clock buffer and
+       wiring. Those figures set the datasheet, the rows, the bench window
+       and the T1 probe.
+     - not built yet
+     - Register-block bench at nine corners, and the T1 probe
+       (``sirlay:review:U4``, with ``sirlay:cell:bank16`` and
+       ``sirlay:bench:bank``).
+   * - U5
+     - The array was to be drawn and signed off without the replica column
+       and replica word line that bank16 inserts, so the signed-off array
+       and the loads that size the periphery would change afterwards. A
+       replica row built by abutment like the dummy rows would share the
+       live bit lines and turn on 16 extra cells at every access, a fault
+       like R1 that LVS passes.
+     - serious
+     - The array is drawn with the replica column and replica word line in
+       place. No access device gated by the replica word line touches a
+       live bit line, and the array bench measures the load of the replica
+       bit line.
+     - not built yet
+     - Array netlist unit tests that a live word line gates the replica
+       cell of its row and that no replica access device touches a live bit
+       line, and the array bench (``sirlay:review:U5``, with
+       ``sirlay:cell:array16x16``).
+
+Three lesser points changed the design as well. The cell's crossing figures
+at 1.62 V are recorded after the access width is moved off its model-bin
+edge, not before. The bin-edge test refuses interior bin edges and allows
+the lowest bin edge of each device, which the pull-up meets at 0.42 um. A
+bench that no row uses is not run by ``signoff run``, so each
+characterisation bench either carries a project row on the figure that the
+next step sizes against, or is named in its datasheet as a ``signoff sim``
+run outside CI.
+
+A measurement after this review changed the runtime budget set by R3 and
+T5. The earlier stand-in ran without signoff's ``.spiceinit`` lines, and its
+90 s load was parameter expansion that ``ng_nomodcheck`` removes. A stand-in
+of 1,980 MOSFETs (324 extracted tiles and 36 precharge devices, tt, one
+ngspice thread) run with signoff's model header and ``.spiceinit`` lines
+loaded in 4 s with 1.6 GB of memory. Its cost is device evaluation at every
+timepoint, about 8 us a device a timepoint, so the maximum step of a bench
+sets the cost of a bank run, not its load. The same 10 ns transient took
+26 s at a 10 ps maximum step and 5 s with the step left to the integrator,
+with the same result. The whole CI is therefore budgeted at 100 CPU
+minutes, because the project's machines may have only 2 cores, and each
+bank bench is compared once with a run at a 10 ps maximum step. These
+stand-in figures are not from a CI run, and ``doc/runtime.rst`` replaces
+them with the first bank run (``sirlay:doc:runtime_banks``).
