@@ -60,6 +60,23 @@ impl Layout {
         self.instances.push(Instance { cell: cell.name.clone(), name: name.to_string(), transform });
     }
 
+    /// Moves everything so that the abutment box starts at the origin, as the LEF abstract
+    /// and a placement in another cell expect.
+    pub fn move_to_origin(&mut self) {
+        let (dx, dy) = (-self.boundary.x0, -self.boundary.y0);
+        let shift = |r: &Rect| Rect::new(r.x0 + dx, r.y0 + dy, r.x1 + dx, r.y1 + dy);
+        self.boundary = shift(&self.boundary);
+        for shape in &mut self.shapes {
+            shape.rect = shift(&shape.rect);
+        }
+        for label in &mut self.labels {
+            label.rect = shift(&label.rect);
+        }
+        for inst in &mut self.instances {
+            inst.transform.offset = Point::new(inst.transform.offset.x + dx, inst.transform.offset.y + dy);
+        }
+    }
+
     pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
         self.shapes.iter().filter(move |s| s.layer == layer).map(|s| &s.rect)
     }

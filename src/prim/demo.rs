@@ -1,0 +1,119 @@
+// ============================================================================
+// prim/demo.rs -- demo cells that sign off each primitive
+// ============================================================================
+
+use crate::cell::{Cell, Layout, Library, MosKind, Schematic, SubcktInstance};
+use crate::geom::Rect;
+use crate::prim::{GateSides, MatchedPair, Mirror, Mos, Pattern, Side, TapKind, TapRing};
+use crate::tech::Layer;
+
+/// Gap between a primitive's drawn extent and its tap ring.
+pub const ENCLOSURE: i64 = 300;
+
+/// A primitive inside a tap ring, its ports labelled in the top cell and its body on the ring.
+fn ringed(lib: &mut Library, name: &str, inner: Cell, kind: TapKind, supply: &str) -> Cell {
+    let extent = crate::prim::extent(&inner.layout);
+    let ring = TapRing::new(kind, extent, ENCLOSURE, &[], supply).expect("demo ring").build();
+    let ring_inner = extent.grow(ENCLOSURE, ENCLOSURE);
+
+    let mut layout = Layout::default();
+    layout.place(&inner, "dut", Default::default());
+    layout.place(&ring, "ring", Default::default());
+
+    // body ties of the dummies reach across to the ring in li
+    for label in inner.layout.labels.iter().filter(|l| l.port && l.text == "b") {
+        let y = label.rect.centre().y;
+        let (from, to) = if label.rect.x0 <= extent.x0 {
+            (ring_inner.x0 - 200, label.rect.x1 - 100)
+        } else {
+            (label.rect.x0 + 100, ring_inner.x1 + 200)
+        };
+        layout.add(Layer::Li, Rect::new(from, y - 85, to, y + 85));
+    }
+
+    for label in inner.layout.labels.iter().filter(|l| l.port && l.text != "b") {
+        layout.label(label.layer, &label.text, label.rect, true);
+    }
+    for label in ring.layout.labels.iter().filter(|l| l.port) {
+        layout.label(label.layer, supply, label.rect, true);
+    }
+    let well = crate::tech::NWELL_ENC_NTAP.nm;
+    layout.boundary = match kind {
+        TapKind::Well => ring.layout.boundary.grow(well, well),
+        TapKind::Substrate => ring.layout.boundary.grow(crate::tech::IMPLANT_ENC_DIFF.nm, crate::tech::IMPLANT_ENC_DIFF.nm),
+    };
+    layout.move_to_origin();
+
+    let mut ports: Vec<String> = inner.schematic.ports.iter().filter(|p| *p != "b").cloned().collect();
+    ports.push(supply.to_string());
+    let instance_nets = inner.schematic.ports.iter().map(|p| if p == "b" { supply.to_string() } else { p.clone() }).collect();
+    let schematic = Schematic {
+        ports,
+        devices: Vec::new(),
+        instances: vec![SubcktInstance { name: "dut".to_string(), cell: inner.name.clone(), nets: instance_nets }],
+    };
+    lib.add(inner);
+    lib.add(ring);
+    Cell { name: name.to_string(), layout, schematic }
+}
+
+/// The demo cells and the cells below them, with the names of the demo cells.
+pub fn signed_off() -> (Library, Vec<String>) {
+    let mut lib = Library::default();
+    let mut tops = Vec::new();
+
+    let pair = MatchedPair::new(MosKind::Nfet, 1500, 350, Pattern::CommonCentroid, 1).expect("demo pair");
+    let cell = ringed(&mut lib, "demo_pair", pair.build(), TapKind::Substrate, "vss");
+    tops.push(cell.name.clone());
+    lib.add(cell);
+
+    let mirror = Mirror::new(MosKind::Nfet, 1500, 1500, 1, 4, 1).expect("demo mirror");
+    let cell = ringed(&mut lib, "demo_mirror", mirror.build(), TapKind::Substrate, "vss");
+    tops.push(cell.name.clone());
+    lib.add(cell);
+
+    let mos = Mos::new(MosKind::Pfet, 1500, 150, 4, GateSides::Both).expect("demo transistor");
+    let cell = ringed(&mut lib, "demo_mos", mos.build(), TapKind::Well, "vdd");
+    tops.push(cell.name.clone());
+    lib.add(cell);
+
+    let ring = TapRing::new(TapKind::Well, Rect::new(0, 0, 5000, 3000), 0, &[Side::Bottom], "vdd").expect("demo ring");
+    let mut cell = ring.build();
+    cell.name = "demo_tapring".to_string();
+    let well = crate::tech::NWELL_ENC_NTAP.nm;
+    cell.layout.boundary = cell.layout.boundary.grow(well, well);
+    cell.layout.move_to_origin();
+    tops.push(cell.name.clone());
+    lib.add(cell);
+
+    (lib, tops)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn every_demo_port_is_labelled_on_metal() {
+        let (lib, tops) = signed_off();
+        for top in &tops {
+            let cell = lib.get(top).unwrap();
+            for port in &cell.schematic.ports {
+                assert!(
+                    cell.layout.labels.iter().any(|l| l.port && &l.text == port && l.layer.is_routing()),
+                    "{top}: port {port} has no label"
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn every_shape_is_on_grid() {
+        let (lib, tops) = signed_off();
+        for top in &tops {
+            for shape in lib.flatten(top) {
+                assert!(shape.rect.on_grid(), "{top}: {shape:?}");
+            }
+        }
+    }
+}
