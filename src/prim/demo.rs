@@ -62,7 +62,7 @@ pub fn signed_off() -> (Library, Vec<String>) {
     let mut lib = Library::default();
     let mut tops = Vec::new();
 
-    let pair = MatchedPair::new(MosKind::Nfet, 1500, 350, Pattern::CommonCentroid, 1).expect("demo pair");
+    let pair = MatchedPair::new(MosKind::Nfet, 1500, 450, Pattern::CommonCentroid, 1).expect("demo pair");
     let cell = ringed(&mut lib, "demo_pair", pair.build(), TapKind::Substrate, "vss");
     tops.push(cell.name.clone());
     lib.add(cell);
