@@ -13,7 +13,7 @@ views:
 	$(CARGO) build --release --locked
 	$(SIRLAY) build
 
-# ---- unit tests, the SNM cross-check, the N-curve, then the whole sign-off run
+# ---- unit tests, the SNM cross-check, the N-curve, then both whole sign-off runs
 test: views
 	$(CARGO) test --release --locked
 	python3 benches/sizing_study.py test
@@ -22,9 +22,11 @@ test: views
 	bash benches/snm_crosscheck.sh
 	$(SIGNOFF) sim signoff/sram.toml ncurve
 	$(SIGNOFF) run signoff/sram.toml
+	$(SIGNOFF) run signoff/primitives.toml
 
 signoff: views
 	$(SIGNOFF) run signoff/sram.toml
+	$(SIGNOFF) run signoff/primitives.toml
 
 # ---- butterfly SNM against the noise-source method, tt, schematic
 crosscheck: views

@@ -16,3 +16,8 @@ pub mod prim;
 // ---- checks and bench post-processors
 pub mod post;
 pub mod sizing;
+
+// ---- the README's examples, run by cargo test
+#[doc = include_str!("../README.md")]
+#[cfg(doctest)]
+pub struct ReadmeExamples;

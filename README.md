@@ -13,13 +13,13 @@ views cannot drift apart. Only `sky130_fd_pr__nfet_01v8` and
 
 ## 1 Set-up
 
-Two commands set the project up, from a clone with the tools of section 4 on
+Two commands set the project up, from a clone with the tools of section 5 on
 the PATH and `PDK_ROOT` pointing at the kits.
 
 | command      | what it does |
 |--------------|--------------|
 | `make views` | builds the crate and writes GDS, LEF and SPICE of every signed-off cell into `build/` |
-| `make test`  | rebuilds the views, runs `cargo test`, then the whole sign-off run `signoff run signoff/sram.toml` |
+| `make test`  | rebuilds the views, runs `cargo test`, then the whole sign-off runs `signoff run signoff/sram.toml` and `signoff run signoff/primitives.toml` |
 
 CI runs `.ci/run`, which installs what is missing, calls `make test` and
 prints `signoff/pending`.
@@ -33,6 +33,7 @@ The cells that are built are listed in the following table.
 | `cell6t`       | full-CMOS 6T bit cell, tapless, at array pitch (6.59 um by 0.905 um) | GDS, LEF (size and obstructions), SPICE |
 | `cell6t_strap` | p taps, n tap, VSS and VDD bars above one cell | GDS (inside the tile) |
 | `cell6t_tile`  | one `cell6t` with its strap, flat schematic with inner nets `q` and `qb` | GDS, LEF, SPICE |
+| `demo_pair`, `demo_mirror`, `demo_mos`, `demo_tapring` | one demo cell for each primitive of section 3 | GDS, LEF, SPICE |
 
 The device sizes are pull-down 1.50/0.15 um, access 1.00/0.15 um and
 pull-up 0.42/0.15 um. The n-well runs along the column, through the middle
@@ -41,21 +42,62 @@ of the cell, so strap rows of the array run across the wells. Bit lines
 runs along the row in poly, is contacted at both cell edges and is strapped
 in met1 across every cell. The datasheet of the cell is `doc/cell6t.rst`.
 
-`views/` holds the committed SPICE and LEF views, which the sign-off run
-holds equal to the built ones. GDS and extraction output are never committed.
+`views/` holds the committed SPICE and LEF views, which the sign-off runs
+hold equal to the built ones. GDS and extraction output are never committed.
 
-## 3 Sign-off
+## 3 Primitives
+
+The primitives are typed Rust values in `sirlay::prim`. Each constructor
+checks its parameters against the kit's logic rules and names the rule it
+refuses, and `build` returns one `Cell` whose layout, schematic and LEF
+abstract come from the same geometry. The datasheet is `doc/primitives.rst`.
+
+| primitive     | what it draws |
+|---------------|---------------|
+| `Mos`         | a multi-finger nfet_01v8 or pfet_01v8 on shared diffusion, gates contacted on one or both sides |
+| `MatchedPair` | two devices with a common source, interdigitated (ABBA) or common-centroid (ABBA over BAAB), with dummies |
+| `Mirror`      | a diode-connected reference and an output of whole unit devices in a symmetric order, with dummies |
+| `TapRing`     | a p-tap ring in the substrate or an n-tap ring in an n-well around a box, with open sides |
+
+A common-centroid pair of 1.5/0.45 um fingers is built from Rust as follows.
+
+```rust
+use sirlay::cell::{Library, MosKind};
+use sirlay::emit;
+use sirlay::prim::{MatchedPair, Pattern};
+
+let pair = MatchedPair::new(MosKind::Nfet, 1500, 450, Pattern::CommonCentroid, 1)?;
+let cell = pair.build();
+let name = cell.name.clone();
+let mut lib = Library::default();
+lib.add(cell);
+
+let spice = emit::spice(&lib, &name);
+assert!(spice.contains(".subckt pair_nfet_w1500_l450_cc_d1 da db ga gb s b"));
+let lef = emit::lef_text(&lib, &name)?;
+assert!(lef.contains("PIN ga"));
+let gds = std::env::temp_dir().join(format!("{name}.gds"));
+emit::gds(&lib, &name).save(&gds).map_err(|e| format!("{e:?}"))?;
+# Ok::<(), String>(())
+```
+
+The same cell is written from the command line, sizes in um, with
+`sirlay prim pair kind=nfet w=1.5 l=0.45 pattern=cc --out DIR`. `sirlay prim`
+alone lists the parameters of every primitive.
+
+## 4 Sign-off
 
 The project is signed off by `signoff`, a tool the project needs, with
-`signoff run signoff/sram.toml` from the project root. Only a run whose last
-line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-that failed stands in `signoff/pending`, the list of rows, cells, benches and
-faults that are not yet built or not yet met, each with its reason.
+`signoff run signoff/sram.toml` and `signoff run signoff/primitives.toml`
+from the project root. Only a run whose last line is `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, the list of rows, cells, benches and faults that are not
+yet built or not yet met, each with its reason.
 
-`signoff/sram.limits.toml` is an exact copy of the locked specification and
-is never edited. The benches are plain ngspice decks in `benches/`, each with
-a `sirlay` subcommand as its post-processor. They are listed in the following
-table.
+`signoff/sram.limits.toml` and `signoff/primitives.limits.toml` are exact
+copies of the locked specification and are never edited. The benches are
+plain ngspice decks in `benches/`, some with a `sirlay` subcommand as their
+post-processor. They are listed in the following table.
 
 | bench        | figures | post |
 |--------------|---------|------|
@@ -65,20 +107,22 @@ table.
 | ncurve       | svnm_mv, sinm_ua, wtv_mv, wti_ua (datasheet only) | `sirlay ncurve` |
 | cellarea     | bitcell_um2 | `sirlay cellarea` (a command bench) |
 | devices      | square-law and constant-current thresholds, mu_n/mu_p (no row) | none |
+| pair_offset  | offset_mv of `demo_pair`, 40 mismatch samples | none |
+| mirror_ratio | ratio of `demo_mirror`, nine corners | none |
 
 `benches/snm_crosscheck.sh` compares the butterfly SNM with the noise-source
 method at tt, and `write_trip_dc.sp` and `retention_snm.sp` are the second
 simulations of the write margin and retention voltage. The planted faults
-`tests/faults/bl_blb_short.patch` (must fail LVS) and
-`tests/faults/pulldown_below_eq1.patch` (must fail the read SNM row) are
-tried in every sign-off run.
+under `tests/faults/` are tried in every sign-off run: `bl_blb_short` must
+fail LVS, `pulldown_below_eq1` the read SNM row, `pair_minimum_length` the
+pair offset row and `mirror_extra_units` the mirror ratio row.
 
 `sirlay sizing` checks the drawn sizes against eq. 1 and eq. 2 of section 3
 of *Low Power SRAM Design Using Block Partitioning* at every corner, from the
 device table `doc/devices.csv`. `make devices` rewrites that table and
 `make study` reruns the sizing study of `doc/sizing.rst`. Neither runs in CI.
 
-## 4 Tools
+## 5 Tools
 
 The tools and crates used are listed in the following table.
 
