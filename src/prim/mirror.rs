@@ -7,11 +7,11 @@
 // order, the reference in the middle, so reference and output share a
 // centroid along the row.
 
-use crate::cell::{Cell, Layout, MosKind, Schematic};
+use crate::cell::{Cell, Layout, MosKind};
 use crate::geom::Rect;
 use crate::prim::mos::gate_bar_y;
 use crate::prim::row::{self, GateSides, Row};
-use crate::prim::{add_all, check_contacts, check_device, connector, dummy_gates, kind_name, tie, track, via1};
+use crate::prim::{add_all, finish, check_contacts, check_device, connector, dummy_gates, kind_name, tie, track, via1};
 use crate::tech::{self, Layer};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -154,18 +154,7 @@ impl Mirror {
             pins.push(("b", Layer::Met1, tie(&mut layout, right, w / 2, diode_x + tie_edge, 1)));
         }
 
-        for (net, layer, rect) in pins {
-            layout.label(layer, net, rect, true);
-        }
-        layout.boundary = crate::prim::extent(&layout);
-        layout.move_to_origin();
-
-        let schematic = Schematic {
-            ports: ["ref", "out", "s", "b"].iter().map(|s| s.to_string()).collect(),
-            devices: row.devices("M", "b"),
-            instances: Vec::new(),
-        };
-        Cell { name: self.name(), layout, schematic }
+        finish(self.name(), layout, &pins, &["ref", "out", "s", "b"], row.devices("M", "b"))
     }
 }
 

@@ -16,7 +16,7 @@ pub use pair::{MatchedPair, Pattern};
 pub use row::GateSides;
 pub use tapring::{Side, TapKind, TapRing};
 
-use crate::cell::{Layout, MosKind};
+use crate::cell::{Cell, Layout, Mos as Device, MosKind, Schematic};
 use crate::geom::Rect;
 use crate::tech::{self, Layer, Rule};
 
@@ -117,6 +117,17 @@ pub fn dummy_gates(out: &mut Vec<Rect>, drawn: &row::Drawn, dummies: usize, widt
             out.push(Rect::new(cx.min(fx) - 85, pad_bottom, cx.max(fx) + 85, contact_top));
         }
     }
+}
+
+/// The finished cell: pins labelled, the outline around every shape and moved to the origin.
+pub fn finish(name: String, mut layout: Layout, pins: &[(&str, Layer, Rect)], ports: &[&str], devices: Vec<Device>) -> Cell {
+    for (net, layer, rect) in pins {
+        layout.label(*layer, net, *rect, true);
+    }
+    layout.boundary = extent(&layout);
+    layout.move_to_origin();
+    let schematic = Schematic { ports: ports.iter().map(|s| s.to_string()).collect(), devices, instances: Vec::new() };
+    Cell { name, layout, schematic }
 }
 
 /// Bounding box of every shape of a layout.

@@ -2,10 +2,10 @@
 // prim/mos.rs -- multi-finger transistor on shared diffusion
 // ============================================================================
 
-use crate::cell::{Cell, Layout, MosKind, Schematic};
+use crate::cell::{Cell, Layout, MosKind};
 use crate::geom::Rect;
 use crate::prim::row::{self, GateSides, Row};
-use crate::prim::{add_all, check_contacts, check_device, kind_name, track, via1};
+use crate::prim::{add_all, finish, check_contacts, check_device, kind_name, track, via1};
 use crate::tech::{self, Layer};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -107,20 +107,9 @@ impl Mos {
             }
         }
 
-        // ---- pins
-        layout.label(Layer::Met1, "g", top_bar, true);
-        for (net, rect) in tracks {
-            layout.label(Layer::Met2, net, rect, true);
-        }
-        layout.boundary = crate::prim::extent(&layout);
-        layout.move_to_origin();
-
-        let schematic = Schematic {
-            ports: ["d", "g", "s", "b"].iter().map(|s| s.to_string()).collect(),
-            devices: row.devices("M", "b"),
-            instances: Vec::new(),
-        };
-        Cell { name: self.name(), layout, schematic }
+        let mut pins = vec![("g", Layer::Met1, top_bar)];
+        pins.extend(tracks.into_iter().map(|(net, rect)| (*net, Layer::Met2, rect)));
+        finish(self.name(), layout, &pins, &["d", "g", "s", "b"], row.devices("M", "b"))
     }
 }
 

@@ -10,10 +10,10 @@
 // and da on the left, gb and db on the right and the source on both, so the
 // layout maps onto itself under that turn and both devices see the same metal.
 
-use crate::cell::{Cell, Layout, MosKind, Schematic};
+use crate::cell::{Cell, Layout, MosKind};
 use crate::geom::{Point, Rect, Transform};
 use crate::prim::row::{self, Drawn, GateSides, Row};
-use crate::prim::{add_all, check_contacts, check_device, connector, dummy_gates, kind_name, tie, track, via1};
+use crate::prim::{add_all, finish, check_contacts, check_device, connector, dummy_gates, kind_name, tie, track, via1};
 use crate::tech::{self, Layer};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -339,22 +339,11 @@ impl MatchedPair {
             }
         }
 
-        for (net, layer, rect) in pins {
-            layout.label(layer, net, rect, true);
-        }
-        layout.boundary = crate::prim::extent(&layout);
-        layout.move_to_origin();
-
         let mut devices = Vec::new();
         for (level, p) in placed.iter().enumerate() {
             devices.extend(p.row.devices(&format!("R{level}F"), "b"));
         }
-        let schematic = Schematic {
-            ports: ["da", "db", "ga", "gb", "s", "b"].iter().map(|s| s.to_string()).collect(),
-            devices,
-            instances: Vec::new(),
-        };
-        Cell { name: self.name(), layout, schematic }
+        finish(self.name(), layout, &pins, &["da", "db", "ga", "gb", "s", "b"], devices)
     }
 }
 
