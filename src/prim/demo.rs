@@ -57,6 +57,29 @@ fn ringed(lib: &mut Library, name: &str, inner: Cell, kind: TapKind, supply: &st
     Cell { name: name.to_string(), layout, schematic }
 }
 
+/// Further sizes and options of the transistor primitives, each in its tap ring, so that the
+/// parameter space offered is drawn and checked beyond the four demo cells: the other pattern,
+/// pfets, several dummies and none, the narrowest finger with stripes reaching below it, and a
+/// long single finger contacted on both sides.
+fn variants() -> Vec<(&'static str, Cell, TapKind, &'static str)> {
+    let narrow = Mos { contacts: Some(1), ..Mos::new(MosKind::Nfet, 420, 150, 3, GateSides::Top).expect("variant") };
+    let pfet = Mos { contacts: Some(2), ..Mos::new(MosKind::Pfet, 800, 500, 2, GateSides::Top).expect("variant") };
+    let pair = |kind, w, l, pattern, dummies| MatchedPair::new(kind, w, l, pattern, dummies).expect("variant").build();
+    let substrate = (TapKind::Substrate, "vss");
+    let well = (TapKind::Well, "vdd");
+    let cells = [
+        ("var_pair_abba", pair(MosKind::Nfet, 1500, 450, Pattern::Interdigitated, 1), substrate),
+        ("var_pair_pfet", pair(MosKind::Pfet, 2500, 350, Pattern::CommonCentroid, 2), well),
+        ("var_pair_bare", pair(MosKind::Nfet, 700, 150, Pattern::CommonCentroid, 0), substrate),
+        ("var_mirror_pfet", Mirror::new(MosKind::Pfet, 1500, 1000, 2, 3, 2).expect("variant").build(), well),
+        ("var_mirror_narrow", Mirror::new(MosKind::Nfet, 420, 150, 1, 2, 1).expect("variant").build(), substrate),
+        ("var_mos_narrow", narrow.build(), substrate),
+        ("var_mos_long", Mos::new(MosKind::Nfet, 5000, 2000, 1, GateSides::Both).expect("variant").build(), substrate),
+        ("var_mos_pfet", pfet.build(), well),
+    ];
+    cells.into_iter().map(|(name, cell, (kind, supply))| (name, cell, kind, supply)).collect()
+}
+
 /// The demo cells and the cells below them, with the names of the demo cells.
 pub fn signed_off() -> (Library, Vec<String>) {
     let mut lib = Library::default();
@@ -76,6 +99,12 @@ pub fn signed_off() -> (Library, Vec<String>) {
     let cell = ringed(&mut lib, "demo_mos", mos.build(), TapKind::Well, "vdd");
     tops.push(cell.name.clone());
     lib.add(cell);
+
+    for (name, inner, kind, supply) in variants() {
+        let cell = ringed(&mut lib, name, inner, kind, supply);
+        tops.push(cell.name.clone());
+        lib.add(cell);
+    }
 
     let ring = TapRing::new(TapKind::Well, Rect::new(0, 0, 5000, 3000), 0, &[Side::Bottom], "vdd").expect("demo ring");
     let mut cell = ring.build();

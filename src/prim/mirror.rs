@@ -190,7 +190,9 @@ mod tests {
 
     #[test]
     fn refuses_each_rule() {
+        assert!(Mirror::new(MosKind::Nfet, 420, 150, 1, 4, 1).is_ok());
         assert!(Mirror::new(MosKind::Nfet, 415, 1500, 1, 4, 1).unwrap_err().contains("difftap.2"));
+        assert!(Mirror::new(MosKind::Nfet, 1500, 1497, 1, 4, 1).unwrap_err().contains("grid"));
         assert!(Mirror::new(MosKind::Nfet, 1500, 145, 1, 4, 1).unwrap_err().contains("poly.1a"));
         assert!(Mirror::new(MosKind::Nfet, 1500, 1500, 1, 3, 1).is_err());
         assert!(Mirror::new(MosKind::Nfet, 1500, 1500, 1, 4, 0).is_ok());

@@ -103,18 +103,26 @@ pub fn tie(layout: &mut Layout, column_x: i64, y: i64, edge: i64, toward: i64) -
     pad
 }
 
-/// li that joins each dummy's gate pad to the end column beside it, in the row's frame.
-/// The join covers the pad from its lower edge, so that no notch narrower than li.3 is left
-/// between pad and column.
+/// li that joins the dummies' gate pads to the end columns beside them, in the row's frame.
+/// At each end one bar runs from the outermost column across every dummy pad, so the columns
+/// between dummies are joined too, and it covers the pads from their lower edge, so that no
+/// notch narrower than li.3 is left between a pad and a column.
 pub fn dummy_gates(out: &mut Vec<Rect>, drawn: &row::Drawn, dummies: usize, width: i64) {
+    if dummies == 0 {
+        return;
+    }
     let fingers = drawn.finger_x.len();
     let pad_bottom = width + row::GATE_CONTACT - tech::LI_ENC_LICON_END.nm;
     let contact_top = width + row::GATE_CONTACT + tech::LICON_SIZE.nm;
-    for j in 0..dummies {
-        for (finger, column) in [(j, j), (fingers - 1 - j, fingers - j)] {
-            let (fx, cx) = (drawn.finger_x[finger], drawn.column_x[column]);
-            out.push(Rect::new(cx - 85, drawn.stripe.0.max(0), cx + 85, contact_top));
-            out.push(Rect::new(cx.min(fx) - 85, pad_bottom, cx.max(fx) + 85, contact_top));
+    let ends = [
+        (drawn.column_x[0], drawn.finger_x[dummies - 1], 0..dummies),
+        (drawn.column_x[fingers], drawn.finger_x[fingers - dummies], fingers - dummies + 1..fingers + 1),
+    ];
+    for (outer, inner_pad, columns) in ends {
+        out.push(Rect::new(outer.min(inner_pad) - 85, pad_bottom, outer.max(inner_pad) + 85, contact_top));
+        for column in columns {
+            let x = drawn.column_x[column];
+            out.push(Rect::new(x - 85, drawn.stripe.0.max(0), x + 85, contact_top));
         }
     }
 }
@@ -141,3 +149,54 @@ pub fn add_all(layout: &mut Layout, shapes: &[(Layer, Rect)], place: &crate::geo
         layout.add(*layer, rect.transform(place));
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::prim::row::{GateSides, Row};
+
+    fn drawn(dummies: usize) -> row::Drawn {
+        let fingers = 2 + 2 * dummies;
+        let mut columns = vec!["b".to_string(); dummies];
+        columns.extend(["d", "s", "d"].iter().map(|s| s.to_string()));
+        columns.extend(vec!["b".to_string(); dummies]);
+        let row = Row {
+            kind: MosKind::Nfet,
+            width: 1500,
+            length: 150,
+            columns,
+            gates: vec!["g".to_string(); fingers],
+            contacts: None,
+            sides: GateSides::Top,
+        };
+        row.draw(2).unwrap()
+    }
+
+    #[test]
+    fn dummy_bar_joins_every_body_column_and_pad() {
+        for dummies in [1, 2, 3] {
+            let drawn = drawn(dummies);
+            let mut li = Vec::new();
+            dummy_gates(&mut li, &drawn, dummies, 1500);
+            let bars: Vec<&Rect> = li.iter().filter(|r| r.y0 > 1500).collect();
+            assert_eq!(bars.len(), 2);
+            let fingers = drawn.finger_x.len();
+            let body_columns = (0..dummies).chain(fingers - dummies + 1..=fingers);
+            for column in body_columns {
+                let x = drawn.column_x[column];
+                assert!(bars.iter().any(|b| b.x0 <= x - 85 && b.x1 >= x + 85), "column {column} of {dummies} dummies");
+            }
+            for finger in (0..dummies).chain(fingers - dummies..fingers) {
+                let x = drawn.finger_x[finger];
+                assert!(bars.iter().any(|b| b.x0 <= x - 85 && b.x1 >= x + 85), "pad {finger} of {dummies} dummies");
+            }
+            // the first device column stays clear of the bar
+            let x = drawn.column_x[dummies];
+            assert!(bars.iter().all(|b| b.x1 + 170 <= x + 85 || b.x0 >= x + 85 + 170 || b.y0 >= 1500 + 170));
+        }
+        let mut li = Vec::new();
+        dummy_gates(&mut li, &drawn(0), 0, 1500);
+        assert!(li.is_empty());
+    }
+}
+

@@ -310,17 +310,17 @@ impl MatchedPair {
             }
 
             // ---- dummies: gates joined in li to the end columns, which leave for the body tie
-            let fingers = p.drawn.finger_x.len();
             let mut dummy_li = Vec::new();
             dummy_gates(&mut dummy_li, &p.drawn, self.dummies, w);
             for rect in dummy_li {
                 layout.add(Layer::Li, rect.transform(&p.place));
             }
-            let middle = to_cell(0, w / 2).y;
-            let left_pad = tie(&mut layout, p.drawn.column_x[0], middle, left_edge, -1);
-            let right_pad = tie(&mut layout, p.drawn.column_x[fingers], middle, right_edge, 1);
-            pins.push(("b", Layer::Met1, left_pad));
-            pins.push(("b", Layer::Met1, right_pad));
+            if self.dummies > 0 {
+                let middle = to_cell(0, w / 2).y;
+                let fingers = p.drawn.finger_x.len();
+                pins.push(("b", Layer::Met1, tie(&mut layout, p.drawn.column_x[0], middle, left_edge, -1)));
+                pins.push(("b", Layer::Met1, tie(&mut layout, p.drawn.column_x[fingers], middle, right_edge, 1)));
+            }
         }
 
         // ---- side connectors between the rows
@@ -397,13 +397,24 @@ mod tests {
     fn refuses_each_rule() {
         let make = |w, l| MatchedPair::new(MosKind::Nfet, w, l, Pattern::CommonCentroid, 1);
         assert!(make(1500, 350).is_ok());
+        assert!(make(420, 150).is_ok());
         assert!(make(415, 350).unwrap_err().contains("difftap.2"));
         assert!(make(1500, 145).unwrap_err().contains("poly.1a"));
+        assert!(make(1502, 350).unwrap_err().contains("grid"));
         let mut pair = make(1500, 350).unwrap();
         pair.contacts = Some(5);
         assert!(pair.validate().unwrap_err().contains("licon.2"));
         pair.contacts = Some(4);
         pair.validate().unwrap();
+    }
+
+    #[test]
+    fn no_body_tie_without_dummies() {
+        // The end column is a drain when there is no dummy, so a tie there would short it to the body.
+        let bare = MatchedPair::new(MosKind::Nfet, 700, 150, Pattern::CommonCentroid, 0).unwrap().build();
+        assert!(bare.layout.labels.iter().all(|l| l.text != "b"));
+        let dummied = MatchedPair::new(MosKind::Nfet, 700, 150, Pattern::CommonCentroid, 1).unwrap().build();
+        assert_eq!(dummied.layout.labels.iter().filter(|l| l.text == "b").count(), 4);
     }
 
     #[test]

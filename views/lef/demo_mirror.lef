@@ -68,10 +68,10 @@ MACRO demo_mirror
             RECT 18.315 2.675 18.485 3.015 ;
             RECT 20.105 2.675 20.275 3.015 ;
             RECT 21.895 2.675 22.065 3.015 ;
-            RECT 1.31 1.04 1.48 2.925 ;
             RECT 1.31 2.675 2.375 2.925 ;
-            RECT 22.79 1.04 22.96 2.925 ;
+            RECT 1.31 1.04 1.48 2.925 ;
             RECT 21.895 2.675 22.96 2.925 ;
+            RECT 22.79 1.04 22.96 2.925 ;
             RECT 0.835 1.63 1.395 1.8 ;
             RECT 22.875 1.63 23.835 1.8 ;
             RECT 0.165 0.245 24.505 0.415 ;

@@ -74,10 +74,10 @@ MACRO demo_pair
             RECT 5.1 2.675 5.27 3.015 ;
             RECT 5.84 2.675 6.01 3.015 ;
             RECT 6.58 2.675 6.75 3.015 ;
-            RECT 2.51 1.04 2.68 2.925 ;
             RECT 2.51 2.675 3.05 2.925 ;
-            RECT 6.95 1.04 7.12 2.925 ;
+            RECT 2.51 1.04 2.68 2.925 ;
             RECT 6.58 2.675 7.12 2.925 ;
+            RECT 6.95 1.04 7.12 2.925 ;
             RECT 0.835 1.63 2.595 1.8 ;
             RECT 7.035 1.63 8.795 1.8 ;
             RECT 2.51 4.55 2.68 5.9 ;
@@ -93,10 +93,10 @@ MACRO demo_pair
             RECT 5.1 3.925 5.27 4.265 ;
             RECT 5.84 3.925 6.01 4.265 ;
             RECT 6.58 3.925 6.75 4.265 ;
-            RECT 2.51 4.015 2.68 5.9 ;
             RECT 2.51 4.015 3.05 4.265 ;
-            RECT 6.95 4.015 7.12 5.9 ;
+            RECT 2.51 4.015 2.68 5.9 ;
             RECT 6.58 4.015 7.12 4.265 ;
+            RECT 6.95 4.015 7.12 5.9 ;
             RECT 0.835 5.14 2.595 5.31 ;
             RECT 7.035 5.14 8.795 5.31 ;
             RECT 0.165 0.245 9.465 0.415 ;
