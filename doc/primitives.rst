@@ -16,7 +16,9 @@ the same geometry. Only ``sky130_fd_pr__nfet_01v8`` and
 Unless a figure names another run, every figure below comes from
 ``signoff run signoff/primitives.toml`` at commit ``46188b1``, started at
 01:52 UTC on 2026-12-25, which ended in ``SIGNOFF OPEN`` with only the
-listed row ``primitives:lvs:demo_tapring`` open (section 5). Every bench ran
+listed row ``primitives:lvs:demo_tapring`` open (section 5). The same run at
+commit ``9ed8dba``, which adds the variant cells of section 3 and mends the
+dummy ties, gave the same figures to every printed digit. Every bench ran
 on the demo cells extracted by Magic with their wiring capacitance, at
 1.8 V.
 
@@ -248,7 +250,45 @@ are listed in the following table.
      - 6.18 by 4.18
      - clean, no LVS (section 5)
 
-Every width drawn here lies off the interior edges of the kit's model bins
+Eight further cells in the same file draw other sizes and options of the
+transistor primitives, each in its tap ring, so that the parameter space that
+``sirlay prim`` offers is drawn and checked beyond the demo cells. They are
+clean in DRC in Magic and KLayout, match in LVS and pass the LEF checks, and
+carry no bench. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - contents
+   * - ``var_pair_abba``
+     - interdigitated nfet pair, 1.5/0.45 um, one dummy at each end
+   * - ``var_pair_pfet``
+     - common-centroid pfet pair, 2.5/0.35 um, two dummies at each row end
+   * - ``var_pair_bare``
+     - common-centroid nfet pair, 0.7/0.15 um, no dummy
+   * - ``var_mirror_pfet``
+     - 2:3 pfet mirror, 1.5/1.0 um, two dummies at each end
+   * - ``var_mirror_narrow``
+     - 1:2 nfet mirror at the narrowest finger, 0.42/0.15 um
+   * - ``var_mos_narrow``
+     - nfet of three 0.42/0.15 um fingers, one contact a column, stripes
+       reaching below the diffusion for the second track
+   * - ``var_mos_long``
+     - one nfet finger of 5.0/2.0 um, gates contacted on both sides
+   * - ``var_mos_pfet``
+     - pfet of two 0.8/0.5 um fingers, two contacts a column
+
+These cells were first run in a copy of the project before they joined the
+sign-off, and two faults of the primitives showed there. With two dummies at
+an end, the inner body column was joined to nothing but the dummy gate beside
+it, which left a floating net in LVS and an li.3 notch in DRC. With no dummy,
+the body tie still left from the end column, which is then a drain, and
+shorted it to the body. Both were mended, and the unit tests
+``prim::tests::dummy_bar_joins_every_body_column_and_pad`` and
+``prim::pair::tests::no_body_tie_without_dummies`` hold them.
+
+Every width drawn in the demo cells lies off the interior edges of the kit's model bins
 (1.26 to 1.68 um for the nfet and 1.26 to 1.65 um for the pfet), and every
 length is either inside a bin (0.45 um, 1.5 um) or the lowest edge (0.15 um).
 The demo pair's layout is shown below, with row ABBA above the gate channel
@@ -441,5 +481,6 @@ its share.
 6 Cells the benches do not measure
 ----------------------------------
 
-``demo_mos`` and ``demo_tapring`` carry no bench. They are signed off in
-DRC, LVS (``demo_mos``), extraction and LEF only.
+``demo_mos``, ``demo_tapring`` and the eight variant cells carry no bench.
+They are signed off in DRC, LVS (all but ``demo_tapring``), extraction and
+LEF only.
