@@ -103,7 +103,8 @@ ratio bench at nine corners) and the two planted faults 14 s.
 2 Whole CI run
 --------------
 
-``.ci/run`` on a clean clone of commit ``c693ad9`` with an empty ``HOME``
-and ``CI=true``, which ended at 22:32 UTC on 2026-12-24, took 69 s of wall
-time on 8 cores, with a peak of 409 MB, and exited with 0. The sign-off run
-ended in ``SIGNOFF OPEN``.
+``.ci/run`` on a clean clone of commit ``17814a6`` with an empty ``HOME``
+and ``CI=true``, beside the project, took 110 s of wall time on 8 cores,
+ending at 02:08 UTC on 2026-12-25, and 236 s with the whole run held to two
+cores by ``taskset -c 0,1``, ending at 02:12 UTC. Both had a peak of 410 MB
+and exited with 0, and both sign-off runs ended in ``SIGNOFF OPEN``.
