@@ -62,8 +62,10 @@ fn ringed(lib: &mut Library, name: &str, inner: Cell, kind: TapKind, supply: &st
 /// pfets, several dummies and none, the narrowest finger with stripes reaching below it, and a
 /// long single finger contacted on both sides.
 fn variants() -> Vec<(&'static str, Cell, TapKind, &'static str)> {
-    let narrow = Mos { contacts: Some(1), ..Mos::new(MosKind::Nfet, 420, 150, 3, GateSides::Top).expect("variant") };
-    let pfet = Mos { contacts: Some(2), ..Mos::new(MosKind::Pfet, 800, 500, 2, GateSides::Top).expect("variant") };
+    let mut narrow = Mos::new(MosKind::Nfet, 420, 150, 3, GateSides::Top).expect("variant");
+    narrow.finger.contacts = Some(1);
+    let mut pfet = Mos::new(MosKind::Pfet, 800, 500, 2, GateSides::Top).expect("variant");
+    pfet.finger.contacts = Some(2);
     let pair = |kind, w, l, pattern, dummies| MatchedPair::new(kind, w, l, pattern, dummies).expect("variant").build();
     let substrate = (TapKind::Substrate, "vss");
     let well = (TapKind::Well, "vdd");

@@ -10,22 +10,18 @@
 use crate::cell::{Cell, Layout, MosKind};
 use crate::geom::Rect;
 use crate::prim::mos::gate_bar_y;
-use crate::prim::row::{self, GateSides, Row};
-use crate::prim::{add_all, finish, check_contacts, check_device, connector, dummy_gates, kind_name, tie, track, via1};
+use crate::prim::row::{self, Finger, GateSides, Row};
+use crate::prim::{add_all, connector, dummy_gates, finish, tie, track, via1};
 use crate::tech::{self, Layer};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Mirror {
-    pub kind: MosKind,
-    /// Width of each finger, nm
-    pub width: i64,
-    pub length: i64,
+    pub finger: Finger,
     /// Units in the diode-connected reference and in the output
     pub reference: usize,
     pub output: usize,
     /// Dummy fingers at each end
     pub dummies: usize,
-    pub contacts: Option<usize>,
 }
 
 /// Symmetric order of the units, `true` for a reference unit: the reference in the
@@ -53,28 +49,19 @@ pub fn order(reference: usize, output: usize) -> Result<Vec<bool>, String> {
 
 impl Mirror {
     pub fn new(kind: MosKind, width: i64, length: i64, reference: usize, output: usize, dummies: usize) -> Result<Mirror, String> {
-        let mirror = Mirror { kind, width, length, reference, output, dummies, contacts: None };
+        let mirror = Mirror { finger: Finger::new(kind, width, length), reference, output, dummies };
         mirror.validate()?;
         Ok(mirror)
     }
 
     pub fn validate(&self) -> Result<(), String> {
-        check_device(self.width, self.length)?;
-        check_contacts(self.width, self.contacts)?;
+        self.finger.validate()?;
         order(self.reference, self.output)?;
         self.row().draw(3).map(|_| ())
     }
 
     pub fn name(&self) -> String {
-        format!(
-            "mirror_{}_w{}_l{}_{}to{}_d{}",
-            kind_name(self.kind),
-            self.width,
-            self.length,
-            self.reference,
-            self.output,
-            self.dummies
-        )
+        format!("mirror_{}_{}to{}_d{}", self.finger.name(), self.reference, self.output, self.dummies)
     }
 
     fn row(&self) -> Row {
@@ -89,15 +76,7 @@ impl Mirror {
         let mut gates = vec!["b".to_string(); self.dummies];
         gates.extend(vec!["ref".to_string(); 2 * units.len()]);
         gates.extend(vec!["b".to_string(); self.dummies]);
-        Row {
-            kind: self.kind,
-            width: self.width,
-            length: self.length,
-            columns,
-            gates,
-            contacts: self.contacts,
-            sides: GateSides::Top,
-        }
+        self.finger.row(columns, gates, GateSides::Top)
     }
 
     pub fn build(&self) -> Cell {
@@ -106,7 +85,7 @@ impl Mirror {
         let drawn = row.draw(3).expect("validated");
         let mut layout = Layout::default();
         add_all(&mut layout, &drawn.shapes, &Default::default());
-        let w = self.width;
+        let w = self.finger.width;
         let mcon = tech::MCON_SIZE.nm;
         let fingers = drawn.finger_x.len();
         let left = drawn.column_x[0];

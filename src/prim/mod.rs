@@ -13,7 +13,7 @@ pub mod tapring;
 pub use mirror::Mirror;
 pub use mos::Mos;
 pub use pair::{MatchedPair, Pattern};
-pub use row::GateSides;
+pub use row::{Finger, GateSides};
 pub use tapring::{Side, TapKind, TapRing};
 
 use crate::cell::{Cell, Layout, Mos as Device, MosKind, Schematic};
@@ -153,22 +153,14 @@ pub fn add_all(layout: &mut Layout, shapes: &[(Layer, Rect)], place: &crate::geo
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::prim::row::{GateSides, Row};
+    use crate::prim::row::{Finger, GateSides};
 
     fn drawn(dummies: usize) -> row::Drawn {
         let fingers = 2 + 2 * dummies;
         let mut columns = vec!["b".to_string(); dummies];
         columns.extend(["d", "s", "d"].iter().map(|s| s.to_string()));
         columns.extend(vec!["b".to_string(); dummies]);
-        let row = Row {
-            kind: MosKind::Nfet,
-            width: 1500,
-            length: 150,
-            columns,
-            gates: vec!["g".to_string(); fingers],
-            contacts: None,
-            sides: GateSides::Top,
-        };
+        let row = Finger::new(MosKind::Nfet, 1500, 150).row(columns, vec!["g".to_string(); fingers], GateSides::Top);
         row.draw(2).unwrap()
     }
 

@@ -4,20 +4,15 @@
 
 use crate::cell::{Cell, Layout, MosKind};
 use crate::geom::Rect;
-use crate::prim::row::{self, GateSides, Row};
-use crate::prim::{add_all, finish, check_contacts, check_device, kind_name, track, via1};
+use crate::prim::row::{self, Finger, GateSides, Row};
+use crate::prim::{add_all, finish, track, via1};
 use crate::tech::{self, Layer};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Mos {
-    pub kind: MosKind,
-    /// Width of each finger, nm
-    pub width: i64,
-    pub length: i64,
+    pub finger: Finger,
     pub fingers: usize,
     pub sides: GateSides,
-    /// Contacts in each source/drain column, or as many as fit
-    pub contacts: Option<usize>,
 }
 
 /// Top and bottom of the met1 bar over a row of gate pads, above the diffusion.
@@ -28,14 +23,13 @@ pub fn gate_bar_y(width: i64) -> (i64, i64) {
 
 impl Mos {
     pub fn new(kind: MosKind, width: i64, length: i64, fingers: usize, sides: GateSides) -> Result<Mos, String> {
-        let mos = Mos { kind, width, length, fingers, sides, contacts: None };
+        let mos = Mos { finger: Finger::new(kind, width, length), fingers, sides };
         mos.validate()?;
         Ok(mos)
     }
 
     pub fn validate(&self) -> Result<(), String> {
-        check_device(self.width, self.length)?;
-        check_contacts(self.width, self.contacts)?;
+        self.finger.validate()?;
         if self.fingers == 0 {
             return Err("a transistor needs at least one finger".to_string());
         }
@@ -47,20 +41,16 @@ impl Mos {
             GateSides::Top => "",
             GateSides::Both => "_both",
         };
-        format!("mos_{}_w{}_l{}_f{}{sides}", kind_name(self.kind), self.width, self.length, self.fingers)
+        format!("mos_{}_f{}{sides}", self.finger.name(), self.fingers)
     }
 
     /// Columns alternate source and drain, starting with a source.
     fn row(&self) -> Row {
-        Row {
-            kind: self.kind,
-            width: self.width,
-            length: self.length,
-            columns: (0..=self.fingers).map(|i| if i % 2 == 0 { "s" } else { "d" }.to_string()).collect(),
-            gates: vec!["g".to_string(); self.fingers],
-            contacts: self.contacts,
-            sides: self.sides,
-        }
+        self.finger.row(
+            (0..=self.fingers).map(|i| if i % 2 == 0 { "s" } else { "d" }.to_string()).collect(),
+            vec!["g".to_string(); self.fingers],
+            self.sides,
+        )
     }
 
     pub fn build(&self) -> Cell {
@@ -72,7 +62,8 @@ impl Mos {
 
         // ---- gate: met1 bar over the pads on each contacted side
         let mcon = tech::MCON_SIZE.nm;
-        let (bar_low, bar_high) = gate_bar_y(self.width);
+        let width = self.finger.width;
+        let (bar_low, bar_high) = gate_bar_y(width);
         let first = drawn.finger_x[0];
         let last = drawn.finger_x[drawn.finger_x.len() - 1];
         let joint = drawn.column_x[0] - row::STRIPE - tech::MET1_SPACE.nm;
@@ -88,9 +79,9 @@ impl Mos {
             }
         }
         if self.sides == GateSides::Both {
-            let bottom_bar = Rect::new(bar_left, self.width - bar_high, last + row::STRIPE / 2, self.width - bar_low);
+            let bottom_bar = Rect::new(bar_left, width - bar_high, last + row::STRIPE / 2, width - bar_low);
             layout.add(Layer::Met1, bottom_bar);
-            layout.add(Layer::Met1, Rect::new(joint - row::STRIPE / 2, self.width - bar_high, joint + row::STRIPE / 2, bar_high));
+            layout.add(Layer::Met1, Rect::new(joint - row::STRIPE / 2, width - bar_high, joint + row::STRIPE / 2, bar_high));
         }
 
         // ---- source and drain tracks over the row
@@ -131,11 +122,11 @@ mod tests {
     #[test]
     fn contact_count_is_checked() {
         let mut mos = Mos::new(MosKind::Nfet, 760, 150, 2, GateSides::Top).unwrap();
-        mos.contacts = Some(2);
+        mos.finger.contacts = Some(2);
         mos.validate().unwrap();
-        mos.contacts = Some(3);
+        mos.finger.contacts = Some(3);
         assert!(mos.validate().unwrap_err().contains("licon.2"));
-        mos.contacts = Some(0);
+        mos.finger.contacts = Some(0);
         assert!(mos.validate().is_err());
     }
 

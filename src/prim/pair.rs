@@ -12,8 +12,8 @@
 
 use crate::cell::{Cell, Layout, MosKind};
 use crate::geom::{Point, Rect, Transform};
-use crate::prim::row::{self, Drawn, GateSides, Row};
-use crate::prim::{add_all, finish, check_contacts, check_device, connector, dummy_gates, kind_name, tie, track, via1};
+use crate::prim::row::{self, Drawn, Finger, GateSides, Row};
+use crate::prim::{add_all, connector, dummy_gates, finish, tie, track, via1};
 use crate::tech::{self, Layer};
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -125,13 +125,10 @@ fn nets(members: &[Member], dummies: usize) -> Result<(Vec<String>, Vec<String>)
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct MatchedPair {
-    pub kind: MosKind,
-    pub width: i64,
-    pub length: i64,
+    pub finger: Finger,
     pub pattern: Pattern,
     /// Dummy fingers at each end of every row
     pub dummies: usize,
-    pub contacts: Option<usize>,
 }
 
 /// One placed row: its drawing, its frame in the cell, and its members.
@@ -144,14 +141,13 @@ struct Placed {
 
 impl MatchedPair {
     pub fn new(kind: MosKind, width: i64, length: i64, pattern: Pattern, dummies: usize) -> Result<MatchedPair, String> {
-        let pair = MatchedPair { kind, width, length, pattern, dummies, contacts: None };
+        let pair = MatchedPair { finger: Finger::new(kind, width, length), pattern, dummies };
         pair.validate()?;
         Ok(pair)
     }
 
     pub fn validate(&self) -> Result<(), String> {
-        check_device(self.width, self.length)?;
-        check_contacts(self.width, self.contacts)?;
+        self.finger.validate()?;
         let rows = self.pattern.rows();
         check_centroids(&rows)?;
         for members in &rows {
@@ -166,26 +162,18 @@ impl MatchedPair {
             Pattern::Interdigitated => "abba",
             Pattern::CommonCentroid => "cc",
         };
-        format!("pair_{}_w{}_l{}_{pattern}_d{}", kind_name(self.kind), self.width, self.length, self.dummies)
+        format!("pair_{}_{pattern}_d{}", self.finger.name(), self.dummies)
     }
 
     fn row(&self, members: &[Member]) -> Result<Row, String> {
         let (columns, gates) = nets(members, self.dummies)?;
-        Ok(Row {
-            kind: self.kind,
-            width: self.width,
-            length: self.length,
-            columns,
-            gates,
-            contacts: self.contacts,
-            sides: GateSides::Top,
-        })
+        Ok(self.finger.row(columns, gates, GateSides::Top))
     }
 
     /// Rows from the bottom up. The bottom row has its gates up; in the common-centroid
     /// pattern the row above is mirrored, gates down, across the gate channel.
     fn placed(&self) -> Vec<Placed> {
-        let w = self.width;
+        let w = self.finger.width;
         let rows = self.pattern.rows();
         let mut out = Vec::new();
         let order: Vec<usize> = (0..rows.len()).rev().collect();
@@ -209,7 +197,8 @@ impl MatchedPair {
         for placed in self.placed() {
             for (i, member) in placed.members.iter().enumerate() {
                 let x = placed.drawn.finger_x[self.dummies + i];
-                let gate = Rect::new(x - self.length / 2, 0, x + self.length - self.length / 2, self.width);
+                let Finger { width, length, .. } = self.finger;
+                let gate = Rect::new(x - length / 2, 0, x + length - length / 2, width);
                 out.push((*member, gate.transform(&placed.place)));
             }
         }
@@ -241,7 +230,7 @@ impl MatchedPair {
         for (level, p) in placed.iter().enumerate() {
             add_all(&mut layout, &p.drawn.shapes, &p.place);
             let to_cell = |x: i64, y: i64| p.place.apply(Point::new(x, y));
-            let w = self.width;
+            let w = self.finger.width;
             let outer = p.members[0];
 
             // ---- gate stubs to two tracks beside the pads, the outer member nearest
@@ -402,9 +391,9 @@ mod tests {
         assert!(make(1500, 145).unwrap_err().contains("poly.1a"));
         assert!(make(1502, 350).unwrap_err().contains("grid"));
         let mut pair = make(1500, 350).unwrap();
-        pair.contacts = Some(5);
+        pair.finger.contacts = Some(5);
         assert!(pair.validate().unwrap_err().contains("licon.2"));
-        pair.contacts = Some(4);
+        pair.finger.contacts = Some(4);
         pair.validate().unwrap();
     }
 

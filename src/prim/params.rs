@@ -104,7 +104,7 @@ pub fn primitive(kind: &str, words: &[String]) -> Result<Cell, String> {
                 Some(other) => return Err(format!("gates: `{other}` is neither top nor both")),
             };
             let mut mos = Mos::new(keys.mos_kind()?, keys.nm("w")?, keys.nm("l")?, keys.count("fingers", None)?, sides)?;
-            mos.contacts = keys.contacts()?;
+            mos.finger.contacts = keys.contacts()?;
             mos.validate()?;
             Ok(mos.build())
         }
@@ -117,7 +117,7 @@ pub fn primitive(kind: &str, words: &[String]) -> Result<Cell, String> {
             };
             let mut pair =
                 MatchedPair::new(keys.mos_kind()?, keys.nm("w")?, keys.nm("l")?, pattern, keys.count("dummies", Some(1))?)?;
-            pair.contacts = keys.contacts()?;
+            pair.finger.contacts = keys.contacts()?;
             pair.validate()?;
             Ok(pair.build())
         }
@@ -131,7 +131,7 @@ pub fn primitive(kind: &str, words: &[String]) -> Result<Cell, String> {
                 keys.count("out", None)?,
                 keys.count("dummies", Some(1))?,
             )?;
-            mirror.contacts = keys.contacts()?;
+            mirror.finger.contacts = keys.contacts()?;
             mirror.validate()?;
             Ok(mirror.build())
         }

@@ -46,18 +46,44 @@ pub const STUB_START: i64 = GATE_CONTACT + 85 - 75 - 85;
 // Row
 // ----------------------------------------------------------------------------
 
-#[derive(Clone, Debug, PartialEq, Eq)]
-pub struct Row {
+/// The device of every finger of a primitive: kind, drawn size and contacts a column.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Finger {
     pub kind: MosKind,
-    /// Width of every finger, nm
+    /// Width of one finger, nm
     pub width: i64,
     pub length: i64,
+    /// Contacts in each source/drain column, or as many as fit
+    pub contacts: Option<usize>,
+}
+
+impl Finger {
+    pub fn new(kind: MosKind, width: i64, length: i64) -> Finger {
+        Finger { kind, width, length, contacts: None }
+    }
+
+    pub fn validate(&self) -> Result<(), String> {
+        crate::prim::check_device(self.width, self.length)?;
+        crate::prim::check_contacts(self.width, self.contacts)
+    }
+
+    /// Kind and size as cell names carry them, for example nfet_w1500_l450.
+    pub fn name(&self) -> String {
+        format!("{}_w{}_l{}", crate::prim::kind_name(self.kind), self.width, self.length)
+    }
+
+    pub fn row(&self, columns: Vec<String>, gates: Vec<String>, sides: GateSides) -> Row {
+        Row { finger: *self, columns, gates, sides }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Row {
+    pub finger: Finger,
     /// Net of each source/drain column, one more than the fingers
     pub columns: Vec<String>,
     /// Net of each gate finger
     pub gates: Vec<String>,
-    /// Contacts in each column, or as many as fit
-    pub contacts: Option<usize>,
     pub sides: GateSides,
 }
 
@@ -96,8 +122,9 @@ pub fn fit(low: i64, high: i64, size: i64, pitch: i64) -> usize {
 impl Row {
     /// Finger pitch: a contacted column between gates, and poly.2 between the gate pads.
     pub fn pitch(&self) -> i64 {
-        let mut pitch = (self.length + COLUMN).max(self.length.max(PAD_WIDTH) + tech::POLY_SPACE.nm);
-        while (pitch - self.length) % (2 * tech::GRID) != 0 {
+        let length = self.finger.length;
+        let mut pitch = (length + COLUMN).max(length.max(PAD_WIDTH) + tech::POLY_SPACE.nm);
+        while (pitch - length) % (2 * tech::GRID) != 0 {
             pitch += tech::GRID;
         }
         pitch
@@ -118,13 +145,13 @@ impl Row {
         (0..self.fingers())
             .map(|i| Device {
                 name: format!("{prefix}{i}"),
-                kind: self.kind,
+                kind: self.finger.kind,
                 drain: self.columns[i].clone(),
                 gate: self.gates[i].clone(),
                 source: self.columns[i + 1].clone(),
                 body: body.to_string(),
-                width: self.width,
-                length: self.length,
+                width: self.finger.width,
+                length: self.finger.length,
             })
             .collect()
     }
@@ -138,7 +165,7 @@ impl Row {
         if self.sides == GateSides::Both && lowest < stripe.0 {
             return Err(format!(
                 "a {} nm finger carries {} met2 tracks over it with gate contacts on both sides, {} are needed",
-                self.width,
+                self.finger.width,
                 fit(stripe.0 + VIA_END - 75, stripe.1 - VIA_END + 75, 150, TRACK_PITCH),
                 count
             ));
@@ -148,9 +175,10 @@ impl Row {
 
     /// Draws the row, its stripes reaching down far enough for `tracks` met2 tracks.
     pub fn draw(&self, tracks: usize) -> Result<Drawn, String> {
-        let w = self.width;
+        let w = self.finger.width;
         let pitch = self.pitch();
-        let half_gate = self.length / 2;
+        let length = self.finger.length;
+        let half_gate = length / 2;
         let licon = tech::LICON_SIZE.nm;
         let mut shapes: Vec<(Layer, Rect)> = Vec::new();
 
@@ -160,7 +188,7 @@ impl Row {
         shapes.push((Layer::Diff, diffusion));
 
         // ---- source/drain columns
-        let count = match self.contacts {
+        let count = match self.finger.contacts {
             Some(count) => count,
             None => Row::contacts_that_fit(w),
         };
@@ -198,9 +226,9 @@ impl Row {
             GateSides::Top => -tech::POLY_EXT_GATE.nm,
             GateSides::Both => -GATE_CONTACT + 80 - PAD_HEIGHT,
         };
-        let pad_width = self.length.max(PAD_WIDTH);
+        let pad_width = length.max(PAD_WIDTH);
         for &x in &finger_x {
-            shapes.push((Layer::Poly, Rect::new(x - half_gate, poly_bottom, x + self.length - half_gate, w + GATE_CONTACT - 80)));
+            shapes.push((Layer::Poly, Rect::new(x - half_gate, poly_bottom, x + length - half_gate, w + GATE_CONTACT - 80)));
             for &y in &pad_y {
                 shapes.push((Layer::Poly, Rect::centred(x, y, pad_width, PAD_HEIGHT)));
                 shapes.push((Layer::Licon, Rect::centred(x, y, licon, licon)));
@@ -216,7 +244,7 @@ impl Row {
 
         // ---- implant and well
         let enc = tech::IMPLANT_ENC_DIFF.nm;
-        match self.kind {
+        match self.finger.kind {
             MosKind::Nfet => shapes.push((Layer::Nsdm, diffusion.grow(enc, enc))),
             MosKind::Pfet => {
                 shapes.push((Layer::Psdm, diffusion.grow(enc, enc)));
@@ -235,15 +263,11 @@ mod tests {
     use super::*;
 
     fn row(length: i64, fingers: usize, sides: GateSides) -> Row {
-        Row {
-            kind: MosKind::Nfet,
-            width: 1500,
-            length,
-            columns: (0..=fingers).map(|i| if i % 2 == 0 { "s" } else { "d" }.to_string()).collect(),
-            gates: vec!["g".to_string(); fingers],
-            contacts: None,
+        Finger::new(MosKind::Nfet, 1500, length).row(
+            (0..=fingers).map(|i| if i % 2 == 0 { "s" } else { "d" }.to_string()).collect(),
+            vec!["g".to_string(); fingers],
             sides,
-        }
+        )
     }
 
     #[test]
@@ -276,7 +300,7 @@ mod tests {
     #[test]
     fn narrow_rows_reach_down_for_tracks_or_refuse() {
         let mut narrow = row(150, 2, GateSides::Top);
-        narrow.width = 420;
+        narrow.finger.width = 420;
         let drawn = narrow.draw(2).unwrap();
         assert_eq!(narrow.track_y(drawn.stripe, 2).unwrap().len(), 2);
         assert!(drawn.stripe.0 < 0);
