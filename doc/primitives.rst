@@ -311,8 +311,8 @@ from the common source, with the gates at a common mode of 0.95 V, as an
 input pair of a latch sees them at the start of evaluation. It sweeps
 ga - gb over -200 to 200 mV in 0.25 mV steps and prints the signed offset
 ``offset_mv``, the gate difference at which the two drain currents are equal.
-A sample with no crossing inside the sweep prints no figure. Each finger
-carries 5 uA at an overdrive of about 60 mV. The project's rows were set
+A sample with no crossing inside the sweep prints no figure. The tail is
+shared by eight active fingers, so each carries 5 uA. The project's rows were set
 from the hand calculation of section 4.3 and are listed with the figures in
 the following table (40 fixed seeds at tt).
 
@@ -335,8 +335,11 @@ A run of 300 seeds (``signoff sim signoff/primitives.toml pair_offset
 4.26 mV and a 3-sigma span of -12.75 to 12.80 mV.
 
 The demo pair was first drawn with 0.35 um fingers, for a hand sigma of
-4.80 mV. Its 300-seed sigma was 4.95 mV, but the 40 fixed seeds gave
-6.14 mV and a lower 3-sigma bound of -19.57 mV, which misses the row. The
+4.80 mV. With the primitive code of commit ``50a194b`` and the benches and
+rows later committed in ``46188b1``, ``signoff sim signoff/primitives.toml
+pair_offset --samples 300`` gave a sigma of 4.95 mV, but the 40 fixed seeds
+of ``signoff run signoff/primitives.toml`` gave 6.14 mV and a lower 3-sigma
+bound of -19.57 mV, which misses the row. The
 fingers were lengthened to 0.45 um, and the rows were kept as they were set.
 
 4.2 Mirror ratio
@@ -421,7 +424,9 @@ The 40-seed sigma of 4.41 mV and the 300-seed sigma of 4.26 mV lie 10% and
 6.5% above the hand figure, inside the sampling spread of the two runs, and
 a factor of two either way (2.0 or 8.0 mV) falls outside both. The planted
 fault ``pair_minimum_length`` draws the pair at 0.15 um, for which the same
-calculation gives 9.98 mV, and its run gave 9.91 mV.
+calculation gives 9.98 mV. ``signoff sim signoff/primitives.toml
+pair_offset`` on a copy of commit ``deebe15`` with that patch applied, run
+once before the fault was listed, gave 9.91 mV.
 
 4.4 Hand check of the mirror ratio
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -430,8 +435,8 @@ The drawn ratio is 8 output fingers to 2 reference fingers of one size, 4.
 The output drain sits below the reference drain, so the expected ratio is
 4 (1 + lambda Vout) / (1 + lambda Vref). A sweep of the output voltage on the
 extracted cell at tt (``signoff sim signoff/primitives.toml mirror_ratio
---corner tt --at vout=0.5,0.6,0.7,0.773,0.9``) gave the figures in the
-following table.
+--corner tt --at vout=0.5,0.6,0.7,0.773,0.9`` at commit ``46188b1``) gave
+the figures in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -457,8 +462,10 @@ bench prints. The error of the drain-voltage difference is therefore
 confirmed in sign and size. The same formula, with each corner's vref and
 lambda taken from a schematic stand-in of one output finger before the
 layout was drawn, gave a window of 3.892 to 3.932, which the nine extracted
-corners fill (3.8916 to 3.9294). The planted fault ``mirror_extra_units`` draws 1:6 and
-its run gave 5.84 to 5.89.
+corners fill (3.8916 to 3.9294). The planted fault ``mirror_extra_units``
+draws 1:6, and ``signoff sim signoff/primitives.toml mirror_ratio`` on a
+copy of commit ``deebe15`` with that patch applied gave 5.84 to 5.89 over
+the nine corners.
 
 5 Checks that stand in for sign-off
 -----------------------------------
