@@ -368,6 +368,8 @@ mod tests {
         let error = check_centroids(&[vec![B, A, B, A], vec![B, A, A, B]]).unwrap_err();
         assert!(error.contains("centroids"), "{error}");
         assert!(check_centroids(&[vec![A, B, A, B]]).is_err());
+        assert!(check_centroids(&[vec![B, A, B, A]]).is_err());
+        assert!(check_centroids(&[vec![A, A, B]]).unwrap_err().contains("fingers"));
         assert!(check_centroids(&[vec![A, A, B, B], vec![A, A, B, B]]).is_err());
         assert!(check_centroids(&[vec![A, B, B]]).unwrap_err().contains("fingers"));
     }
