@@ -36,8 +36,8 @@ pub struct Cell6t {
 impl Default for Cell6t {
     fn default() -> Self {
         Cell6t {
-            pulldown: Size { width: 1500, length: 150 },
-            access: Size { width: 1000, length: 150 },
+            pulldown: Size { width: 1620, length: 150 },
+            access: Size { width: 1080, length: 150 },
             pullup: Size { width: 420, length: 150 },
         }
     }
@@ -291,7 +291,7 @@ mod tests {
     fn frame_of_the_planned_sizes() {
         let f = Cell6t::default().frame();
         assert_eq!(f.height, 905);
-        assert_eq!(f.width, 6590);
+        assert_eq!(f.width, 6830);
         assert_eq!(f.pass_y, 615);
         assert_eq!(f.step_y, 540);
     }
@@ -314,7 +314,7 @@ mod tests {
     fn schematic_sizes() {
         let s = Cell6t::default().schematic();
         let n1 = s.devices.iter().find(|d| d.name == "N1").unwrap();
-        assert_eq!((n1.width, n1.length), (1500, 150));
+        assert_eq!((n1.width, n1.length), (1620, 150));
         let n3 = s.devices.iter().find(|d| d.name == "N3").unwrap();
         assert_eq!((n3.drain.as_str(), n3.source.as_str()), ("bl", "q"));
     }
