@@ -381,17 +381,17 @@ mod tests {
     //   eq. 1: 2 (1.8 - 0.75) (0.5) / (1.8 - 1.0)^2 = 1.05 / 0.64 = 1.640625
     // With |VTp| = 0.6 V and mu_n/mu_p = 2:
     //   eq. 2: 2 * 2 (1.8 - 0.75) (0.5) / (1.8 - 0.6)^2 = 2 * 1.05 / 1.44 = 1.458333
-    // Default sizes: (W/L)3/(W/L)1 = 1.0/1.5 = 0.666667 and (W/L)5/(W/L)3 = 0.42/1.0 = 0.42,
-    // so the margins are 1.640625 / 0.666667 = 2.460938 and 1.458333 / 0.42 = 3.472222.
+    // Default sizes: (W/L)3/(W/L)1 = 1.08/1.62 = 0.666667 and (W/L)5/(W/L)3 = 0.42/1.08 = 0.388889,
+    // so the margins are 1.640625 / 0.666667 = 2.460938 and 1.458333 / 0.388889 = 3.75.
     #[test]
     fn hand_calculated_bounds() {
         let found = bounds(&Cell6t::default(), &devices(0.5, 0.5, 0.6, 2.0)).unwrap();
         assert!((found.eq1.bound - 1.640625).abs() < 1e-12, "{found:?}");
         assert!((found.eq2.bound - 1.458333).abs() < 1e-6, "{found:?}");
         assert!((found.eq1.drawn - 0.666667).abs() < 1e-6, "{found:?}");
-        assert!((found.eq2.drawn - 0.42).abs() < 1e-12, "{found:?}");
+        assert!((found.eq2.drawn - 0.388889).abs() < 1e-6, "{found:?}");
         assert!((found.eq1.margin() - 2.460938).abs() < 1e-6, "{found:?}");
-        assert!((found.eq2.margin() - 3.472222).abs() < 1e-6, "{found:?}");
+        assert!((found.eq2.margin() - 3.75).abs() < 1e-6, "{found:?}");
     }
 
     #[test]
@@ -547,11 +547,11 @@ mod tests {
 
     #[test]
     fn pulldown_fault_breaks_eq1_where_read_snm_fails() {
-        // Pull-down drawn at 0.42/0.15, so (W/L)3/(W/L)1 = 6.667 / 2.8 = 2.381
+        // Pull-down drawn at 0.42/0.15, so (W/L)3/(W/L)1 = 7.2 / 2.8 = 2.571
         let fault = Cell6t { pulldown: Size { width: 420, length: 150 }, ..Cell6t::default() };
         for row in committed().iter().filter(|row| ["sf_hot", "ff_hot"].contains(&row.corner.as_str())) {
             let found = bounds(&fault, row).unwrap();
-            assert!((found.eq1.drawn - 2.380952).abs() < 1e-6);
+            assert!((found.eq1.drawn - 2.571429).abs() < 1e-6);
             assert!(!found.eq1.holds(), "{}: eq. 1 bound {} above {}", row.corner, found.eq1.bound, found.eq1.drawn);
         }
 

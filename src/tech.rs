@@ -2,6 +2,8 @@
 // tech.rs -- sky130 layers and the logic rules this crate draws to
 // ============================================================================
 
+use std::path::Path;
+
 /// Manufacturing grid, nm
 pub const GRID: i64 = 5;
 
@@ -163,9 +165,107 @@ pub fn snap_up(nm: i64) -> i64 {
     (nm + GRID - 1).div_euclid(GRID) * GRID
 }
 
+// ----------------------------------------------------------------------------
+// Model bins
+// ----------------------------------------------------------------------------
+
+/// One W/L bin of a binned device model, nm
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Bin {
+    pub name: String,
+    pub lmin: i64,
+    pub lmax: i64,
+    pub wmin: i64,
+    pub wmax: i64,
+}
+
+const SIZE_KEYS: [&str; 4] = ["lmin", "lmax", "wmin", "wmax"];
+
+/// Reads the bins of every model in a model file whose name starts with `prefix`.
+pub fn model_bins(path: &Path, prefix: &str) -> Result<Vec<Bin>, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let mut bins = Vec::new();
+    let mut current: Option<(String, [Option<String>; 4])> = None;
+
+    for line in text.lines().map(str::trim).chain([".end"]) {
+        if line.starts_with('.') {
+            if let Some((name, sizes)) = current.take() {
+                bins.push(bin_of(path, name, sizes)?);
+            }
+            let words: Vec<&str> = line.split_whitespace().collect();
+            if words.len() > 1 && words[0].eq_ignore_ascii_case(".model") && words[1].starts_with(prefix) {
+                current = Some((words[1].to_string(), Default::default()));
+            }
+        } else if let (Some((_, sizes)), Some(rest)) = (current.as_mut(), line.strip_prefix('+')) {
+            let spaced = rest.replace('=', " = ");
+            let words: Vec<&str> = spaced.split_whitespace().collect();
+            for pair in words.windows(3).filter(|w| w[1] == "=") {
+                if let Some(slot) = SIZE_KEYS.iter().position(|k| pair[0].eq_ignore_ascii_case(k)) {
+                    sizes[slot] = Some(pair[2].to_string());
+                }
+            }
+        }
+    }
+
+    if bins.is_empty() {
+        return Err(format!("{}: no model named {prefix}*", path.display()));
+    }
+    Ok(bins)
+}
+
+fn bin_of(path: &Path, name: String, sizes: [Option<String>; 4]) -> Result<Bin, String> {
+    let mut nm = [0; 4];
+    for ((key, value), out) in SIZE_KEYS.iter().zip(&sizes).zip(&mut nm) {
+        let value = value.as_deref().ok_or_else(|| format!("{}: model {name} has no {key}", path.display()))?;
+        let metres = value
+            .parse::<f64>()
+            .ok()
+            .filter(|m| *m > 0.0 && *m < 1.0)
+            .ok_or_else(|| format!("{}: model {name} has {key} = {value}, not a size in metres", path.display()))?;
+        *out = (metres * 1e9).round() as i64;
+    }
+    let [lmin, lmax, wmin, wmax] = nm;
+    if lmin >= lmax || wmin >= wmax {
+        return Err(format!("{}: model {name} has an empty bin", path.display()));
+    }
+    Ok(Bin { name, lmin, lmax, wmin, wmax })
+}
+
+/// Fails when no bin holds the device, or when its width is an edge between two bins that
+/// both hold its length. On such an edge plain ngspice takes the lower bin and its HSPICE
+/// mode the upper one, which moved read SNM by 1.1 mV.
+pub fn check_bin_edges(bins: &[Bin], device: &str, width: i64, length: i64) -> Result<(), String> {
+    // abutting L ranges share their ends, so both ends hold
+    let holding: Vec<&Bin> = bins.iter().filter(|b| b.lmin <= length && length <= b.lmax).collect();
+    if !holding.iter().any(|b| b.wmin <= width && width <= b.wmax) {
+        return Err(format!("{device}: no bin holds W = {width} nm, L = {length} nm"));
+    }
+
+    let across: Vec<&Bin> = bins.iter().filter(|b| b.wmin <= width && width <= b.wmax).collect();
+    for shorter in across.iter().filter(|b| b.lmax == length) {
+        if let Some(longer) = across.iter().find(|b| b.lmin == length) {
+            return Err(format!(
+                "{device}: L = {length} nm at W = {width} nm is the edge between bins {} and {}",
+                shorter.name, longer.name
+            ));
+        }
+    }
+    for below in holding.iter().filter(|b| b.wmax == width) {
+        if let Some(above) = holding.iter().find(|b| b.wmin == width) {
+            return Err(format!(
+                "{device}: W = {width} nm at L = {length} nm is the edge between bins {} and {}",
+                below.name, above.name
+            ));
+        }
+    }
+    Ok(())
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::MosKind;
+    use std::path::PathBuf;
 
     #[test]
     fn every_rule_is_on_grid() {
@@ -178,5 +278,132 @@ mod tests {
     fn snap_rounds_up() {
         assert_eq!(snap_up(171), 175);
         assert_eq!(snap_up(170), 170);
+    }
+
+    // ------------------------------------------------------------------------
+    // Model bins
+    // ------------------------------------------------------------------------
+
+    const CORNERS: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
+
+    fn model_file(model: &str, corner: &str) -> PathBuf {
+        let root = std::env::var_os("PDK_ROOT").unwrap_or_else(|| "/opt/pdk".into());
+        Path::new(&root).join("sky130A/libs.ref/sky130_fd_pr/spice").join(format!("{model}__{corner}.pm3.spice"))
+    }
+
+    fn kit_bins(kind: MosKind, corner: &str) -> Vec<Bin> {
+        let model = kind.model();
+        model_bins(&model_file(model, corner), &format!("{model}__model.")).unwrap_or_else(|e| panic!("{e}"))
+    }
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/binedge").join(name)
+    }
+
+    /// Every device of every signed-off cell on a bin edge, as (cell, message)
+    fn bin_edge_failures() -> Vec<(String, String)> {
+        let mut tables = Vec::new();
+        for corner in CORNERS {
+            for kind in [MosKind::Nfet, MosKind::Pfet] {
+                tables.push((corner, kind, kit_bins(kind, corner)));
+            }
+        }
+
+        let (cells, _) = crate::cells::signed_off();
+        let (demo, _) = crate::prim::demo::signed_off();
+        let mut failures = Vec::new();
+        for cell in cells.cells.values().chain(demo.cells.values()) {
+            for mos in &cell.schematic.devices {
+                let device = format!("{}/{} {}", cell.name, mos.name, mos.kind.model());
+                let mut message = String::new();
+                let mut corners = Vec::new();
+                for (corner, _, bins) in tables.iter().filter(|t| t.1 == mos.kind) {
+                    if let Err(text) = check_bin_edges(bins, &device, mos.width, mos.length) {
+                        message = text;
+                        corners.push(*corner);
+                    }
+                }
+                if !corners.is_empty() {
+                    failures.push((cell.name.clone(), format!("{message} ({})", corners.join(" "))));
+                }
+            }
+        }
+        failures
+    }
+
+    #[test]
+    fn signed_off_devices_are_off_bin_edges() {
+        let failures: Vec<String> = bin_edge_failures().into_iter().map(|(_, m)| m).collect();
+        assert!(failures.is_empty(), "devices on a bin edge:\n{}", failures.join("\n"));
+    }
+
+    #[test]
+    fn edges_inside_the_range_fail() {
+        let nfet = kit_bins(MosKind::Nfet, "tt");
+        assert!(check_bin_edges(&nfet, "n", 1000, 150).is_err());
+        assert!(check_bin_edges(&nfet, "n", 420, 150).is_err());
+        // lengths too: 0.5 um is the edge between two L ranges, 0.45 um lies inside one
+        assert!(check_bin_edges(&nfet, "n", 1500, 500).unwrap_err().contains("L = 500 nm"));
+        assert_eq!(check_bin_edges(&nfet, "n", 1500, 450), Ok(()));
+    }
+
+    #[test]
+    fn lowest_edge_passes() {
+        let pfet = kit_bins(MosKind::Pfet, "tt");
+        assert_eq!(check_bin_edges(&pfet, "p", 420, 150), Ok(()));
+    }
+
+    #[test]
+    fn widths_off_the_edges_pass() {
+        let nfet = kit_bins(MosKind::Nfet, "tt");
+        for width in [1005, 1080, 1620] {
+            assert_eq!(check_bin_edges(&nfet, "n", width, 150), Ok(()), "nfet {width} nm");
+        }
+    }
+
+    #[test]
+    fn width_outside_every_bin_fails() {
+        let nfet = kit_bins(MosKind::Nfet, "tt");
+        let message = check_bin_edges(&nfet, "n", 355, 150).unwrap_err();
+        assert!(message.contains("no bin holds"), "{message}");
+    }
+
+    #[test]
+    fn missing_model_file_fails() {
+        let path = Path::new("/tmp/binedge/nokit/sky130_fd_pr__nfet_01v8__tt.pm3.spice");
+        assert!(!path.exists());
+        let message = model_bins(path, "sky130_fd_pr__nfet_01v8__model.").unwrap_err();
+        assert!(message.contains("nokit"), "{message}");
+    }
+
+    #[test]
+    fn garbled_size_fails() {
+        let message = model_bins(&case("garbled.pm3.spice"), "sky130_fd_pr__nfet_01v8__model.").unwrap_err();
+        assert!(message.contains("garbled.pm3.spice") && message.contains("wmin"), "{message}");
+    }
+
+    #[test]
+    fn model_without_sizes_fails() {
+        let message = model_bins(&case("nosize.pm3.spice"), "sky130_fd_pr__nfet_01v8__model.").unwrap_err();
+        assert!(message.contains("nosize.pm3.spice") && message.contains("has no"), "{message}");
+    }
+
+    #[test]
+    fn file_without_the_model_fails() {
+        let message = model_bins(&case("nosize.pm3.spice"), "sky130_fd_pr__pfet_01v8__model.").unwrap_err();
+        assert!(message.contains("no model named"), "{message}");
+    }
+
+    #[test]
+    fn snippet_reads_in_nm() {
+        let bins = model_bins(&case("good.pm3.spice"), "sky130_fd_pr__nfet_01v8__model.").unwrap();
+        let sizes: Vec<_> = bins.iter().map(|b| (b.name.as_str(), b.lmin, b.lmax, b.wmin, b.wmax)).collect();
+        assert_eq!(
+            sizes,
+            [
+                ("sky130_fd_pr__nfet_01v8__model.0", 150, 180, 390, 420),
+                ("sky130_fd_pr__nfet_01v8__model.1", 150, 180, 420, 520),
+            ]
+        );
     }
 }

@@ -19,6 +19,30 @@ use crate::tech::{self, Layer};
 
 pub const NAME: &str = "cell6t";
 
+/// Drawn forms of the cell. The array's replica column and replica rows use
+/// all but `Plain`; the devices and their gates stay the same in every form.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Variant {
+    Plain,
+    /// No bit-line contacts, so the access drains are floating stubs (ports sl and sr)
+    NoBitContacts,
+    /// P5 shorted, so q sits at vdd
+    OneOnBl,
+    /// P6 shorted, so qb sits at vdd and q holds 0
+    ZeroOnBl,
+}
+
+impl Variant {
+    pub fn name(self) -> &'static str {
+        match self {
+            Variant::Plain => NAME,
+            Variant::NoBitContacts => "cell6t_nobl",
+            Variant::OneOnBl => "cell6t_one",
+            Variant::ZeroOnBl => "cell6t_zero",
+        }
+    }
+}
+
 /// Drawn sizes in nm.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Size {
@@ -147,6 +171,23 @@ impl Cell6t {
     }
 
     pub fn schematic(&self) -> Schematic {
+        self.schematic_of(Variant::Plain)
+    }
+
+    pub fn schematic_of(&self, variant: Variant) -> Schematic {
+        let (q, qb) = match variant {
+            Variant::OneOnBl => ("vdd", "qb"),
+            Variant::ZeroOnBl => ("q", "vdd"),
+            _ => ("q", "qb"),
+        };
+        let (bl, blb) = match variant {
+            Variant::NoBitContacts => ("sl", "sr"),
+            _ => ("bl", "blb"),
+        };
+        let mut ports: Vec<String> = ["bl", "blb", "wl", "vdd", "vss"].iter().map(|s| s.to_string()).collect();
+        if variant == Variant::NoBitContacts {
+            ports.extend(["sl".to_string(), "sr".to_string()]);
+        }
         let mos = |name: &str, kind, d: &str, g: &str, s: &str, b: &str, size: Size| Mos {
             name: name.to_string(),
             kind,
@@ -158,20 +199,24 @@ impl Cell6t {
             length: size.length,
         };
         Schematic {
-            ports: ["bl", "blb", "wl", "vdd", "vss"].iter().map(|s| s.to_string()).collect(),
+            ports,
             devices: vec![
-                mos("N1", MosKind::Nfet, "q", "qb", "vss", "vss", self.pulldown),
-                mos("N2", MosKind::Nfet, "qb", "q", "vss", "vss", self.pulldown),
-                mos("N3", MosKind::Nfet, "bl", "wl", "q", "vss", self.access),
-                mos("N4", MosKind::Nfet, "blb", "wl", "qb", "vss", self.access),
-                mos("P5", MosKind::Pfet, "q", "qb", "vdd", "vdd", self.pullup),
-                mos("P6", MosKind::Pfet, "qb", "q", "vdd", "vdd", self.pullup),
+                mos("N1", MosKind::Nfet, q, qb, "vss", "vss", self.pulldown),
+                mos("N2", MosKind::Nfet, qb, q, "vss", "vss", self.pulldown),
+                mos("N3", MosKind::Nfet, bl, "wl", q, "vss", self.access),
+                mos("N4", MosKind::Nfet, blb, "wl", qb, "vss", self.access),
+                mos("P5", MosKind::Pfet, q, qb, "vdd", "vdd", self.pullup),
+                mos("P6", MosKind::Pfet, qb, q, "vdd", "vdd", self.pullup),
             ],
             instances: Vec::new(),
         }
     }
 
     pub fn build(&self) -> Cell {
+        self.build_variant(Variant::Plain)
+    }
+
+    pub fn build_variant(&self, variant: Variant) -> Cell {
         self.validate().unwrap_or_else(|e| panic!("cell6t: {e}"));
         let f = self.frame();
         let mut left: Vec<(Layer, Rect)> = Vec::new();
@@ -208,7 +253,7 @@ impl Cell6t {
         for &x in &vdd_cols {
             add(Layer::Licon, Rect::new(x, -half, x + size, half));
         }
-        for &x in &bl_cols {
+        for &x in bl_cols.iter().filter(|_| variant != Variant::NoBitContacts) {
             add(Layer::Licon, Rect::new(x, top - half, x + size, top + half));
         }
 
@@ -246,6 +291,9 @@ impl Cell6t {
         add(Layer::Li, Rect::new(first(&node_cols), f.node_row_y, contact_q.x1, f.node_row_y + size));
         add(Layer::Li, Rect::new(contact_q.x0, f.node_row_y, contact_q.x1, contact_q.y1 + li_end));
 
+        // ---- li across P5's gate, which ties q to vdd; drawn once, not in both halves
+        let pullup_short = Rect::new(first(&vdd_cols), 0, last(&vdd_cols), f.node_row_y + size);
+
         // ---- via stacks to met2: VSS and VDD at the bottom, bit line at the top
         for (x, y) in [(f.vss_x, 0), (f.vdd_x, 0), (f.bl_x, top)] {
             add(Layer::Mcon, Rect::centred(x, y, size, size));
@@ -269,6 +317,12 @@ impl Cell6t {
             layout.add(*layer, rect.transform(&turn));
         }
 
+        match variant {
+            Variant::OneOnBl => layout.add(Layer::Li, pullup_short),
+            Variant::ZeroOnBl => layout.add(Layer::Li, pullup_short.transform(&turn)),
+            _ => {}
+        }
+
         // ---- shapes drawn once across the whole cell
         layout.add(Layer::Met1, Rect::new(-145, 335, f.width + 145, 570));
         let well_bottom = -half - diff_end - tech::NWELL_ENC_PDIFF.nm;
@@ -279,7 +333,7 @@ impl Cell6t {
         let wl_right = wl_contact.transform(&turn);
         layout.add(Layer::Npc, Rect::new(wl_right.x0 - npc, 0, wl_right.x1 + npc, wl_right.y1 + npc));
 
-        Cell { name: NAME.to_string(), layout, schematic: self.schematic() }
+        Cell { name: variant.name().to_string(), layout, schematic: self.schematic_of(variant) }
     }
 }
 
@@ -317,5 +371,25 @@ mod tests {
         assert_eq!((n1.width, n1.length), (1620, 150));
         let n3 = s.devices.iter().find(|d| d.name == "N3").unwrap();
         assert_eq!((n3.drain.as_str(), n3.source.as_str()), ("bl", "q"));
+    }
+
+    #[test]
+    fn each_variant_changes_one_half_only() {
+        let cell = Cell6t::default();
+        let count = |v: Variant, layer: Layer| cell.build_variant(v).layout.on(layer).count();
+        let li = count(Variant::Plain, Layer::Li);
+        assert_eq!(count(Variant::OneOnBl, Layer::Li), li + 1);
+        assert_eq!(count(Variant::ZeroOnBl, Layer::Li), li + 1);
+        // the tie of q sits in the left half, the tie of qb in the right
+        let f = cell.frame();
+        let extra = |v: Variant| {
+            let plain = cell.build().layout;
+            cell.build_variant(v).layout.shapes.into_iter().find(|s| !plain.shapes.contains(s)).unwrap().rect
+        };
+        assert!(extra(Variant::OneOnBl).x1 < f.width / 2);
+        assert!(extra(Variant::ZeroOnBl).x0 > f.width / 2);
+        // no bit-line contacts in either half
+        let bl_contacts = crate::cells::contact_columns(f.nmos_inner - cell.access.width, f.nmos_inner, tech::DIFF_ENC_LICON.nm).len();
+        assert_eq!(count(Variant::NoBitContacts, Layer::Licon), count(Variant::Plain, Layer::Licon) - 2 * bl_contacts);
     }
 }

@@ -2,6 +2,7 @@
 // cells/mod.rs -- the bit cell, its strap and tile, and their abstracts
 // ============================================================================
 
+pub mod array;
 pub mod cell6t;
 pub mod strap;
 pub mod tile;
@@ -18,7 +19,11 @@ pub fn signed_off() -> (Library, Vec<&'static str>) {
     lib.add(bit);
     lib.add(strap);
     lib.add(tile);
-    (lib, vec![tile::NAME, cell6t::NAME])
+    let array = array::Array::bank16().build().expect("the 16x16 array draws");
+    for cell in array.cells.into_values() {
+        lib.add(cell);
+    }
+    (lib, vec![tile::NAME, cell6t::NAME, array::NAME])
 }
 
 fn usage_of(net: &str) -> PinUse {
@@ -31,7 +36,7 @@ fn usage_of(net: &str) -> PinUse {
 
 fn direction_of(net: &str) -> PinDirection {
     match net {
-        "wl" => PinDirection::Input,
+        net if net.starts_with("wl") || net.starts_with("rwl") => PinDirection::Input,
         _ => PinDirection::Inout,
     }
 }
@@ -61,7 +66,25 @@ pub fn abstract_of(cell: &Cell, flat: &[Shape]) -> Abstract {
         .filter(|s| !pin_shapes.iter().any(|p| p.layer == s.layer && p.rect.contains(&s.rect)))
         .filter_map(|s| s.rect.clip(&bbox).map(|rect| Shape { layer: s.layer, rect }))
         .collect();
-    Abstract { size: (bbox.width(), bbox.height()), pins, obstructions }
+    Abstract { size: (bbox.width(), bbox.height()), pins, obstructions: merged(obstructions) }
+}
+
+/// Above this many obstruction shapes, as in an array, each layer's obstruction is
+/// one rectangle over all of its shapes.
+pub const OBSTRUCTION_LIMIT: usize = 1000;
+
+fn merged(obstructions: Vec<Shape>) -> Vec<Shape> {
+    if obstructions.len() <= OBSTRUCTION_LIMIT {
+        return obstructions;
+    }
+    let mut by_layer: Vec<Shape> = Vec::new();
+    for shape in obstructions {
+        match by_layer.iter_mut().find(|s| s.layer == shape.layer) {
+            Some(s) => s.rect = s.rect.union(&shape.rect),
+            None => by_layer.push(shape),
+        }
+    }
+    by_layer
 }
 
 /// Bounding box of every drawn shape but the outline.
@@ -88,6 +111,17 @@ pub fn contact_columns(x0: i64, x1: i64, enclosure: i64) -> Vec<i64> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn array_obstructions_are_one_per_layer() {
+        let (lib, _) = signed_off();
+        let cell = lib.get(array::NAME).unwrap();
+        let abs = abstract_of(cell, &lib.flatten(array::NAME));
+        let layers: Vec<Layer> = abs.obstructions.iter().map(|s| s.layer).collect();
+        assert_eq!(layers.len(), 3, "{layers:?}");
+        let tile = lib.get(tile::NAME).unwrap();
+        assert!(abstract_of(tile, &lib.flatten(tile::NAME)).obstructions.len() > 3);
+    }
 
     #[test]
     fn contact_row_is_centred_and_enclosed() {

@@ -109,7 +109,7 @@ mod tests {
         let frame = Cell6t::default().frame();
         let drawn = (frame.width * frame.height) as f64 / 1e6;
         assert!((footprint(&lef, "cell6t").unwrap() - drawn).abs() < 1e-9);
-        assert!((drawn - 6.590 * 0.905).abs() < 1e-9);
+        assert!((drawn - 6.830 * 0.905).abs() < 1e-9);
     }
 
     #[test]
@@ -117,7 +117,7 @@ mod tests {
         assert_eq!(square_microns_up(8.0), "8.0000");
         assert_eq!(square_microns_up(8.00001), "8.0001");
         assert_eq!(square_microns_up(7.99999), "8.0000");
-        assert_eq!(square_microns_up(6.590 * 0.905), "5.9640");
+        assert_eq!(square_microns_up(6.830 * 0.905), "6.1812");
     }
 
     #[test]
@@ -133,11 +133,11 @@ mod tests {
     const EXTRACTED: &str = "\
 .subckt cell6t_tile bl blb wl vdd vss
 X0 q qb vdd vdd sky130_fd_pr__pfet_01v8 ad=0.1197 pd=1.41 as=0.1197 ps=1.41 w=0.42 l=0.15
-X1 qb wl blb vss sky130_fd_pr__nfet_01v8 ad=0.225 pd=1.825 as=0.285 ps=2.57 w=1 l=0.15
+X1 qb wl blb vss sky130_fd_pr__nfet_01v8 ad=0.225 pd=1.825 as=0.285 ps=2.57 w=1.08 l=0.15
 X2 vdd q qb vdd sky130_fd_pr__pfet_01v8 ad=0.1197 pd=1.41 as=0.1197 ps=1.41 w=0.42 l=0.15
-X3 bl wl q vss sky130_fd_pr__nfet_01v8 ad=0.285 pd=2.57 as=0.225 ps=1.825 w=1 l=0.15
-X4 q qb vss vss sky130_fd_pr__nfet_01v8 ad=0.225 pd=1.825 as=0.4275 ps=3.57 w=1.5 l=0.15
-X5 vss q qb vss sky130_fd_pr__nfet_01v8 ad=0.4275 pd=3.57 as=0.225 ps=1.825 w=1.5 l=0.15
+X3 bl wl q vss sky130_fd_pr__nfet_01v8 ad=0.285 pd=2.57 as=0.225 ps=1.825 w=1.08 l=0.15
+X4 q qb vss vss sky130_fd_pr__nfet_01v8 ad=0.225 pd=1.825 as=0.4275 ps=3.57 w=1.62 l=0.15
+X5 vss q qb vss sky130_fd_pr__nfet_01v8 ad=0.4275 pd=3.57 as=0.225 ps=1.825 w=1.62 l=0.15
 Cw0 bl q 8.922e-17
 .ends cell6t_tile
 ";
@@ -149,12 +149,12 @@ Cw0 bl q 8.922e-17
 
     #[test]
     fn netlist_of_another_cell_is_refused() {
-        let narrow = EXTRACTED.replacen("w=1.5 l=0.15", "w=0.42 l=0.15", 1);
+        let narrow = EXTRACTED.replacen("w=1.62 l=0.15", "w=0.42 l=0.15", 1);
         assert!(check_netlist(&narrow).unwrap_err().contains("not the devices"));
         let short = EXTRACTED.replace("X5 vss", "* X5 vss");
         assert!(check_netlist(&short).is_err());
         assert!(check_netlist("* empty\n").is_err());
-        let garbled = EXTRACTED.replace("w=1 l", "w=one l");
+        let garbled = EXTRACTED.replace("w=1.08 l", "w=one l");
         assert!(check_netlist(&garbled).unwrap_err().contains("not a number"));
     }
 

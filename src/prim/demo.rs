@@ -59,12 +59,12 @@ fn ringed(lib: &mut Library, name: &str, inner: Cell, kind: TapKind, supply: &st
 
 /// Further sizes and options of the transistor primitives, each in its tap ring, so that the
 /// parameter space offered is drawn and checked beyond the four demo cells: the other pattern,
-/// pfets, several dummies and none, the narrowest finger with stripes reaching below it, and a
-/// long single finger contacted on both sides.
+/// pfets, several dummies and none, a narrow finger with stripes reaching below it, and a
+/// long single finger contacted on both sides. Every size sits inside one of the kit's model bins.
 fn variants() -> Vec<(&'static str, Cell, TapKind, &'static str)> {
-    let mut narrow = Mos::new(MosKind::Nfet, 420, 150, 3, GateSides::Top).expect("variant");
+    let mut narrow = Mos::new(MosKind::Nfet, 450, 150, 3, GateSides::Top).expect("variant");
     narrow.finger.contacts = Some(1);
-    let mut pfet = Mos::new(MosKind::Pfet, 800, 500, 2, GateSides::Top).expect("variant");
+    let mut pfet = Mos::new(MosKind::Pfet, 800, 450, 2, GateSides::Top).expect("variant");
     pfet.finger.contacts = Some(2);
     let pair = |kind, w, l, pattern, dummies| MatchedPair::new(kind, w, l, pattern, dummies).expect("variant").build();
     let substrate = (TapKind::Substrate, "vss");
@@ -73,10 +73,10 @@ fn variants() -> Vec<(&'static str, Cell, TapKind, &'static str)> {
         ("var_pair_abba", pair(MosKind::Nfet, 1500, 450, Pattern::Interdigitated, 1), substrate),
         ("var_pair_pfet", pair(MosKind::Pfet, 2500, 350, Pattern::CommonCentroid, 2), well),
         ("var_pair_bare", pair(MosKind::Nfet, 700, 150, Pattern::CommonCentroid, 0), substrate),
-        ("var_mirror_pfet", Mirror::new(MosKind::Pfet, 1500, 1000, 2, 3, 2).expect("variant").build(), well),
-        ("var_mirror_narrow", Mirror::new(MosKind::Nfet, 420, 150, 1, 2, 1).expect("variant").build(), substrate),
+        ("var_mirror_pfet", Mirror::new(MosKind::Pfet, 1500, 900, 2, 3, 2).expect("variant").build(), well),
+        ("var_mirror_narrow", Mirror::new(MosKind::Nfet, 450, 150, 1, 2, 1).expect("variant").build(), substrate),
         ("var_mos_narrow", narrow.build(), substrate),
-        ("var_mos_long", Mos::new(MosKind::Nfet, 5000, 2000, 1, GateSides::Both).expect("variant").build(), substrate),
+        ("var_mos_long", Mos::new(MosKind::Nfet, 4800, 1800, 1, GateSides::Both).expect("variant").build(), substrate),
         ("var_mos_pfet", pfet.build(), well),
     ];
     cells.into_iter().map(|(name, cell, (kind, supply))| (name, cell, kind, supply)).collect()
@@ -107,6 +107,20 @@ pub fn signed_off() -> (Library, Vec<String>) {
         tops.push(cell.name.clone());
         lib.add(cell);
     }
+
+    // Mosaic and StrapRow: 4 by 4 bit cells in their dummy ring, a strap row below and above
+    let mosaic = crate::cells::array::Array {
+        name: "demo_mosaic".to_string(),
+        rows: 4,
+        columns: 4,
+        replica_rows: 0,
+        strap_interval: 4,
+        ..crate::cells::array::Array::bank16()
+    };
+    for cell in mosaic.build().expect("demo mosaic").cells.into_values() {
+        lib.add(cell);
+    }
+    tops.push(mosaic.name.clone());
 
     let ring = TapRing::new(TapKind::Well, Rect::new(0, 0, 5000, 3000), 0, &[Side::Bottom], "vdd").expect("demo ring");
     let mut cell = ring.build();

@@ -5,15 +5,19 @@
 pub mod demo;
 pub mod mirror;
 pub mod mos;
+pub mod mosaic;
 pub mod pair;
 pub mod params;
 pub mod row;
+pub mod strap;
 pub mod tapring;
 
 pub use mirror::Mirror;
 pub use mos::Mos;
+pub use mosaic::{Mosaic, Site, Slot};
 pub use pair::{MatchedPair, Pattern};
 pub use row::{Finger, GateSides};
+pub use strap::{Orientation, StrapRow};
 pub use tapring::{Side, TapKind, TapRing};
 
 use crate::cell::{Cell, Layout, Mos as Device, MosKind, Schematic};

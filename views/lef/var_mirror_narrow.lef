@@ -3,13 +3,13 @@ MACRO var_mirror_narrow
     CLASS BLOCK  ;
     FOREIGN var_mirror_narrow  ;
     ORIGIN 0 0 ;
-    SIZE 7.03 BY 3.395 ;
+    SIZE 7.03 BY 3.41 ;
     PIN ref
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 1.985 2.215 5.765 2.52 ;
+                RECT 1.985 2.23 5.765 2.535 ;
         END
     END ref
     PIN s
@@ -34,9 +34,9 @@ MACRO var_mirror_narrow
         PORT
             LAYER met1 ;
                 RECT 0.165 0.215 6.865 0.445 ;
-                RECT 6.585 0.165 6.815 3.23 ;
-                RECT 0.165 2.95 6.865 3.18 ;
-                RECT 0.215 0.165 0.445 3.23 ;
+                RECT 6.585 0.165 6.815 3.245 ;
+                RECT 0.165 2.965 6.865 3.195 ;
+                RECT 0.215 0.165 0.445 3.245 ;
         END
     END vss
     OBS
@@ -52,24 +52,24 @@ MACRO var_mirror_narrow
             RECT 4.19 1.625 4.36 1.955 ;
             RECT 4.67 1.625 4.84 1.955 ;
             RECT 5.15 1.625 5.32 1.955 ;
-            RECT 1.55 2.21 1.72 2.55 ;
-            RECT 2.03 2.21 2.2 2.55 ;
-            RECT 2.51 2.21 2.68 2.55 ;
-            RECT 2.99 2.21 3.16 2.55 ;
-            RECT 3.47 2.21 3.64 2.55 ;
-            RECT 3.95 2.21 4.12 2.55 ;
-            RECT 4.43 2.21 4.6 2.55 ;
-            RECT 4.91 2.21 5.08 2.55 ;
-            RECT 1.31 2.21 1.72 2.46 ;
-            RECT 1.31 1.58 1.48 2.46 ;
-            RECT 4.91 2.21 5.32 2.46 ;
-            RECT 5.15 1.58 5.32 2.46 ;
+            RECT 1.55 2.225 1.72 2.565 ;
+            RECT 2.03 2.225 2.2 2.565 ;
+            RECT 2.51 2.225 2.68 2.565 ;
+            RECT 2.99 2.225 3.16 2.565 ;
+            RECT 3.47 2.225 3.64 2.565 ;
+            RECT 3.95 2.225 4.12 2.565 ;
+            RECT 4.43 2.225 4.6 2.565 ;
+            RECT 4.91 2.225 5.08 2.565 ;
+            RECT 1.31 2.225 1.72 2.475 ;
+            RECT 1.31 1.565 1.48 2.475 ;
+            RECT 4.91 2.225 5.32 2.475 ;
+            RECT 5.15 1.565 5.32 2.475 ;
             RECT 0.835 1.705 1.395 1.875 ;
             RECT 5.235 1.705 6.195 1.875 ;
             RECT 0.165 0.245 6.865 0.415 ;
-            RECT 6.615 0.165 6.785 3.23 ;
-            RECT 0.165 2.98 6.865 3.15 ;
-            RECT 0.245 0.165 0.415 3.23 ;
+            RECT 6.615 0.165 6.785 3.245 ;
+            RECT 0.165 2.995 6.865 3.165 ;
+            RECT 0.245 0.165 0.415 3.245 ;
         LAYER met1 ;
             RECT 1.265 0.835 1.525 1.955 ;
             RECT 1.745 0.835 2.005 1.955 ;
@@ -80,7 +80,7 @@ MACRO var_mirror_narrow
             RECT 4.145 0.835 4.405 1.955 ;
             RECT 4.625 0.835 4.885 1.955 ;
             RECT 5.105 0.835 5.365 1.955 ;
-            RECT 5.505 0.835 5.765 2.525 ;
+            RECT 5.505 0.835 5.765 2.54 ;
             RECT 0.835 1.645 1.125 1.935 ;
             RECT 5.905 1.645 6.195 1.935 ;
         LAYER met2 ;

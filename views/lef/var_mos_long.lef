@@ -3,13 +3,13 @@ MACRO var_mos_long
     CLASS BLOCK  ;
     FOREIGN var_mos_long  ;
     ORIGIN 0 0 ;
-    SIZE 4.76 BY 7.79 ;
+    SIZE 4.56 BY 7.59 ;
     PIN g
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 0.835 6.61 2.64 6.915 ;
+                RECT 0.835 6.41 2.54 6.715 ;
         END
     END g
     PIN s
@@ -17,7 +17,7 @@ MACRO var_mos_long
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 1.205 5.98 3.815 6.24 ;
+                RECT 1.205 5.88 3.615 6.14 ;
         END
     END s
     PIN d
@@ -25,7 +25,7 @@ MACRO var_mos_long
         USE SIGNAL ;
         PORT
             LAYER met2 ;
-                RECT 1.205 5.58 3.815 5.84 ;
+                RECT 1.205 5.48 3.615 5.74 ;
         END
     END d
     PIN vss
@@ -33,27 +33,27 @@ MACRO var_mos_long
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.165 0.215 4.595 0.445 ;
-                RECT 4.315 0.165 4.545 7.625 ;
-                RECT 0.165 7.345 4.595 7.575 ;
-                RECT 0.215 0.165 0.445 7.625 ;
+                RECT 0.165 0.215 4.395 0.445 ;
+                RECT 4.115 0.165 4.345 7.425 ;
+                RECT 0.165 7.145 4.395 7.375 ;
+                RECT 0.215 0.165 0.445 7.425 ;
         END
     END vss
     OBS
         LAYER li1 ;
-            RECT 1.28 1.52 1.45 6.27 ;
-            RECT 3.57 1.52 3.74 6.27 ;
-            RECT 2.425 6.605 2.595 6.945 ;
-            RECT 2.425 0.855 2.595 1.195 ;
-            RECT 0.165 0.245 4.595 0.415 ;
-            RECT 4.345 0.165 4.515 7.625 ;
-            RECT 0.165 7.375 4.595 7.545 ;
-            RECT 0.245 0.165 0.415 7.625 ;
+            RECT 1.28 1.42 1.45 6.17 ;
+            RECT 3.37 1.42 3.54 6.17 ;
+            RECT 2.325 6.405 2.495 6.745 ;
+            RECT 2.325 0.855 2.495 1.195 ;
+            RECT 0.165 0.245 4.395 0.415 ;
+            RECT 4.145 0.165 4.315 7.425 ;
+            RECT 0.165 7.175 4.395 7.345 ;
+            RECT 0.245 0.165 0.415 7.425 ;
         LAYER met1 ;
-            RECT 1.235 1.52 1.495 6.27 ;
-            RECT 3.525 1.52 3.785 6.27 ;
-            RECT 0.835 0.875 2.64 1.18 ;
-            RECT 0.835 0.875 1.095 6.915 ;
+            RECT 1.235 1.42 1.495 6.17 ;
+            RECT 3.325 1.42 3.585 6.17 ;
+            RECT 0.835 0.875 2.54 1.18 ;
+            RECT 0.835 0.875 1.095 6.715 ;
     END
 END var_mos_long
 END LIBRARY

@@ -3,13 +3,13 @@ MACRO var_mos_narrow
     CLASS BLOCK  ;
     FOREIGN var_mos_narrow  ;
     ORIGIN 0 0 ;
-    SIZE 3.65 BY 2.995 ;
+    SIZE 3.65 BY 3.01 ;
     PIN g
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met1 ;
-                RECT 1.215 1.815 2.435 2.12 ;
+                RECT 1.215 1.83 2.435 2.135 ;
         END
     END g
     PIN s
@@ -34,9 +34,9 @@ MACRO var_mos_narrow
         PORT
             LAYER met1 ;
                 RECT 0.165 0.215 3.485 0.445 ;
-                RECT 3.205 0.165 3.435 2.83 ;
-                RECT 0.165 2.55 3.485 2.78 ;
-                RECT 0.215 0.165 0.445 2.83 ;
+                RECT 3.205 0.165 3.435 2.845 ;
+                RECT 0.165 2.565 3.485 2.795 ;
+                RECT 0.215 0.165 0.445 2.845 ;
         END
     END vss
     OBS
@@ -45,13 +45,13 @@ MACRO var_mos_narrow
             RECT 1.5 1.225 1.67 1.555 ;
             RECT 1.98 1.225 2.15 1.555 ;
             RECT 2.46 1.225 2.63 1.555 ;
-            RECT 1.26 1.81 1.43 2.15 ;
-            RECT 1.74 1.81 1.91 2.15 ;
-            RECT 2.22 1.81 2.39 2.15 ;
+            RECT 1.26 1.825 1.43 2.165 ;
+            RECT 1.74 1.825 1.91 2.165 ;
+            RECT 2.22 1.825 2.39 2.165 ;
             RECT 0.165 0.245 3.485 0.415 ;
-            RECT 3.235 0.165 3.405 2.83 ;
-            RECT 0.165 2.58 3.485 2.75 ;
-            RECT 0.245 0.165 0.415 2.83 ;
+            RECT 3.235 0.165 3.405 2.845 ;
+            RECT 0.165 2.595 3.485 2.765 ;
+            RECT 0.245 0.165 0.415 2.845 ;
         LAYER met1 ;
             RECT 0.975 0.835 1.235 1.555 ;
             RECT 1.455 0.835 1.715 1.555 ;
