@@ -18,7 +18,10 @@ Unless a figure names another run, every figure below comes from
 01:52 UTC on 2026-12-25, which ended in ``SIGNOFF OPEN`` with only the
 listed row ``primitives:lvs:demo_tapring`` open (section 5). The same run at
 commit ``9ed8dba``, which adds the variant cells of section 3 and mends the
-dummy ties, gave the same figures to every printed digit. Every bench ran
+dummy ties, gave the same figures to every printed digit, and so did the
+run at 02:50 UTC on 2026-12-25 on the tree of commit ``f660260``, which adds
+``StrapRow``, ``Mosaic`` and ``demo_mosaic`` and moves four variant cells off
+the model-bin edges (``SIGNOFF OPEN``, the same open row). Every bench ran
 on the demo cells extracted by Magic with their wiring capacitance, at
 1.8 V.
 
@@ -209,6 +212,62 @@ The n-well of a well ring reaches 180 nm past the taps (difftap.10). The pin
 is every met1 bar of the ring. A ring is drawn in the frame of the box it
 encloses.
 
+2.5 StrapRow
+~~~~~~~~~~~~
+
+``StrapRow`` is a row of substrate and well taps at the pitch of the tiles
+that it serves, with a vss bar and a vdd bar in met1 along its whole
+length. It is placed across the wells, so each slice taps the n-well strip
+and the p regions of one tile column. The vertical met2 supply lines of the
+tiles meet their bar through a via1, and the bit lines pass through in met2.
+The taps sit 665 nm from both edges of the row, which clears a bit-cell
+edge with its shared contacts and implants on either side (psd.2
+diagonally), so the row is 2.15 um tall and may face a tile, flipped or not,
+above and below. The parameters are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - values
+     - refused with
+   * - pitch, length
+     - the tile pitch and the number of slices
+     - no slice
+   * - slice
+     - n-well span, p-tap and n-tap spans, vss and vdd line positions, lines
+       that pass through
+     - a tap under 410 nm (licon.7), an n-tap less than 180 nm inside the
+       well (difftap.10), a p-tap less than 130 nm from it (difftap.11),
+       lines closer than 140 nm (m2.2), a slice with no tap of either kind
+   * - mirrored
+     - every second slice mirrored in x, as the tile columns are
+     -
+   * - supplies
+     - the names of the two bars
+     -
+   * - orientation
+     - bars along x, or turned a quarter turn for wells along the rows
+     -
+
+2.6 Mosaic
+~~~~~~~~~~
+
+``Mosaic`` places a tile in rows and columns, every second row flipped and
+every second column mirrored, so that neighbours share the contacts on
+their common edge. It adds one ring of dummy tiles and strap rows at the
+bottom, after every given number of body rows, and at the top, the outer
+two outside the ring. Each place reports its site (body, dummy row, dummy
+column or corner), so the cell that uses the mosaic chooses the tile and
+its ties. The outline is the columns times the tile width by the rows times
+the tile height plus the strap rows, and the unit test
+``prim::mosaic::tests::size_is_tiles_ring_and_straps`` holds it.
+``check_taps`` applies the latch-up rule of Magic's full deck to the drawn
+shapes before DRC: every diffusion within 15 um of a tap of its own well
+(LU.2, measured from the farthest corner), and a tap in every n-well. It is
+tested just inside and just past 15 um along both axes and on a well with
+no tap.
+
 3 Demo cells
 ------------
 
@@ -249,6 +308,12 @@ are listed in the following table.
      - vdd
      - 6.18 by 4.18
      - clean, no LVS (section 5)
+   * - ``demo_mosaic``
+     - 4 by 4 bit cells (``cell6t``) in a dummy ring, a strap row below
+       and above, dummy rows' word lines and dummy columns' bit lines tied
+     - bl0 blb0 ... bl3 blb3 wl0 ... wl3 vdd vss
+     - 41.35 by 9.73
+     - clean, 216 devices match
 
 Eight further cells in the same file draw other sizes and options of the
 transistor primitives, each in its tap ring, so that the parameter space that
@@ -268,16 +333,16 @@ carry no bench. They are listed in the following table.
    * - ``var_pair_bare``
      - common-centroid nfet pair, 0.7/0.15 um, no dummy
    * - ``var_mirror_pfet``
-     - 2:3 pfet mirror, 1.5/1.0 um, two dummies at each end
+     - 2:3 pfet mirror, 1.5/0.9 um, two dummies at each end
    * - ``var_mirror_narrow``
-     - 1:2 nfet mirror at the narrowest finger, 0.42/0.15 um
+     - 1:2 nfet mirror at a narrow finger, 0.45/0.15 um
    * - ``var_mos_narrow``
-     - nfet of three 0.42/0.15 um fingers, one contact a column, stripes
+     - nfet of three 0.45/0.15 um fingers, one contact a column, stripes
        reaching below the diffusion for the second track
    * - ``var_mos_long``
-     - one nfet finger of 5.0/2.0 um, gates contacted on both sides
+     - one nfet finger of 4.8/1.8 um, gates contacted on both sides
    * - ``var_mos_pfet``
-     - pfet of two 0.8/0.5 um fingers, two contacts a column
+     - pfet of two 0.8/0.45 um fingers, two contacts a column
 
 These cells were first run in a copy of the project before they joined the
 sign-off, and two faults of the primitives showed there. With two dummies at
@@ -288,9 +353,15 @@ shorted it to the body. Both were mended, and the unit tests
 ``prim::tests::dummy_bar_joins_every_body_column_and_pad`` and
 ``prim::pair::tests::no_body_tie_without_dummies`` hold them.
 
-Every width drawn in the demo cells lies off the interior edges of the kit's model bins
-(1.26 to 1.68 um for the nfet and 1.26 to 1.65 um for the pfet), and every
-length is either inside a bin (0.45 um, 1.5 um) or the lowest edge (0.15 um).
+Every width and length drawn in the demo and variant cells lies inside one
+of the kit's model bins, or on a device's lowest edge (0.15 um in length,
+0.42 um for a pfet's width), because a size on the edge between two bins
+may be simulated with either. The narrowest nfet finger of 0.42 um is such
+an edge, so the narrow variants draw 0.45 um, and the long and pfet
+variants moved off the 5.0 um width and the 2.0, 1.0 and 0.5 um lengths.
+The unit test ``tech::tests::signed_off_devices_are_off_bin_edges`` reads the
+bins from the kit's model files at all five process corners and holds every
+device of every signed-off cell to this.
 The demo pair's layout is shown below, with row ABBA above the gate channel
 and BAAB under it.
 
@@ -488,6 +559,8 @@ its share.
 6 Cells the benches do not measure
 ----------------------------------
 
-``demo_mos``, ``demo_tapring`` and the eight variant cells carry no bench.
+``demo_mos``, ``demo_tapring``, ``demo_mosaic`` and the eight variant cells
+carry no bench. The array built from ``Mosaic`` and ``StrapRow`` is measured
+in ``doc/array.rst``.
 They are signed off in DRC, LVS (all but ``demo_tapring``), extraction and
 LEF only.

@@ -279,6 +279,37 @@ impl Array {
     }
 }
 
+impl Array {
+    /// The tap rules of the full deck on the drawn array, a failure naming its tile.
+    pub fn check_taps(&self, lib: &Library) -> Result<(), String> {
+        let f = self.cell.frame();
+        let top = lib.get(&self.name).ok_or_else(|| format!("{} is not built", self.name))?;
+        let placements = self.placements();
+
+        // the top was moved to the origin after its cells were placed
+        let first = &placements[0];
+        let placed = top.layout.instances.iter().find(|i| i.name == format!("x{}_{}", first.row, first.column));
+        let placed = placed.ok_or_else(|| format!("{} holds no tile x{}_{}", self.name, first.row, first.column))?;
+        let shift = Transform::translate(
+            placed.transform.offset.x - first.transform.offset.x,
+            placed.transform.offset.y - first.transform.offset.y,
+        );
+
+        let name_of = |rect: &Rect| {
+            let centre = rect.centre();
+            placements
+                .iter()
+                .find(|p| {
+                    let outline = Rect::new(0, 0, f.width, f.height).transform(&p.transform).transform(&shift);
+                    outline.x0 <= centre.x && centre.x <= outline.x1 && outline.y0 <= centre.y && centre.y <= outline.y1
+                })
+                .map(|p| format!(" in tile x{}_{} ({})", p.row, p.column, p.variant.name()))
+                .unwrap_or_else(|| " outside every tile".to_string())
+        };
+        crate::prim::mosaic::check_taps_named(&lib.flatten(&self.name), name_of)
+    }
+}
+
 /// Bounding box of the top's own shapes and its placed cells' shapes.
 fn lib_extent(lib: &Library, layout: &Layout) -> Rect {
     let mut extent = layout.boundary;
@@ -401,8 +432,9 @@ mod tests {
 
     #[test]
     fn every_diffusion_reaches_a_tap() {
-        let lib = Array::bank16().build().unwrap();
-        check_taps(&lib.flatten(NAME)).unwrap();
+        let array = Array::bank16();
+        let lib = array.build().unwrap();
+        array.check_taps(&lib).unwrap();
     }
 
     #[test]
@@ -410,7 +442,8 @@ mod tests {
         // without the middle strap the rows around it lie beyond LU.2 in a 40-row array
         let array = Array { rows: 40, strap_interval: 40, replica_rows: 0, ..Array::bank16() };
         let lib = array.build().unwrap();
-        assert!(check_taps(&lib.flatten(NAME)).unwrap_err().contains("LU.2"));
+        let err = array.check_taps(&lib).unwrap_err();
+        assert!(err.contains("LU.2") && err.contains("in tile x") && err.contains("(cell6t)"), "{err}");
         let array = Array { rows: 24, strap_interval: 12, replica_rows: 0, ..Array::bank16() };
         let lib = array.build().unwrap();
         check_taps(&lib.flatten(NAME)).unwrap();

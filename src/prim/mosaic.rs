@@ -179,6 +179,11 @@ fn distance(rect: &Rect, point: Point) -> f64 {
 /// n-well holds a tap. The distance is taken from the diffusion's farthest corner,
 /// which is never less than the deck's.
 pub fn check_taps(shapes: &[Shape]) -> Result<(), String> {
+    check_taps_named(shapes, |_| String::new())
+}
+
+/// As check_taps, with the failing diffusion or well named by `name_of` (its tile).
+pub fn check_taps_named(shapes: &[Shape], name_of: impl Fn(&Rect) -> String) -> Result<(), String> {
     let on = |layer: Layer| -> Vec<Rect> { shapes.iter().filter(|s| s.layer == layer).map(|s| s.rect).collect() };
     let (diffs, taps, wells, nsdm) = (on(Layer::Diff), on(Layer::Tap), on(Layer::Nwell), on(Layer::Nsdm));
     if diffs.is_empty() {
@@ -202,8 +207,9 @@ pub fn check_taps(shapes: &[Shape]) -> Result<(), String> {
             .fold(0.0, f64::max);
         if reach > limit {
             return Err(format!(
-                "diffusion {:?} lies {:.0} nm from a tap of its well, over the {} nm of {}",
+                "diffusion {:?}{} lies {:.0} nm from a tap of its well, over the {} nm of {}",
                 diff,
+                name_of(diff),
                 reach,
                 tech::TAP_DISTANCE.nm,
                 tech::TAP_DISTANCE.name
@@ -212,7 +218,7 @@ pub fn check_taps(shapes: &[Shape]) -> Result<(), String> {
     }
     for well in well_regions(&wells) {
         if !ntaps.iter().any(|t| well.iter().any(|w| w.contains(t))) {
-            return Err(format!("the n-well around {:?} holds no tap", well[0]));
+            return Err(format!("the n-well around {:?}{} holds no tap", well[0], name_of(&well[0])));
         }
     }
     Ok(())

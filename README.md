@@ -30,17 +30,20 @@ The cells that are built are listed in the following table.
 
 | cell           | contents | views |
 |----------------|----------|-------|
-| `cell6t`       | full-CMOS 6T bit cell, tapless, at array pitch (6.59 um by 0.905 um) | GDS, LEF (size and obstructions), SPICE |
+| `cell6t`       | full-CMOS 6T bit cell, tapless, at array pitch (6.83 um by 0.905 um) | GDS, LEF (size and obstructions), SPICE |
 | `cell6t_strap` | p taps, n tap, VSS and VDD bars above one cell | GDS (inside the tile) |
 | `cell6t_tile`  | one `cell6t` with its strap, flat schematic with inner nets `q` and `qb` | GDS, LEF, SPICE |
-| `demo_pair`, `demo_mirror`, `demo_mos`, `demo_tapring` | one demo cell for each primitive of section 3 | GDS, LEF, SPICE |
+| `array16x16`   | 16 by 16 `cell6t` in a dummy ring, three strap rows, a replica column and four replica rows | GDS, LEF, SPICE |
+| `demo_pair`, `demo_mirror`, `demo_mos`, `demo_tapring`, `demo_mosaic` | one demo cell for each primitive of section 3 | GDS, LEF, SPICE |
 
-The device sizes are pull-down 1.50/0.15 um, access 1.00/0.15 um and
-pull-up 0.42/0.15 um. The n-well runs along the column, through the middle
+The device sizes are pull-down 1.62/0.15 um, access 1.08/0.15 um and
+pull-up 0.42/0.15 um, each inside one of the kit's model bins. The n-well runs along the column, through the middle
 of the cell, so strap rows of the array run across the wells. Bit lines
 (met2), supplies (met2) and the n-well run along the column. The word line
 runs along the row in poly, is contacted at both cell edges and is strapped
-in met1 across every cell. The datasheet of the cell is `doc/cell6t.rst`.
+in met1 across every cell. The datasheet of the cell is `doc/cell6t.rst`,
+and that of the array, with the loads that size the periphery, is
+`doc/array.rst`.
 
 `views/` holds the committed SPICE and LEF views, which the sign-off runs
 hold equal to the built ones. GDS and extraction output are never committed.
@@ -58,6 +61,8 @@ abstract come from the same geometry. The datasheet is `doc/primitives.rst`.
 | `MatchedPair` | two devices with a common source, interdigitated (ABBA) or common-centroid (ABBA over BAAB), with dummies |
 | `Mirror`      | a diode-connected reference and an output of whole unit devices in a symmetric order, with dummies |
 | `TapRing`     | a p-tap ring in the substrate or an n-tap ring in an n-well around a box, with open sides |
+| `StrapRow`    | substrate and well taps with vss and vdd bars across the wells, at the pitch of the tiles it serves |
+| `Mosaic`      | a tile in rows and columns with mirroring, a ring of dummy tiles and strap rows at an interval |
 
 A common-centroid pair of 1.5/0.45 um fingers is built from Rust as follows.
 
