@@ -38,9 +38,10 @@ first.
        Dummy columns tie only their own bit lines and share the word line,
        and the four corner cells tie both. Each bit line carries 18 access
        drains.
-     - Array netlist unit test that no live word line or bit line connects
-       to vdd or vss (``sirlay:cell:array16x16``), then the bank and pattern
-       benches (``sirlay:bench:bank``, ``sirlay:bench:pattern``).
+     - ``cells::array::tests::no_live_line_touches_a_supply`` and
+       ``every_live_bit_line_holds_eighteen_drains`` on the array netlist,
+       then the bank and pattern benches (``sirlay:bench:bank``,
+       ``sirlay:bench:pattern``).
    * - R2
      - The planted pull-down fault was not below eq. 1 of section 3 of the
        paper when the threshold was taken at constant current, and only
@@ -101,9 +102,12 @@ first.
      - The straps run across the wells. The n-well of ``cell6t`` runs along
        the column, so strap rows are placed at the top, between rows 7 and 8,
        and at the bottom of the array.
-     - ``cell6t_tile`` passes Magic's full DRC, the 15 um tap distance rules
-       included, and the KLayout deck. The Mosaic unit tests along both axes
-       and the array DRC are pending (``sirlay:cell:array16x16``).
+     - ``array16x16`` passes Magic's full DRC, the 15 um tap distance rules
+       included, and the KLayout deck. ``cells::array::tests::every_diffusion_reaches_a_tap``
+       holds the tap rules on the drawn array before DRC, and
+       ``taps_missing_from_the_middle_fail`` shows a 40-row array with no
+       middle strap failing in tile ``x15_0``. The ``check_taps`` cases are
+       taken just inside and just past 15 um along both axes.
    * - R7
      - A poly word line across 18 cells is about 15 kOhm and 0.4 ns to the
        far column, and a capacitance-only extraction hides it. A delay chain
@@ -243,9 +247,8 @@ A third round of review read the bank timing and benches as changed for S1
 to S5, which gave T1 to T5. It then read the work from the primitives to
 bank16, split into the primitives, the array, the row path, the column path
 and the bank, against the design, the drawn cell, the kit's model bins and
-the manual of signoff, which gave U1 to U5. None of the parts concerned is
-built yet, and each case stays open in its own pending row until its
-covering test or run lands. The cases are listed in the following table.
+the manual of signoff, which gave U1 to U5. Each case stays open in its own
+pending row until its covering test or run lands; U5 closed with the array. The cases are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -400,11 +403,15 @@ covering test or run lands. The cases are listed in the following table.
        place. No access device gated by the replica word line touches a
        live bit line, and the array bench measures the load of the replica
        bit line.
-     - not built yet
-     - Array netlist unit tests that a live word line gates the replica
-       cell of its row and that no replica access device touches a live bit
-       line, and the array bench (``sirlay:review:U5``, with
-       ``sirlay:cell:array16x16``).
+     - ``array16x16`` holds a replica column and four replica rows above the
+       top strap row. A replica row crosses the live columns with cells
+       that have no bit-line contacts, and it lies beyond the strap row
+       because abutting rows share their bit-line contacts.
+     - ``cells::array::tests``: every live and replica word line gates 38
+       access devices, every live bit line holds 18 drains, no replica
+       access device has a drain on a live bit line and each replica word
+       line discharges ``rbl`` through one cell. The array bench prints
+       ``replica_cap_ff``.
 
 Three lesser points changed the design as well. The cell's crossing figures
 at 1.62 V are recorded after the access width is moved off its model-bin
