@@ -14,7 +14,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-CELLS = ["demo_pair", "demo_mirror"]
+CELLS = ["demo_pair", "demo_mirror", "demo_mosaic"]
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 

@@ -266,7 +266,11 @@ the tile height plus the strap rows, and the unit test
 shapes before DRC: every diffusion within 15 um of a tap of its own well
 (LU.2, measured from the farthest corner), and a tap in every n-well. It is
 tested just inside and just past 15 um along both axes and on a well with
-no tap.
+no tap. The layout of ``demo_mosaic`` (section 3) is shown below, with the
+strap rows at the bottom and top and the dummy ring around the 4 by 4 body.
+
+.. image:: img/demo_mosaic.png
+   :alt: layout of demo_mosaic
 
 3 Demo cells
 ------------
