@@ -29,8 +29,8 @@ Vg    g    0  0
 Vdpd  dpd  0  {vdd}
 Vdax  dax  0  {vdd}
 Vdpu  dpu  0  0
-XMpd  dpd  g  0    0    sky130_fd_pr__nfet_01v8  w=1.5   l=0.15
-XMax  dax  g  0    0    sky130_fd_pr__nfet_01v8  w=1.0   l=0.15
+XMpd  dpd  g  0    0    sky130_fd_pr__nfet_01v8  w=1.62  l=0.15
+XMax  dax  g  0    0    sky130_fd_pr__nfet_01v8  w=1.08  l=0.15
 XMpu  dpu  g  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 
 .control
@@ -67,7 +67,7 @@ let vtn_ax_mv = 1000 * mean(steep_ax * (vgs_n - root_ax / m_ax)) / mean(steep_ax
 let vtp_mv    = 1000 * mean(steep_pu * (vgs_p - root_pu / m_pu)) / mean(steep_pu)
 
 * k' = 2 m^2 L / W
-let kn_ua_per_v2 = 1e6 * 2 * m_ax^2 * 0.15 / 1.0
+let kn_ua_per_v2 = 1e6 * 2 * m_ax^2 * 0.15 / 1.08
 let kp_ua_per_v2 = 1e6 * 2 * m_pu^2 * 0.15 / 0.42
 let mu_ratio = kn_ua_per_v2 / kp_ua_per_v2
 
@@ -89,8 +89,8 @@ let vgs_p = v(vdd) - v(g)
 let id_pd = abs(i(vdpd))
 let id_ax = abs(i(vdax))
 let id_pu = abs(i(vdpu))
-let target_pd = 100e-9 * 1.5 / 0.15
-let target_ax = 100e-9 * 1.0 / 0.15
+let target_pd = 100e-9 * 1.62 / 0.15
+let target_ax = 100e-9 * 1.08 / 0.15
 let target_pu = 100e-9 * 0.42 / 0.15
 
 * NMOS current rises along the sweep, PMOS current falls

@@ -12,19 +12,19 @@ sizing_pd
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd = 1.8
-.param wpd = 1.5
+.param wpd = 1.62
 
 * ============================================================================
 * Cell
 * ============================================================================
-* The access devices sit on the 1 um edge of two model bins. Plain ngspice
-* takes the lower bin, the sign-off runs in HSPICE mode the upper one, so ss
-* and ff figures can differ from the sign-off by about 1 mV.
+* The drawn widths lie inside model bins. A swept width on a bin edge (0.42,
+* 0.52, 1.00 or 1.26 um, among others) can take another bin here than in the
+* HSPICE mode of the sign-off.
 .subckt cell6t_sized bl blb wl vdd vss
 XN1 q qb vss vss sky130_fd_pr__nfet_01v8 w={wpd} l=0.15
 XN2 qb q vss vss sky130_fd_pr__nfet_01v8 w={wpd} l=0.15
-XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN4 blb wl qb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XN4 blb wl qb vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
 XP5 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XP6 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends cell6t_sized
@@ -63,7 +63,7 @@ set top = "$&supply"
 
 * reset rebuilds the circuit from the deck, so every source and resistor is
 * set again before each analysis.
-foreach width 1.500
+foreach width 1.620
   alterparam wpd = $width
   reset
 

@@ -17,14 +17,14 @@ sizing_pu
 * ============================================================================
 * Cell
 * ============================================================================
-* The access devices sit on the 1 um edge of two model bins. Plain ngspice
-* takes the lower bin, the sign-off runs in HSPICE mode the upper one, so ss
-* and ff figures can differ from the sign-off by about 1 mV.
+* The drawn widths lie inside model bins. A swept width on a bin edge (1.00,
+* 2.00 or 5.00 um, among others) can take another bin here than in the HSPICE
+* mode of the sign-off.
 .subckt cell6t_sized bl blb wl vdd vss
-XN1 q qb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XN2 qb q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN4 blb wl qb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XN1 q qb vss vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.15
+XN2 qb q vss vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.15
+XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XN4 blb wl qb vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
 XP5 q qb vdd vdd sky130_fd_pr__pfet_01v8 w={wpu} l=0.15
 XP6 qb q vdd vdd sky130_fd_pr__pfet_01v8 w={wpu} l=0.15
 .ends cell6t_sized

@@ -52,7 +52,7 @@ CORNERS = [
 # Widths in nm, on the 5 nm grid and never below the 0.42 um of difftap.2
 GRID_NM = 5
 MIN_WIDTH_NM = 420
-PULLDOWN_WIDTHS = list(range(MIN_WIDTH_NM, 1501, GRID_NM))
+PULLDOWN_WIDTHS = list(range(MIN_WIDTH_NM, 1621, GRID_NM))
 PULLUP_COARSE = [MIN_WIDTH_NM] + list(range(500, 20001, 250))
 
 DEVICES_OF_CELL = ("XN1", "XN2", "XN3", "XN4", "XP5", "XP6")
@@ -482,10 +482,10 @@ def pullup_corner(folder, deck, corner, pdk_root):
 def noise_check(folder, pdk_root, width_nm):
     """Read SNM of the noise-source deck with the pull-down width replaced."""
     text = read_text(ROOT / NOISE_DECK)
-    text, count = re.subn(r"^(XN[12] .* )w=1\.5( .*)$", lambda match: match.group(1) + f"w={width_text(width_nm)}"
+    text, count = re.subn(r"^(XN[12] .* )w=1\.62( .*)$", lambda match: match.group(1) + f"w={width_text(width_nm)}"
                           + match.group(2), text, flags=re.M)
     if count != 2:
-        raise StudyError(f"{NOISE_DECK}: {count} pull-down lines with w=1.5, expected 2")
+        raise StudyError(f"{NOISE_DECK}: {count} pull-down lines with w=1.62, expected 2")
     text, count = re.subn(r"^\.lib /opt/pdk/", lambda match: f".lib {pdk_root}/", text, flags=re.M)
     if count != 1:
         raise StudyError(f"{NOISE_DECK}: {count} .lib lines under /opt/pdk, expected 1")
@@ -771,7 +771,7 @@ def report(study_dir, now):
             versus(write, eq2_printed, sizes, "XP5", pullup[-1].width_nm),
         ])
 
-    lines += table("eq. 1, cell ratio (W/L)1/(W/L)3, least allowed; trips on the 5 nm grid, ratio resolution 0.005",
+    lines += table("eq. 1, cell ratio (W/L)1/(W/L)3, least allowed; trips on the 5 nm grid, ratio resolution 0.0046",
                    ["corner", "VTn mV", "bound", "VTn cc mV", "bound cc", "disturb=VTn", "trip/bound",
                     "disturb=VTn cc", "trip/bound cc", "read flip", "flip/bound", "SNM 90 mV", "SNM/bound",
                     "SNM@0.42 mV", "disturb@0.42 mV"], eq1_lines)
@@ -906,10 +906,10 @@ VIEW_TEXT = """\
 XN1 q qb vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15
 .ends cell6t
 .subckt cell6t_tile bl blb wl vdd vss
-XN1 q qb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XN2 qb q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN4 blb wl qb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XN1 q qb vss vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.15
+XN2 qb q vss vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.15
+XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XN4 blb wl qb vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
 XP5 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XP6 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends cell6t_tile
@@ -919,17 +919,17 @@ DECK_TEXT = """\
 sizing_pd
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.param wpd = 1.5
+.param wpd = 1.62
 .subckt cell6t_sized bl blb wl vdd vss
 XN1 q qb vss vss sky130_fd_pr__nfet_01v8 w={wpd} l=0.15
 XN2 qb q vss vss sky130_fd_pr__nfet_01v8 w={wpd} l=0.15
-XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN4 blb wl qb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XN4 blb wl qb vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
 XP5 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XP6 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 .ends cell6t_sized
 .control
-foreach width 1.500
+foreach width 1.620
 end
 .endc
 """
@@ -938,7 +938,7 @@ SIZING_TEXT = "doc/devices.csv: VDD 1.8 V\n" + "".join(
     f"\n{name}\n"
     "  eq.    ratio              VTn (mV)  |VTp| (mV)  mu_n/mu_p     bound     drawn    margin  result\n"
     "  1      (W/L)3/(W/L)1     620.02 N1           -          -    3.4405    0.6667     5.161  holds\n"
-    "  2      (W/L)5/(W/L)3     629.57 N3      615.43     4.1067    3.1531    0.4200     7.507  holds\n"
+    "  2      (W/L)5/(W/L)3     629.57 N3      615.43     4.1067    3.1531    0.3889     8.108  holds\n"
     for name, _, _ in CORNERS
 )
 
@@ -949,26 +949,31 @@ class DeckTests(unittest.TestCase):
 
     def test_drawn_sizes_pass(self):
         sizes = self.check(DECK_TEXT)
-        self.assertEqual(sizes["XN1"], (1.5, 0.15))
-        self.assertAlmostEqual(ratio_of(1500, sizes, "XN1"), 1.5)
-        self.assertAlmostEqual(ratio_of(420, sizes, "XP5"), 0.42)
+        self.assertEqual(sizes["XN1"], (1.62, 0.15))
+        self.assertAlmostEqual(ratio_of(1620, sizes, "XN1"), 1.5)
+        self.assertAlmostEqual(ratio_of(420, sizes, "XP5"), 0.42 / 1.08)
 
     def test_width_drift_fails(self):
-        with self.assertRaisesRegex(StudyError, "XN1 has w=\\{wpd\\} = 1.505, the view draws w=1.5"):
-            self.check(DECK_TEXT.replace("wpd = 1.5", "wpd = 1.505"))
-        with self.assertRaisesRegex(StudyError, "XN3 has w=1.005 = 1.005, the view draws w=1"):
-            self.check(DECK_TEXT.replace("XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1 ",
-                                         "XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1.005 "))
-        with self.assertRaisesRegex(StudyError, "XN2 has w=1.5, expected w=\\{wpd\\}"):
+        with self.assertRaisesRegex(StudyError, "XN1 has w=\\{wpd\\} = 1.625, the view draws w=1.62"):
+            self.check(DECK_TEXT.replace("wpd = 1.62", "wpd = 1.625"))
+        with self.assertRaisesRegex(StudyError, "XN1 has w=\\{wpd\\} = 1.5, the view draws w=1.62"):
+            self.check(DECK_TEXT.replace("wpd = 1.62", "wpd = 1.5"))
+        with self.assertRaisesRegex(StudyError, "XN3 has w=1.085 = 1.085, the view draws w=1.08"):
+            self.check(DECK_TEXT.replace("XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1.08 ",
+                                         "XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1.085 "))
+        with self.assertRaisesRegex(StudyError, "XN3 has w=1 = 1.0, the view draws w=1.08"):
+            self.check(DECK_TEXT.replace("XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1.08 ",
+                                         "XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1 "))
+        with self.assertRaisesRegex(StudyError, "XN2 has w=1.62, expected w=\\{wpd\\}"):
             self.check(DECK_TEXT.replace("XN2 qb q vss vss sky130_fd_pr__nfet_01v8 w={wpd}",
-                                         "XN2 qb q vss vss sky130_fd_pr__nfet_01v8 w=1.5"))
+                                         "XN2 qb q vss vss sky130_fd_pr__nfet_01v8 w=1.62"))
         with self.assertRaisesRegex(StudyError, "XP5 has w=\\{wpu\\}, expected the drawn width"):
             self.check(DECK_TEXT.replace("XP5 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42",
                                          "XP5 q qb vdd vdd sky130_fd_pr__pfet_01v8 w={wpu}"))
 
     def test_length_model_and_connection_drift_fail(self):
         with self.assertRaisesRegex(StudyError, "XN3 has l=0.18"):
-            self.check(DECK_TEXT.replace("w=1 l=0.15", "w=1 l=0.18", 1))
+            self.check(DECK_TEXT.replace("w=1.08 l=0.15", "w=1.08 l=0.18", 1))
         with self.assertRaisesRegex(StudyError, "XP6 is sky130_fd_pr__nfet_01v8"):
             self.check(DECK_TEXT.replace("XP6 qb q vdd vdd sky130_fd_pr__pfet_01v8",
                                          "XP6 qb q vdd vdd sky130_fd_pr__nfet_01v8"))
@@ -977,9 +982,9 @@ class DeckTests(unittest.TestCase):
 
     def test_missing_device_parameter_or_cell_fails(self):
         with self.assertRaisesRegex(StudyError, "not XN1..XP6"):
-            self.check(DECK_TEXT.replace("XN4 blb wl qb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", ""))
+            self.check(DECK_TEXT.replace("XN4 blb wl qb vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15\n", ""))
         with self.assertRaisesRegex(StudyError, "no .param wpd"):
-            self.check(DECK_TEXT.replace(".param wpd = 1.5\n", ""))
+            self.check(DECK_TEXT.replace(".param wpd = 1.62\n", ""))
         with self.assertRaisesRegex(StudyError, "view: no subcircuit cell6t_tile"):
             self.check(DECK_TEXT, VIEW_TEXT.replace("cell6t_tile", "other"))
 
@@ -1158,12 +1163,14 @@ class PointsTests(unittest.TestCase):
 class ReportTests(unittest.TestCase):
     def test_trip_entries(self):
         sizes = check_deck(DECK_TEXT, "deck", VIEW_TEXT, "view", PULLDOWN_SWEEP)
-        self.assertEqual(describe(Trip("found", 465.0), sizes, "XN1", 1500), "0.465")
-        self.assertEqual(versus(Trip("found", 465.0), 0.4227, sizes, "XN1", 1500), "1.10")
-        self.assertEqual(describe(Trip("below"), sizes, "XN1", 1500), "below 0.42 (0.420 um), not reached")
-        self.assertEqual(versus(Trip("below"), 0.5082, sizes, "XN1", 1500), "< 0.83")
-        self.assertEqual(describe(Trip("above"), sizes, "XP5", 20000), "above 20.00 (20.000 um), not reached")
-        self.assertEqual(versus(Trip("above"), 3.1531, sizes, "XP5", 20000), "> 6.34")
+        # The access device is 1.08/0.15 um, so a width of 0.465 um is a ratio of 0.465 / 1.08 = 0.4306.
+        self.assertEqual(describe(Trip("found", 465.0), sizes, "XN1", 1620), "0.431")
+        self.assertEqual(versus(Trip("found", 465.0), 0.4227, sizes, "XN1", 1620), "1.02")
+        self.assertEqual(describe(Trip("below"), sizes, "XN1", 1620), "below 0.39 (0.420 um), not reached")
+        self.assertEqual(versus(Trip("below"), 0.5082, sizes, "XN1", 1620), "< 0.77")
+        self.assertEqual(describe(Trip("above"), sizes, "XN1", 1620), "above 1.50 (1.620 um), not reached")
+        self.assertEqual(describe(Trip("above"), sizes, "XP5", 20000), "above 18.52 (20.000 um), not reached")
+        self.assertEqual(versus(Trip("above"), 3.1531, sizes, "XP5", 20000), "> 5.87")
 
 
 class ToleranceTests(unittest.TestCase):

@@ -23,10 +23,10 @@ Vblb  blb   0  {vdd}
 * ============================================================================
 * Bit cell, loop broken at the inverter inputs
 * ============================================================================
-XN1 q qb_in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XN2 qb q_in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
-XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XN4 blb wl qb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XN1 q qb_in vss vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.15
+XN2 qb q_in vss vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.15
+XN3 bl wl q vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
+XN4 blb wl qb vss sky130_fd_pr__nfet_01v8 w=1.08 l=0.15
 XP5 q qb_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XP6 qb q_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 

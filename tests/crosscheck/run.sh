@@ -71,7 +71,7 @@ check no_noise_read    fail "$line" "$(noise_text 682.84 338.60 | grep -v '^read
 check garbled_noise    fail "$line" "$(noise_text 682.84 nan)"
 
 # ---- sizes of the noise deck drifting from the view
-sed -i '0,/w=1.5/s//w=1.4/' "$work/tree/benches/snm_noise.sp"
+sed -i '0,/w=1.62/s//w=1.5/' "$work/tree/benches/snm_noise.sp"
 check size_drift fail "$line" "$(noise_text 682.84 338.60)"
 
 echo "crosscheck: $passed passed, $failed failed"

@@ -53,7 +53,7 @@ check missing_figure     fail "$(sed '/^devices ff_hot:/s/mu_ratio=4.1067, //' <
 check garbled_figure     fail "$(sed '/^devices tt:/s/vtp_mv=615.43/vtp_mv=nan/' <<<"$good")"
 check signoff_failed     fail "$good" 1
 
-sed -i '0,/w=1.5/s//w=1.4/' "$work/tree/benches/devices.sp"
+sed -i '0,/w=1.62/s//w=1.5/' "$work/tree/benches/devices.sp"
 check size_drift fail "$good"
 
 echo "devices_table: $passed passed, $failed failed"
