@@ -15,12 +15,15 @@ read and write actually fail, and sets them against the bounds of the two
 equations.
 
 Unless a figure names another run, every figure below comes from ``bash
-benches/sizing_study.sh`` (the recipe of ``make study``), started at 23:05
-UTC on 2026-12-24 and finished after 139 s on 8 cores. Within that run the
+benches/sizing_study.sh`` (the recipe of ``make study``, started as
+``taskset -c 0-3 make study``) on commit ``c326df4``, started at 02:42 UTC
+on 2026-12-25 and finished after 293 s on 4 cores. Within that run the
 bounds were taken from ``target/release/sirlay sizing doc/devices.csv`` at
-23:08 UTC, on the device table that ``benches/devices_table.sh`` wrote from
-``signoff sim signoff/sram.toml devices``. All corners are at 1.8 V. The
-sweep data are in ``doc/sizing_study.csv``.
+02:47 UTC, on the device table that ``make devices`` (``bash
+benches/devices_table.sh``, which runs ``signoff sim signoff/sram.toml
+devices``) wrote at 02:42 UTC on the same commit. The device table and the
+sweep data in ``doc/sizing_study.csv`` were committed as ``c2543e6``. All
+corners are at 1.8 V.
 
 1 Equations
 -----------
@@ -49,8 +52,8 @@ takes the lower VTn of N1 and N3. Eq. 2 takes VTn of N3, abs(VTp) of P5 and
 mu_n/mu_p as k'n/k'p. The square-law thresholds come from the
 tangent of sqrt(Id) in saturation. Eq. 1 is also evaluated with the
 constant-current threshold (100 nA times W/L at 50 mV drain voltage) as a
-second bound. The drawn cell has N1 1.50/0.15 um, N3 1.00/0.15 um and P5
-0.42/0.15 um, a cell ratio of 1.5 and a pull-up ratio of 0.42.
+second bound. The drawn cell has N1 1.62/0.15 um, N3 1.08/0.15 um and P5
+0.42/0.15 um, a cell ratio of 1.5 and a pull-up ratio of 0.389.
 
 2 Method
 --------
@@ -72,13 +75,13 @@ thread each. The sweeps are listed in the following table.
      - steps (um)
      - fixed widths (um)
    * - pull-down, N1 and N2
-     - 0.420 to 1.500
+     - 0.420 to 1.620
      - 0.005
-     - N3 1.00, P5 0.42
+     - N3 1.08, P5 0.42
    * - pull-up, P5 and P6
      - 0.420, then 0.50 to 20.00
      - 0.25, then 0.005 inside the step where the write stops
-     - N1 1.50, N3 1.00
+     - N1 1.62, N3 1.08
 
 At every pull-down width, the word line is ramped from 0 V to VDD in 2 us
 with q low and both bit lines at VDD, and 1 us is left to settle. The
@@ -118,10 +121,10 @@ note, which it did not. The trips are defined in the following table.
 
 The read SNM and the disturb voltage are interpolated linearly between the
 two grid points around the limit. The read flip and the write are pass or
-fail, and the first passing grid point is reported. The resolution is
-0.005 in ratio throughout. Widths below 0.42 um are not allowed by the kit
-(difftap.2), so a trip below that width is reported as not reached and is
-never extrapolated.
+fail, and the first passing grid point is reported. The 5 nm grid is a
+step of 0.0046 in both ratios, because the access device is 1.08 um wide.
+Widths below 0.42 um are not allowed by the kit (difftap.2), so a trip
+below that width is reported as not reached and is never extrapolated.
 
 The columns of ``doc/sizing_study.csv`` are listed in the following table.
 A pull-down row leaves the write columns empty, and a pull-up row leaves the
@@ -168,7 +171,7 @@ following table.
    * - read disturb voltage, every unflipped point
      - forced read curve (q recorded, qb swept) at the qb that the free cell
        settles to
-     - largest difference 0.0003 mV (ff_hot, 0.625 um)
+     - largest difference 0.0003 mV (ff_hot, 0.675 um)
      - 1 mV
    * - read flip
      - read SNM of zero, at every point
@@ -177,7 +180,7 @@ following table.
    * - read SNM, tt, pull-down 0.420 um
      - noise-source method, ``benches/snm_noise.sp`` with N1 and N2 at
        0.420 um
-     - 133.02 mV against 132.94 mV
+     - 117.99 mV against 117.94 mV
      - 5 mV or 2 percent
    * - write, every pull-up point
      - the same cell with the word line at VDD and bl ramped from VDD to
@@ -186,29 +189,30 @@ following table.
      - same result
    * - write, tt, pull-up 0.420 um
      - ``benches/write_trip_dc.sp``, DC word-line sweep
-     - write margin 833.72 mV against 834.17 mV
+     - write margin 849.90 mV against 849.27 mV
      - 1 mV
    * - eq. 1 and eq. 2 bounds
      - the same equations evaluated by the script from ``doc/devices.csv``
      - equal at all corners
      - last printed digit
 
-The read SNM at the drawn width was also compared with the butterfly bench
-on the schematic (``signoff sim signoff/sram.toml butterfly --schematic``
-at 22:44 UTC on 2026-12-24). The two agree within 0.06 mV at tt, sf and fs.
-At ss and ff they differ by up to 1.13 mV (ss_hot, 336.93 mV against
-338.06 mV). The access devices are drawn at 1.00 um, exactly on the edge
-between two model bins of the kit. Plain ngspice, as the study runs it,
-takes the lower bin, while the sign-off runs ngspice in HSPICE mode
-(``set ngbehavior=hsa``), which takes the upper one. The study deck at
-ss_hot gives 338.06 mV in a folder whose ``.spiceinit`` sets that mode
-(``ngspice -b`` at 23:00 UTC on 2026-12-24). The study keeps plain ngspice,
-because the project's other standalone decks, which it uses as second
-simulations, are written for it. At 0.42 um the study
-gives the same read SNM as the planted fault ``pulldown_below_eq1`` on the
-extracted tile at sf_hot and sf_cold (21.82 mV and 43.95 mV), and 81.63 mV
-against 79.52 mV at ff_hot (the fault run at 22:24 UTC on 2026-12-24, given
-in ``doc/cell6t.rst``).
+N1 and N2 are drawn at 1.62 um, inside the 1.26 um to 1.68 um model bin of
+the kit, and N3 and N4 at 1.08 um, inside the 1.00 um to 1.26 um bin. Plain
+ngspice, as the study runs it, and the HSPICE mode of the sign-off (``set
+ngbehavior=hsa``) therefore take the same bins for the drawn cell. The read
+SNM at the drawn width was compared with the butterfly bench on the
+schematic (``signoff sim signoff/sram.toml butterfly --schematic -j 4`` at
+02:47 UTC on 2026-12-25, commit ``c2543e6``). The two agree within 0.05 mV
+at all nine corners, and the largest difference is at sf_cold (315.43 mV
+in the study against 315.38 mV).
+
+At 0.42 um the study gives the read SNM of the planted fault
+``pulldown_below_eq1`` on the extracted tile within 0.10 mV at every
+corner, with 4.82 mV at sf_hot, 27.34 mV at sf_cold and 64.26 mV against
+64.23 mV at ff_hot (the fault run of ``signoff run signoff/sram.toml`` at
+02:48 UTC on 2026-12-25, given in ``doc/cell6t.rst``). Note that 0.42 um
+lies on the edge between the 0.39 um to 0.42 um and the 0.42 um to 0.52 um
+bins, and the two simulators still agree there.
 
 The unit tests in ``benches/sizing_study.py`` run first in every study
 (``python3 benches/sizing_study.py test``). They cover the size check
@@ -231,54 +235,60 @@ The bounds of eq. 1 on the cell ratio are given in the following table.
      - VTn, constant current (mV)
      - bound
    * - tt
-     - 620.02
-     - 0.2907
-     - 680.88
-     - 0.1811
+     - 618.97
+     - 0.2928
+     - 679.40
+     - 0.1835
    * - ss_cold
-     - 704.57
-     - 0.1459
-     - 763.55
-     - 0.0745
+     - 702.27
+     - 0.1491
+     - 761.30
+     - 0.0768
    * - ss_hot
-     - 610.35
-     - 0.3108
-     - 669.94
-     - 0.1987
+     - 609.36
+     - 0.3129
+     - 668.15
+     - 0.2017
    * - ff_cold
-     - 636.81
-     - 0.2575
-     - 699.11
-     - 0.1537
+     - 636.05
+     - 0.2590
+     - 698.10
+     - 0.1551
    * - ff_hot
-     - 562.82
-     - 0.4227
-     - 616.83
-     - 0.2972
+     - 561.37
+     - 0.4265
+     - 615.16
+     - 0.3007
    * - sf_cold
-     - 615.02
-     - 0.3010
-     - 676.41
-     - 0.1882
+     - 614.97
+     - 0.3011
+     - 676.25
+     - 0.1885
    * - sf_hot
-     - 531.98
-     - 0.5082
-     - 588.64
-     - 0.3592
+     - 531.74
+     - 0.5089
+     - 588.37
+     - 0.3598
    * - fs_cold
-     - 722.65
-     - 0.1216
-     - 784.72
-     - 0.0544
+     - 719.88
+     - 0.1252
+     - 781.82
+     - 0.0570
    * - fs_hot
-     - 639.41
-     - 0.2526
-     - 697.20
-     - 0.1564
+     - 636.97
+     - 0.2572
+     - 694.16
+     - 0.1609
+
+The planted fault ``pulldown_below_eq1`` draws N1 and N2 at 0.42 um, a
+cell ratio of 0.389 (0.42/1.08). This is below the square-law eq. 1 bound
+at sf_hot (0.5089) and at ff_hot (0.4265), so the fault breaks eq. 1 at
+both corners. At sf_cold the bound is 0.3011 and eq. 1 still holds,
+although the read SNM of the fault falls to 27.34 mV there.
 
 The simulated trips are given in the following table, each with its
 quotient over the eq. 1 bound of the same threshold. A trip below the
-0.42 um width is entered as "< 0.42", and its quotient is then an upper
+0.42 um width is entered as "< 0.39", and its quotient is then an upper
 limit.
 
 .. list-table::
@@ -294,90 +304,90 @@ limit.
      - read SNM 90 mV
      - quotient
    * - tt
-     - < 0.42
-     - < 1.45
-     - < 0.42
-     - < 2.32
-     - < 0.42
-     - < 1.45
-     - < 0.42
-     - < 1.45
+     - < 0.39
+     - < 1.33
+     - < 0.39
+     - < 2.12
+     - < 0.39
+     - < 1.33
+     - < 0.39
+     - < 1.33
    * - ss_cold
-     - < 0.42
-     - < 2.88
-     - < 0.42
-     - < 5.64
-     - < 0.42
-     - < 2.88
-     - < 0.42
-     - < 2.88
+     - < 0.39
+     - < 2.61
+     - < 0.39
+     - < 5.06
+     - < 0.39
+     - < 2.61
+     - < 0.39
+     - < 2.61
    * - ss_hot
-     - < 0.42
-     - < 1.35
-     - < 0.42
-     - < 2.11
-     - < 0.42
-     - < 1.35
-     - < 0.42
-     - < 1.35
+     - < 0.39
+     - < 1.24
+     - < 0.39
+     - < 1.93
+     - < 0.39
+     - < 1.24
+     - < 0.39
+     - < 1.24
    * - ff_cold
-     - < 0.42
-     - < 1.63
-     - < 0.42
-     - < 2.73
-     - < 0.42
-     - < 1.63
-     - < 0.42
-     - < 1.63
+     - < 0.39
+     - < 1.50
+     - < 0.39
+     - < 2.51
+     - < 0.39
+     - < 1.50
+     - < 0.39
+     - < 1.50
    * - ff_hot
-     - 0.465
-     - 1.10
-     - < 0.42
-     - < 1.41
-     - < 0.42
-     - < 0.99
-     - 0.485
-     - 1.15
+     - 0.505
+     - 1.18
+     - < 0.39
+     - < 1.29
+     - < 0.39
+     - < 0.91
+     - 0.513
+     - 1.20
    * - sf_cold
-     - < 0.42
-     - < 1.40
-     - < 0.42
-     - < 2.23
-     - < 0.42
-     - < 1.40
-     - 0.539
-     - 1.79
+     - < 0.39
+     - < 1.29
+     - < 0.39
+     - < 2.06
+     - < 0.39
+     - < 1.29
+     - 0.542
+     - 1.80
    * - sf_hot
-     - 0.523
-     - 1.03
-     - 0.421
-     - 1.17
-     - < 0.42
-     - < 0.83
-     - 0.619
+     - 0.529
+     - 1.04
+     - 0.434
+     - 1.21
+     - < 0.39
+     - < 0.76
+     - 0.623
      - 1.22
    * - fs_cold
-     - < 0.42
-     - < 3.45
-     - < 0.42
-     - < 7.72
-     - < 0.42
-     - < 3.45
-     - < 0.42
-     - < 3.45
+     - < 0.39
+     - < 3.11
+     - < 0.39
+     - < 6.83
+     - < 0.39
+     - < 3.11
+     - < 0.39
+     - < 3.11
    * - fs_hot
-     - < 0.42
-     - < 1.66
-     - < 0.42
-     - < 2.68
-     - < 0.42
-     - < 1.66
-     - < 0.42
-     - < 1.66
+     - < 0.39
+     - < 1.51
+     - < 0.39
+     - < 2.42
+     - < 0.39
+     - < 1.51
+     - < 0.39
+     - < 1.51
 
 Where a trip is not reached, the figures at the narrowest legal pull-down
-(0.42 um, cell ratio 0.42) show how far the cell is from it. They are given
-in the following table.
+(0.42 um, cell ratio 0.389) show how far the cell is from it. They are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -387,41 +397,41 @@ in the following table.
      - read disturb voltage (mV)
      - VTn, square law (mV)
    * - tt
-     - 133.02
-     - 550.92
-     - 620.02
+     - 117.99
+     - 573.56
+     - 618.97
    * - ss_cold
-     - 179.44
-     - 531.45
-     - 704.57
+     - 167.24
+     - 550.92
+     - 702.27
    * - ss_hot
-     - 148.50
-     - 563.13
-     - 610.35
+     - 135.90
+     - 583.07
+     - 609.36
    * - ff_cold
-     - 109.74
-     - 556.80
-     - 636.81
+     - 93.61
+     - 580.72
+     - 636.05
    * - ff_hot
-     - 81.63
-     - 580.85
-     - 562.82
+     - 64.26
+     - 607.95
+     - 561.37
    * - sf_cold
-     - 43.95
-     - 552.67
-     - 615.02
+     - 27.34
+     - 577.44
+     - 614.97
    * - sf_hot
-     - 21.82
-     - 589.54
-     - 531.98
+     - 4.82
+     - 627.27
+     - 531.74
    * - fs_cold
-     - 248.50
-     - 526.21
-     - 722.65
+     - 235.99
+     - 547.92
+     - 719.88
    * - fs_hot
-     - 214.32
-     - 551.44
-     - 639.41
+     - 200.77
+     - 574.10
+     - 636.97
 
 5 Eq. 2, pull-up ratio
 ----------------------
@@ -441,75 +451,76 @@ the write no longer flips the cell.
      - write trip
      - quotient
    * - tt
-     - 629.57
+     - 626.96
      - 615.43
-     - 4.1067
-     - 3.1531
-     - 6.690
-     - 2.12
+     - 4.1686
+     - 3.2020
+     - 6.736
+     - 2.10
    * - ss_cold
-     - 724.00
+     - 719.06
      - 843.78
-     - 4.2893
-     - 4.8500
-     - 8.260
+     - 4.3294
+     - 4.9124
+     - 8.356
      - 1.70
    * - ss_hot
-     - 620.70
+     - 617.69
      - 582.87
-     - 3.6285
-     - 2.6422
-     - 5.540
-     - 2.10
+     - 3.7121
+     - 2.7039
+     - 5.565
+     - 2.06
    * - ff_cold
-     - 643.55
+     - 641.72
      - 653.60
-     - 5.1249
-     - 4.1893
-     - 8.370
-     - 2.00
+     - 5.1687
+     - 4.2270
+     - 8.403
+     - 1.99
    * - ff_hot
-     - 573.71
+     - 571.04
      - 391.55
-     - 4.5206
-     - 2.4564
-     - 6.280
+     - 4.5451
+     - 2.4687
+     - 6.324
      - 2.56
    * - sf_cold
-     - 617.93
+     - 616.82
      - 916.66
-     - 4.4802
-     - 6.1955
-     - 11.085
-     - 1.79
+     - 4.5221
+     - 6.2541
+     - 11.148
+     - 1.78
    * - sf_hot
-     - 531.98
+     - 531.74
      - 646.05
-     - 3.9260
-     - 3.1433
-     - 7.075
-     - 2.25
+     - 3.9839
+     - 3.1893
+     - 7.102
+     - 2.23
    * - fs_cold
-     - 744.83
+     - 739.30
      - 599.53
-     - 4.7997
-     - 3.3874
-     - 6.440
-     - 1.90
+     - 4.8474
+     - 3.4369
+     - 6.509
+     - 1.89
    * - fs_hot
-     - 658.25
+     - 653.61
      - 346.99
-     - 4.1339
-     - 2.0948
-     - 4.765
-     - 2.27
+     - 4.1998
+     - 2.1312
+     - 4.806
+     - 2.25
 
-Near the trip the cell flips slowly, and at the last two to five flipping
+Near the trip the cell flips slowly, and at the last one to six flipping
 widths of each corner q and qb cross only after the word line has reached
 VDD. A settling time of 50 us in place of 1 us gave the same trips at tt
-(6.690) and sf_cold (11.085), with the cell still holding q high at the
-trip width at the end (``ngspice -b`` on copies of
-``benches/sizing_pu.sp``, 23:14 UTC on 2026-12-24).
+(6.736, 7.275 um) and sf_cold (11.148, 12.040 um), with the cell still
+holding q high at the trip width at the end (``ngspice -b`` on copies of
+the study's corner decks of ``benches/sizing_pu.sp``, 02:50 UTC on
+2026-12-25).
 
 6 Agreement
 -----------
@@ -520,21 +531,21 @@ The equations and the simulation disagree as follows.
   of 1.70 (ss_cold) to 2.56 (ff_hot) times the eq. 2 bound, because the
   write needs only to pull the ``1`` node below the trip point of the other
   inverter, well above VTn, and N4 helps by lifting the ``0`` node. The
-  drawn pull-up ratio of 0.42 is 11 times below the lowest simulated trip
-  (4.765 at fs_hot).
+  drawn pull-up ratio of 0.389 is 12 times below the lowest simulated trip
+  (4.806 at fs_hot).
 * Eq. 1 does not predict a read flip. No corner flips in read at any legal
-  width, down to a cell ratio of 0.42, while the eq. 1 bound rises to
-  0.4227 at ff_hot and 0.5082 at sf_hot. At sf_hot the flip therefore lies
-  below 0.83 times the bound.
+  width, down to a cell ratio of 0.389, while the eq. 1 bound rises to
+  0.4265 at ff_hot and 0.5089 at sf_hot. At sf_hot the flip therefore lies
+  below 0.76 times the bound.
 * Where the disturb criterion of eq. 1 can be tested, the equation is
   slightly optimistic. The disturb voltage reaches the square-law VTn at
-  1.10 times the bound at ff_hot and 1.03 times at sf_hot, and the
-  constant-current VTn at 1.17 times its bound at sf_hot. At the other
-  corners the disturb voltage at 0.42 um stays 47 mV (ss_hot) to 196 mV
+  1.18 times the bound at ff_hot and 1.04 times at sf_hot, and the
+  constant-current VTn at 1.21 times its bound at sf_hot. At the other
+  corners the disturb voltage at 0.42 um stays 26 mV (ss_hot) to 172 mV
   (fs_cold) below the square-law VTn, which matches bounds that lie below
   the kit's minimum width.
 * The 90 mV read SNM row, not eq. 1, limits the cell ratio. It is reached
-  at 1.15 (ff_hot), 1.22 (sf_hot) and 1.79 (sf_cold) times the eq. 1 bound,
+  at 1.20 (ff_hot), 1.22 (sf_hot) and 1.80 (sf_cold) times the eq. 1 bound,
   so a cell sized to eq. 1 alone would fail that row at those three
   corners. The drawn cell ratio of 1.5 is 2.4 times the highest such trip
-  (0.619 at sf_hot).
+  (0.623 at sf_hot).
