@@ -12,11 +12,12 @@ design rules for a 1.8 V supply. It is tapless and drawn at array pitch.
 ``cell6t_tile`` places one cell under a strap that holds the substrate and
 well taps, and it is the cell that the benches and sign-off use.
 
-Unless a figure names another run, every figure below comes from the CI run
-of commit ``c693ad9`` on a clean clone, which ended at 22:32 UTC on
-2026-12-24 (``.ci/run``, with ``signoff run signoff/sram.toml`` ending in
-``SIGNOFF OPEN``). All corners are at 1.8 V, and every bench runs on the
-tile extracted by Magic with its wiring capacitance.
+Unless a figure names another run, every figure below comes from
+``signoff run signoff/sram.toml -j 4`` on commit ``c2543e6``, after ``make
+views``, which started at 02:47 UTC on 2026-12-25 and ended after 73 s in
+``SIGNOFF OPEN`` with only pending rows open. All corners are at 1.8 V, and
+every bench runs on the tile extracted by Magic with its wiring
+capacitance.
 
 1 Circuit
 ---------
@@ -37,12 +38,12 @@ following table.
    * - N1, N2
      - pull-down
      - q, qb, vss, vss and qb, q, vss, vss
-     - 1.50
+     - 1.62
      - 0.15
    * - N3, N4
      - access
      - bl, wl, q, vss and blb, wl, qb, vss
-     - 1.00
+     - 1.08
      - 0.15
    * - P5, P6
      - pull-up
@@ -51,11 +52,12 @@ following table.
      - 0.15
 
 The cell ratio (W/L of N1 over N3) is 1.5 and the pull-up ratio (P5 over N3)
-is 0.42. Note that the 1.00 um access width sits exactly on the edge between
-two model bins of the kit, so a simulator may take either bin. The sizing
-study measured up to 1.13 mV of read SNM between the two (``doc/sizing.rst``,
-section 3), small against every margin above, but a later revision of the
-cell should move the width off the edge. The ports of the tile are listed in the following table.
+is 0.389. Every width lies inside a model bin of the kit (N1 and N2 in the
+1.26 um to 1.68 um bin, N3 and N4 in the 1.00 um to 1.26 um bin), so plain
+ngspice and the HSPICE mode of the sign-off take the same bins. The read SNM
+of the sizing study and of the sign-off agree within 0.05 mV at every corner
+(``doc/sizing.rst``, section 3). The ports of the tile are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +88,7 @@ cell should move the width off the edge. The ports of the tile are listed in the
 
 The right half of the cell is the left half turned half a turn about the cell
 centre. Each NMOS strip holds a pull-down and an access device in series,
-with the diffusion stepping from 1.50 um to 1.00 um between them. The two
+with the diffusion stepping from 1.62 um to 1.08 um between them. The two
 PMOS strips sit in one n-well that runs along the column through the middle
 of the cell, so the strap rows of an array run across the wells. The gate
 lines of both inverters end in poly contacts between the PMOS strips.
@@ -107,30 +109,34 @@ The drawn sizes are given in the following table.
      - value
      - source
    * - cell6t pitch, width by height
-     - 6.590 um by 0.905 um (5.96 um2)
+     - 6.830 um by 0.905 um (6.18 um2)
      - ``cargo test``, ``cells::cell6t::tests::frame_of_the_planned_sizes``
    * - cell6t_tile, LEF size
-     - 6.960 um by 2.895 um
+     - 7.200 um by 2.895 um
      - sign-off run, lef check
    * - cell6t_tile, area
-     - 20.149 um2
+     - 20.844 um2
      - sign-off run, ``cell6t_tile.area_um2``
    * - cell6t_tile, wiring capacitance
-     - 5.29 fF
+     - 5.37 fF
      - sign-off run, ``cell6t_tile.wiring_fF``
 
 The tile is clean in Magic's full DRC, including the 15 um tap distance
 rules, and in the kit's KLayout deck. LVS in netgen matches 6 devices and 5
 ports. The footprint row (``cell_area``, a stretch row of at most 8 um2) is
-met at 5.9640 um2 (rounded up from 6.590 um by 0.905 um, in the CI run of
-commit ``70686d5``, which ended at 23:42 UTC on 2026-12-24), which the
-cellarea bench reads from the SIZE of the built LEF of ``cell6t``. The bench also refuses a netlist whose devices differ from
-the drawn cell, so the figure belongs to the circuit that is signed off.
+met at 6.1812 um2 (rounded up from 6.830 um by 0.905 um), which the cellarea
+bench reads from the SIZE of the built LEF of ``cell6t``. The bench also
+refuses a netlist whose devices differ from the drawn cell, so the figure
+belongs to the circuit that is signed off.
 
 The planted fault ``bl_blb_short`` (``tests/faults/bl_blb_short.patch``)
-adds a met3 bridge between the two bit lines. The bridge is clean in DRC, and
-the fault run reports that LVS catches it (``the ports bl and blb are
-shorted``).
+adds a met3 bridge between the two bit lines, and the fault run reports that
+LVS catches it (``the ports bl and blb are shorted``). The patch states that
+the bridge is clean in DRC, but it is not. Its met2 landing pads break the
+met2 spacing rule (2 markers of m2.2 in KLayout and 18 of met2.2 in Magic),
+both on this commit and on ``a747118`` before the resize (``signoff run
+signoff/sram.toml --only drc,lvs -j 4`` in patched copies, 02:54 UTC and
+02:58 UTC on 2026-12-25). DRC therefore catches this fault as well.
 
 3 Static noise margin
 ---------------------
@@ -150,38 +156,38 @@ table.
      - hold SNM (mV)
      - read SNM (mV)
    * - tt
-     - 682.84
-     - 338.60
+     - 679.55
+     - 334.64
    * - ss_cold
-     - 715.76
-     - 383.23
+     - 712.33
+     - 379.48
    * - ss_hot
-     - 679.71
-     - 338.06
+     - 676.06
+     - 332.69
    * - ff_cold
-     - 687.71
-     - 343.21
+     - 685.10
+     - 340.94
    * - ff_hot
-     - 644.26
-     - 296.48
+     - 641.14
+     - 292.21
    * - sf_cold
-     - 632.97
-     - 317.37
+     - 630.96
+     - 315.38
    * - sf_hot
-     - 619.03
-     - 268.42
+     - 615.62
+     - 264.74
    * - fs_cold
-     - 746.34
-     - 402.31
+     - 743.65
+     - 398.43
    * - fs_hot
-     - 689.79
-     - 360.58
+     - 687.18
+     - 354.91
 
-The lowest figures are at sf_hot, 619.03 mV against the 400 mV row and
-268.42 mV against the 90 mV row. Under local mismatch at tt, with 40 fixed
-seeds, the read SNM has a lowest value of 299.95 mV (sample 18), a mean of
-328.84 mV and a standard deviation of 9.15 mV, against the 90 mV row that
-every sample must meet.
+The lowest figures are at sf_hot, 615.62 mV against the 400 mV row and
+264.74 mV against the 90 mV row. Under local mismatch at tt, with 40 fixed
+seeds, the read SNM has a lowest value of 305.29 mV (sample 18), a mean of
+323.21 mV and a sample standard deviation of 8.95 mV, against the 90 mV row
+that every sample must meet.
 
 At sf_cold the read transfer curve has a gain of about one near its trip
 point, so the two curves cross five times and a third, stable crossing
@@ -195,7 +201,8 @@ Lohstroh (*Static-Noise Margin Analysis of MOS SRAM Cells*), in which two
 equal series sources at the inverter inputs are raised until the stored
 state is lost. The comparison is run by ``benches/snm_crosscheck.sh`` in
 every CI run, which fails on a difference above 5 mV or 2 percent. The
-figures of the CI run named above are given in the following table.
+figures of ``bash benches/snm_crosscheck.sh`` at 02:42 UTC on 2026-12-25, on
+the tree committed as ``c326df4``, are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -205,17 +212,18 @@ figures of the CI run named above are given in the following table.
      - noise source (mV)
      - difference (mV)
    * - hold SNM
-     - 682.84
-     - 682.85
-     - 0.01
+     - 679.55
+     - 679.55
+     - 0.00
    * - read SNM
-     - 338.60
-     - 338.65
-     - 0.05
+     - 334.64
+     - 334.65
+     - 0.01
 
 The butterflies of the tt corner are shown below. ``doc/plot_cell6t.py``
 draws them from the data that the sign-off run leaves in
-``build/signoff/sram/spec/butterfly/tt``.
+``build/signoff/sram/spec/butterfly/tt``. The plot was committed with
+``0007311`` for the cell before the resize and has not been redrawn.
 
 .. image:: img/cell6t_butterfly_tt.png
 
@@ -234,32 +242,36 @@ error, never a figure. The figures are given in the following table.
    * - corner
      - write margin (mV)
    * - tt
-     - 833.22
+     - 848.34
    * - ss_cold
-     - 807.53
+     - 821.49
    * - ss_hot
-     - 815.93
+     - 833.66
    * - ff_cold
-     - 856.30
+     - 868.59
    * - ff_hot
-     - 846.22
+     - 861.60
    * - sf_cold
-     - 929.97
+     - 939.52
    * - sf_hot
-     - 927.29
+     - 940.31
    * - fs_cold
-     - 741.33
+     - 757.72
    * - fs_hot
-     - 743.59
+     - 763.16
 
-The lowest margin is 741.33 mV at fs_cold, against the 300 mV row. Halving
-the ramp rate moved every corner by less than 0.5 mV. A second simulation,
-``benches/write_trip_dc.sp``, sweeps the word line in DC from the stored
-state and gives 834.17 mV at tt on the schematic, against 833.34 mV from the
-ramp (``ngspice -b benches/write_trip_dc.sp`` and ``signoff sim
-signoff/sram.toml write_trip --corner tt --schematic``, both at 22:00 UTC on
-2026-12-24). The unit test ``writetrip::tests::agrees_with_the_dc_sweep`` holds the
-stored ramp data to the DC figure within 2 mV.
+The lowest margin is 757.72 mV at fs_cold, against the 300 mV row. Halving
+the ramp rate raised every corner by 0.53 mV at most (sf_cold), in a copy of
+the project whose ``benches/write_trip.sp`` ramps over 8 us (``signoff sim
+signoff/sram.toml write_trip -j 4`` at 02:53 UTC on 2026-12-25). A second
+simulation, ``benches/write_trip_dc.sp``, sweeps the word line in DC from
+the stored state and gives 849.27 mV at tt on the schematic, against
+848.52 mV from the ramp (``signoff sim signoff/sram.toml write_trip --corner
+tt --schematic`` at 02:52 UTC and ``ngspice -b benches/write_trip_dc.sp`` at
+02:53 UTC on 2026-12-25). The unit test
+``writetrip::tests::agrees_with_the_dc_sweep`` holds stored ramp data to the
+DC figure within 2 mV. Its stored case comes from the cell before the
+resize (N1 1.50 um, N3 1.00 um).
 
 5 Data retention voltage
 ------------------------
@@ -278,31 +290,37 @@ The figures are given in the following table.
    * - corner
      - retention voltage (mV)
    * - tt
-     - 136.0
+     - 132.1
    * - ss_cold
-     - 318.0
+     - 314.9
    * - ss_hot
-     - 150.8
+     - 144.6
    * - ff_cold
-     - 130.5
+     - 129.7
    * - ff_hot
-     - 204.0
+     - 199.2
    * - sf_cold
-     - 343.8
+     - 342.3
    * - sf_hot
-     - 71.9
+     - 73.5
    * - fs_cold
-     - 223.5
+     - 221.2
    * - fs_hot
-     - 343.0
+     - 336.7
 
-The highest is 343.8 mV at sf_cold, against the 600 mV row. As a second
+The highest is 342.3 mV at sf_cold, against the 600 mV row. As a second
 simulation, ``benches/retention_snm.sp`` computes hold butterflies at tt on
-the schematic and finds that their eyes close between 135.5 mV and
-136.0 mV, which agrees with the search (``ngspice -b
-benches/retention_snm.sp`` at 22:12 UTC and ``signoff sim signoff/sram.toml
-retention --corner tt --schematic`` at 22:13 UTC on 2026-12-24). The unit test
-``retention::tests::agrees_with_the_hold_butterflies`` holds the two.
+the schematic. It steps the supply from 134 mV to 138 mV, around the
+retention voltage of the cell before the resize, so a copy stepped from
+130 mV to 134 mV in 0.5 mV steps was run (``ngspice -b`` at 02:53 UTC on
+2026-12-25). ``sirlay snm`` gives a hold SNM of 0.00 mV up to 131.0 mV and
+0.01 mV at 131.5 mV. The search on the schematic fails at 131.3 mV and
+passes at 132.1 mV (``signoff sim signoff/sram.toml retention --corner tt
+--schematic`` at 02:52 UTC on 2026-12-25), which agrees with the
+butterflies. The unit test
+``retention::tests::agrees_with_the_hold_butterflies`` holds the two on
+stored runs of the cell before the resize, which closed between 135.5 mV
+and 136.0 mV.
 
 6 N-curve
 ---------
@@ -318,8 +336,10 @@ Write-Ability Analysis of SRAM Cells for Nanometer Technologies*. Both nodes
 are swept. The noise margins report the smaller side, and the write figures
 the larger side, because a larger write-trip voltage or current makes the
 cell harder to write. No row of the specification uses these figures, so
-only ``signoff sim signoff/sram.toml ncurve`` runs them. The figures of that
-step of the CI run named above are given in the following table.
+only ``signoff sim signoff/sram.toml ncurve`` runs them. The figures of
+``signoff sim signoff/sram.toml ncurve -j 4`` at 02:52 UTC on 2026-12-25, on
+commit ``5842769`` with the same cell as the sign-off run, are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -330,60 +350,64 @@ step of the CI run named above are given in the following table.
      - WTV (mV)
      - WTI (uA)
    * - tt
-     - 620.84
-     - 478.79
-     - 965.71
-     - 27.50
+     - 620.09
+     - 513.13
+     - 965.69
+     - 27.44
    * - ss_cold
-     - 640.16
-     - 543.85
-     - 974.63
-     - 19.74
+     - 639.57
+     - 586.24
+     - 973.84
+     - 19.65
    * - ss_hot
-     - 610.69
-     - 389.47
-     - 970.80
-     - 24.25
+     - 609.04
+     - 417.29
+     - 970.98
+     - 24.15
    * - ff_cold
-     - 639.76
-     - 584.70
-     - 958.64
-     - 30.55
+     - 639.91
+     - 627.34
+     - 958.43
+     - 30.54
    * - ff_hot
-     - 607.65
-     - 432.84
-     - 953.11
-     - 36.83
+     - 606.83
+     - 461.10
+     - 953.85
+     - 36.82
    * - sf_cold
-     - 559.57
-     - 530.73
-     - 902.35
-     - 16.26
+     - 568.49
+     - 570.88
+     - 910.50
+     - 16.23
    * - sf_hot
-     - 588.12
-     - 378.53
-     - 973.99
-     - 22.58
+     - 588.06
+     - 404.14
+     - 973.75
+     - 22.55
    * - fs_cold
-     - 664.32
-     - 589.29
-     - 950.38
-     - 32.40
+     - 661.70
+     - 634.50
+     - 951.84
+     - 32.31
    * - fs_hot
-     - 638.26
-     - 434.16
-     - 942.76
-     - 36.80
+     - 634.55
+     - 464.68
+     - 945.13
+     - 36.72
 
 At sf_cold the N-curve crosses zero five times, like the read butterfly,
 and the outer trip points set the figures. The voltage margin of the
 N-curve is a different quantity from the read SNM, and the two are not
-compared. The crossings of the tt curve were compared with operating points
-of the intact extracted cell in read, from an ngspice run with a node set on
-each state at 21:59 UTC on 2026-12-24 (A at 0.2134 V, B at 0.8343 V, C at 1.8000 V, each
+compared. For the cell before the resize (N1 1.50 um, N3 1.00 um), the
+crossings of the tt curve were compared with operating points of the intact
+extracted cell in read, from an ngspice run with a node set on each state at
+21:59 UTC on 2026-12-24 (A at 0.2134 V, B at 0.8343 V, C at 1.8000 V, each
 within 2 uV), and the source current at the two peaks with the SINM and WTI
 (478.79 uA and 27.50 uA). The unit test
-``ncurve::tests::tt_run_against_operating_points`` holds these values.
+``ncurve::tests::tt_run_against_operating_points`` holds these values on
+that stored run. The comparison has not been repeated for the present cell,
+and the plot below, committed with ``0007311``, also shows the cell before
+the resize.
 
 .. image:: img/cell6t_ncurve_tt.png
 
@@ -395,24 +419,67 @@ within 2 uV), and the source current at the two peaks with the SINM and WTI
 and transconductance parameters of ``doc/devices.csv``, which
 ``benches/devices_table.sh`` writes from the device bench. Eq. 1 takes the
 lower VT,n of the pull-down and the access device. The drawn ratio
-(W/L)3/(W/L)1 is 0.667 against eq. 1 bounds from 1.97 (sf_hot) to 8.23
-(fs_cold), and (W/L)5/(W/L)3 is 0.42 against eq. 2 bounds from 2.09
-(fs_hot) to 6.20 (sf_cold), so both hold at all nine corners. The comparison
-of these bounds with simulated trip points is ``doc/sizing.rst``.
+(W/L)3/(W/L)1 is 0.667 against eq. 1 bounds from 1.97 (sf_hot) to 7.99
+(fs_cold), and (W/L)5/(W/L)3 is 0.389 against eq. 2 bounds from 2.13
+(fs_hot) to 6.25 (sf_cold), so both hold at all nine corners
+(``target/release/sirlay sizing doc/devices.csv`` on the table that ``make
+devices`` wrote at 02:42 UTC on 2026-12-25). The comparison of these bounds
+with simulated trip points is ``doc/sizing.rst``.
 
 The planted fault ``pulldown_below_eq1`` shrinks both pull-down devices to
-0.42/0.15 um, a cell ratio of 0.42. Its layout is clean in DRC and LVS, and
-its read SNM on the extracted tile falls to 21.82 mV at sf_hot, 43.95 mV at
-sf_cold and 79.52 mV at ff_hot (``signoff sim signoff/sram.toml butterfly``
-in a patched copy, 22:24 UTC on 2026-12-24), so spec:read_snm catches it.
-``signoff run signoff/sram.toml --only faults -v`` at 22:28 UTC reported the
-catch at 21.82 mV (sf_hot). The checker finds the patched sizes past eq. 1 at sf_hot (bound
-1.97 against 2.38) and ff_hot (2.37 against 2.38, a margin of 0.6 percent).
-At sf_cold eq. 1 still holds (bound 3.32) although the read SNM fails, which
-stays a listed miss (``sizing::tests::pulldown_fault_breaks_eq1_at_sf_cold_too``).
+0.42/0.15 um, a cell ratio of 0.389. The fault run of the sign-off applies
+the patch to a copy of the project, rebuilds the views and simulates the
+read SNM row alone on the extracted tile. Its read SNM is given in the
+following table (``build/signoff/sram/faults/pulldown_below_eq1/run``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - read SNM (mV)
+     - read SNM row (at least 90 mV)
+   * - tt
+     - 117.95
+     - met
+   * - ss_cold
+     - 167.14
+     - met
+   * - ss_hot
+     - 135.86
+     - met
+   * - ff_cold
+     - 93.57
+     - met
+   * - ff_hot
+     - 64.23
+     - missed
+   * - sf_cold
+     - 27.34
+     - missed
+   * - sf_hot
+     - 4.82
+     - missed
+   * - fs_cold
+     - 235.93
+     - met
+   * - fs_hot
+     - 200.75
+     - met
+
+The sign-off run reported the fault as caught by spec:read_snm at 4.82 mV
+(sf_hot), with three corners under the 90 mV row. The checker, built from a
+patched copy (``sirlay sizing doc/devices.csv`` at 02:51 UTC on
+2026-12-25), finds the patched sizes past eq. 1 at sf_hot (bound 1.97
+against a drawn (W/L)3/(W/L)1 of 2.57) and at ff_hot (bound 2.34 against
+2.57). Expressed as a cell ratio, the fault's 0.389 lies below the eq. 1
+bounds of 0.5089 at sf_hot and 0.4265 at ff_hot. At sf_cold eq. 1 still
+holds (bound 3.32) although the read SNM fails, which stays a listed miss
+(``sizing::tests::pulldown_fault_breaks_eq1_at_sf_cold_too``).
 
 8 Open items
 ------------
 
 The bank, its periphery and the 8T read-port cell are not built yet. They
-stand as rows of ``signoff/pending`` with their reasons.
+stand as rows of ``signoff/pending`` with their reasons. The plots of
+sections 3 and 6 and the stored cases of the unit tests named in sections 4
+to 6 show the cell before the resize.
