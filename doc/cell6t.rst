@@ -15,9 +15,9 @@ well taps, and it is the cell that the benches and sign-off use.
 Unless a figure names another run, every figure below comes from
 ``signoff run signoff/sram.toml -j 4`` on commit ``c2543e6``, after ``make
 views``, which started at 02:47 UTC on 2026-12-25 and ended after 73 s in
-``SIGNOFF OPEN`` with only pending rows open. All corners are at 1.8 V, and
-every bench runs on the tile extracted by Magic with its wiring
-capacitance.
+``SIGNOFF OPEN`` with only pending rows open. All corners are at 1.8 V
+except in section 8, and every bench runs on the tile extracted by Magic
+with its wiring capacitance.
 
 1 Circuit
 ---------
@@ -476,7 +476,94 @@ bounds of 0.5089 at sf_hot and 0.4265 at ff_hot. At sf_cold eq. 1 still
 holds (bound 3.32) although the read SNM fails, which stays a listed miss
 (``sizing::tests::pulldown_fault_breaks_eq1_at_sf_cold_too``).
 
-8 Open items
+8 Operation at 1.62 V
+---------------------
+
+The butterfly, write-trip and retention benches were also run with VDD at
+1.62 V, 10 percent below the nominal supply, at all nine corners on the
+extracted tile and outside the sign-off (``signoff sim signoff/sram.toml
+BENCH --at vdd=1.62 -j 4`` on commit ``c2543e6``, one bench after the other
+from 02:49 UTC on 2026-12-25, taking 11 s, 7 s and 45 s). The specification states its limits
+for 1.8 V only, and the figures are held to the same limits (hold SNM at
+least 400 mV, read SNM at least 90 mV, write margin at least 300 mV,
+retention voltage at most 600 mV). The figures are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hold SNM (mV)
+     - read SNM (mV)
+     - write margin (mV)
+     - retention voltage (mV)
+     - against the 1.8 V limits
+   * - tt
+     - 642.22
+     - 323.57
+     - 709.88
+     - 132.1
+     - all four met
+   * - ss_cold
+     - 656.00
+     - 353.26
+     - 681.96
+     - 314.9
+     - all four met
+   * - ss_hot
+     - 637.92
+     - 323.69
+     - 697.35
+     - 144.6
+     - all four met
+   * - ff_cold
+     - 648.01
+     - 326.02
+     - 727.42
+     - 129.7
+     - all four met
+   * - ff_hot
+     - 606.49
+     - 288.48
+     - 723.16
+     - 199.2
+     - all four met
+   * - sf_cold
+     - 573.19
+     - 291.48
+     - 799.81
+     - 342.3
+     - all four met
+   * - sf_hot
+     - 577.71
+     - 258.87
+     - 801.74
+     - 73.5
+     - all four met
+   * - fs_cold
+     - 700.20
+     - 379.50
+     - 618.33
+     - 221.2
+     - all four met
+   * - fs_hot
+     - 644.79
+     - 346.68
+     - 628.39
+     - 336.7
+     - all four met
+
+Every one of the 36 figures meets its limit, so there is no miss at
+1.62 V. The lowest hold SNM is 573.19 mV (sf_cold), the lowest read SNM
+258.87 mV (sf_hot), the lowest write margin 618.33 mV (fs_cold, VDD minus
+the word-line trip voltage with VDD at 1.62 V) and the highest retention
+voltage 342.3 mV (sf_cold). The retention voltages equal those at 1.8 V at
+every corner. The search lowers the supply from VDD and returns to it, so
+the starting level does not enter the result. Under local
+mismatch at tt, with 40 fixed seeds, the read SNM at 1.62 V has a lowest
+value of 292.09 mV (sample 18) and a sample standard deviation of 9.29 mV.
+
+9 Open items
 ------------
 
 The bank, its periphery and the 8T read-port cell are not built yet. They
