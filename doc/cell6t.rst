@@ -131,12 +131,13 @@ belongs to the circuit that is signed off.
 
 The planted fault ``bl_blb_short`` (``tests/faults/bl_blb_short.patch``)
 adds a met3 bridge between the two bit lines, and the fault run reports that
-LVS catches it (``the ports bl and blb are shorted``). The patch states that
-the bridge is clean in DRC, but it is not. Its met2 landing pads break the
-met2 spacing rule (2 markers of m2.2 in KLayout and 18 of met2.2 in Magic),
-both on this commit and on ``a747118`` before the resize (``signoff run
-signoff/sram.toml --only drc,lvs -j 4`` in patched copies, 02:54 UTC and
-02:58 UTC on 2026-12-25). DRC therefore catches this fault as well.
+LVS catches it (``the ports bl and blb are shorted``). Its met2 landing pads
+once broke the met2 spacing rule beside the vss line (2 markers of m2.2 in
+KLayout and 18 of met2.2 in Magic), so DRC caught the fault too. The pads now
+widen each bit line only away from its vss line, and the patched copy is
+clean in DRC in Magic and KLayout while LVS fails on both ``cell6t_tile``
+and ``array16x16`` (``signoff run signoff/sram.toml --only drc,lvs`` in a
+patched copy of commit ``bf54251``, 03:04 UTC on 2026-12-25).
 
 3 Static noise margin
 ---------------------

@@ -562,7 +562,7 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "known miss: with the pull-down at 0.42 um the extracted tile reads 43.95 mV of read SNM at sf_cold, under the 90 mV row, but the eq. 1 bound there is 3.32 against a drawn 2.38"]
+    #[ignore = "known miss: with the pull-down at 0.42 um the extracted tile reads 27.34 mV of read SNM at sf_cold, under the 90 mV row, but the eq. 1 bound there is 3.32 against a drawn 2.57"]
     fn pulldown_fault_breaks_eq1_at_sf_cold_too() {
         let fault = Cell6t { pulldown: Size { width: 420, length: 150 }, ..Cell6t::default() };
         let row = committed().into_iter().find(|row| row.corner == "sf_cold").unwrap();
