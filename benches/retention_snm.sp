@@ -4,7 +4,7 @@
 * Run it from an empty folder, which receives the data:
 *   mkdir -p build/retention_snm && cd build/retention_snm
 *   ngspice -b ../../benches/retention_snm.sp
-* The supply is stepped from 134 mV to 138 mV with word line low and the bit
+* The supply is stepped from 130 mV to 134 mV with word line low and the bit
 * lines at the supply, and hold_fwd_MV.dat and hold_rev_MV.dat are written for
 * each step. The retention voltage lies between the last supply whose
 * butterfly has no eyes and the first that has two.
@@ -36,7 +36,7 @@ Rfqb    xdut.qb  force  1e16
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach millivolts 134.0 134.5 135.0 135.5 136.0 136.5 137.0 137.5 138.0
+foreach millivolts 130.0 130.5 131.0 131.5 132.0 132.5 133.0 133.5 134.0
   alterparam supply = {$millivolts/1000}
   reset
   let top  = $millivolts/1000

@@ -311,10 +311,9 @@ The figures are given in the following table.
 
 The highest is 342.3 mV at sf_cold, against the 600 mV row. As a second
 simulation, ``benches/retention_snm.sp`` computes hold butterflies at tt on
-the schematic. It steps the supply from 134 mV to 138 mV, around the
-retention voltage of the cell before the resize, so a copy stepped from
-130 mV to 134 mV in 0.5 mV steps was run (``ngspice -b`` at 02:53 UTC on
-2026-12-25). ``sirlay snm`` gives a hold SNM of 0.00 mV up to 131.0 mV and
+the schematic, stepping the supply from 130 mV to 134 mV in 0.5 mV steps
+(``ngspice -b`` of that deck at 02:53 UTC on 2026-12-25, then a copy, now
+the committed deck). ``sirlay snm`` gives a hold SNM of 0.00 mV up to 131.0 mV and
 0.01 mV at 131.5 mV. The search on the schematic fails at 131.3 mV and
 passes at 132.1 mV (``signoff sim signoff/sram.toml retention --corner tt
 --schematic`` at 02:52 UTC on 2026-12-25), which agrees with the
