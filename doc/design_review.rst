@@ -52,14 +52,14 @@ first.
      - The threshold is the square-law saturation extrapolation at each
        device's drawn size, eq. 1 takes the lower VT,n of the pull-down and
        the access device, and a VT,n at or above VDD/2 is refused. The cell
-       is drawn with pull-down 1.50/0.15, access 1.00/0.15 and pull-up
-       0.42/0.15 um (cell ratio 1.5), so the fault (cell ratio 0.42) lies
-       below eq. 1 at sf_hot and ff_hot.
+       is drawn with pull-down 1.62/0.15, access 1.08/0.15 and pull-up
+       0.42/0.15 um (cell ratio 1.5, both widths inside a model bin), so the
+       fault (cell ratio 0.39) lies below eq. 1 at sf_hot and ff_hot.
      - ``sizing::tests::pulldown_fault_breaks_eq1_where_read_snm_fails``
        applies the patched sizes to the checker with the committed device
        table and finds eq. 1 violated at sf_hot and ff_hot. The fault
        ``pulldown_below_eq1`` is caught by spec:read_snm in every sign-off
-       run. At sf_cold the read SNM of the fault also fails (43.95 mV) while
+       run. At sf_cold the read SNM of the fault also fails (27.34 mV) while
        eq. 1 holds, a listed miss (``pulldown_fault_breaks_eq1_at_sf_cold_too``).
    * - R3
      - A bank bench of 256 accesses at 10 ns over nine corners needs about
