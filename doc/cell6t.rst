@@ -222,9 +222,10 @@ the tree committed as ``c326df4``, are given in the following table.
      - 0.01
 
 The butterflies of the tt corner are shown below. ``doc/plot_cell6t.py``
-draws them from the data that the sign-off run leaves in
-``build/signoff/sram/spec/butterfly/tt``. The plot was committed with
-``0007311`` for the cell before the resize and has not been redrawn.
+draws them from the data that a bench run leaves in ``spec/butterfly/tt``
+of its run folder. The plot comes from ``signoff sim signoff/sram.toml
+butterfly --corner tt`` on commit ``8d52078`` at 03:06 UTC on 2026-12-25,
+which gave the tt SNM of the table above.
 
 .. image:: img/cell6t_butterfly_tt.png
 
@@ -398,16 +399,60 @@ following table.
 At sf_cold the N-curve crosses zero five times, like the read butterfly,
 and the outer trip points set the figures. The voltage margin of the
 N-curve is a different quantity from the read SNM, and the two are not
-compared. For the cell before the resize (N1 1.50 um, N3 1.00 um), the
-crossings of the tt curve were compared with operating points of the intact
-extracted cell in read, from an ngspice run with a node set on each state at
-21:59 UTC on 2026-12-24 (A at 0.2134 V, B at 0.8343 V, C at 1.8000 V, each
-within 2 uV), and the source current at the two peaks with the SINM and WTI
-(478.79 uA and 27.50 uA). The unit test
-``ncurve::tests::tt_run_against_operating_points`` holds these values on
-that stored run. The comparison has not been repeated for the present cell,
-and the plot below, committed with ``0007311``, also shows the cell before
-the resize.
+compared.
+
+The tt curve is compared with operating points of the intact extracted
+tile in read. The bench run is ``signoff sim signoff/sram.toml ncurve
+--corner tt`` on commit ``8d52078`` at 03:06 UTC on 2026-12-25, and the
+operating points come from ``ngspice -b`` at 03:08 UTC of decks made from
+its ``run.sp``, with the same models, options and extracted netlist. These
+decks are not kept in the tree. For the crossings both forcing sources are
+left open through 1 TOhm, and a node set on the low, middle or high state
+gives A, B or C. For the peaks the node is held through 1 mOhm at the
+voltage where the curve has its peak, and the current of the source is
+read. The figures of the q curve are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - N-curve
+     - operating point
+     - difference
+   * - A (V)
+     - 0.2142087
+     - 0.2142085
+     - 0.14 uV
+   * - B (V)
+     - 0.8342996
+     - 0.8342982
+     - 1.37 uV
+   * - C (V)
+     - 1.7999985
+     - 1.7999985
+     - 0.02 uV
+   * - SINM (uA), at 0.62354 V
+     - 513.13559
+     - 513.13557
+     - 0.02 nA
+   * - WTI (uA), at 1.32390 V
+     - 27.44185
+     - 27.44185
+     - 0.0002 nA
+
+The qb curve gives the same crossings within 3 nV and the same peaks within
+0.01 nA. With the node held 1 mV to either side of each peak, the source
+current is smaller in size (by about 9.1 nA at SINM and 0.19 nA at WTI), so
+both peaks are extrema. The read butterfly run of section 3 leaves the low
+node at 0.2142084 V with the other node forced to 1.8 V, which agrees with
+A. The unit test ``ncurve::tests::tt_run_against_operating_points`` still
+holds the stored run of the cell before the resize (N1 1.50 um, N3 1.00 um)
+in ``tests/cases/ncurve/tt`` against its operating points of 21:59 UTC on
+2026-12-24 (A at 0.2134 V, B at 0.8343 V, C at 1.8000 V, SINM 478.79 uA and
+WTI 27.50 uA).
+
+The q curve at tt is shown below. ``doc/plot_cell6t.py`` draws it from the
+same bench run.
 
 .. image:: img/cell6t_ncurve_tt.png
 
@@ -567,6 +612,6 @@ value of 292.09 mV (sample 18) and a sample standard deviation of 9.29 mV.
 ------------
 
 The bank, its periphery and the 8T read-port cell are not built yet. They
-stand as rows of ``signoff/pending`` with their reasons. The plots of
-sections 3 and 6 and the stored cases of the unit tests named in sections 4
-to 6 show the cell before the resize.
+stand as rows of ``signoff/pending`` with their reasons. The stored cases
+of the unit tests named in sections 4 to 6 come from the cell before the
+resize.
