@@ -241,7 +241,8 @@ def run_ngspice(folder, deck, time_out=TIME_OUT_S):
     output = done.stdout + done.stderr
     (Path(folder) / "array.log").write_text(output)
     if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}")
+        first = next((line.strip() for line in output.splitlines() if FAILURE.search(line)), "no error line")
+        raise BenchError(f"ngspice exited with {done.returncode}: {first}")
     return output
 
 
@@ -353,28 +354,41 @@ def loads(netlist, gate_ff):
 # ============================================================================
 # Tests
 # ============================================================================
-class Finder(unittest.TestCase):
-    def elements(self, name):
-        return parse_array(read_text(CASES / name, "case"))
+def with_storage(text):
+    """The case netlist with a resistor on every storage net the bench sets."""
+    nets = [f"xx{row}_{column}_{side}" for row in range(1, ROWS + 1)
+            for column in range(1, COLUMNS + 1) for side in ("q", "qb")]
+    nets += [f"xx{row}_{COLUMNS + 1}_qb" for row in range(1, ROWS + 1)]
+    nets += [f"xx{row}_{COLUMNS + 1}_q" for row in range(ROWS + 2, ROWS + 6)]
+    lines = [f"Rs{number} {net} vss 1e6" for number, net in enumerate(nets)]
+    return text.replace(f".ends {CELL}", "\n".join(lines) + f"\n.ends {CELL}")
 
+
+def case(name):
+    return read_text(CASES / name, "case")
+
+
+class Finder(unittest.TestCase):
     def test_found_once(self):
-        self.assertEqual(far_node(self.elements("found_once.spice")), "wl8__label14xt5")
+        self.assertEqual(far_node(parse_array(case("found_once.spice"))), "wl8__label14xt5")
 
     def test_missing(self):
         with self.assertRaisesRegex(BenchError, "0 devices"):
-            far_node(self.elements("missing.spice"))
+            far_node(parse_array(case("missing.spice")))
 
     def test_found_twice(self):
         with self.assertRaisesRegex(BenchError, "2 devices"):
-            far_node(self.elements("found_twice.spice"))
+            far_node(parse_array(case("found_twice.spice")))
 
-    def test_neighbour_column_and_row_not_taken(self):
-        elements = self.elements("found_once.spice")
-        self.assertNotEqual(far_node(elements, column=15), far_node(elements))
+    def test_other_side_column_and_row(self):
+        elements = parse_array(case("found_once.spice"))
+        self.assertEqual(far_node(elements, side="q"), "wl8__label14xt4")
+        self.assertEqual(far_node(elements, column=15), "wl8__label14xt7")
+        self.assertEqual(far_node(elements, word_line="wl9", row=10), "wl9__label15xt5")
         with self.assertRaisesRegex(BenchError, "0 devices"):
             far_node(elements, word_line="wl9")
 
-    def test_prefix_of_another_net_not_a_piece(self):
+    def test_pieces(self):
         self.assertTrue(is_piece("wl8__label14xt5", "wl8"))
         self.assertTrue(is_piece("wl8", "wl8"))
         self.assertFalse(is_piece("wl80", "wl8"))
@@ -382,34 +396,36 @@ class Finder(unittest.TestCase):
 
     def test_garbled_netlist(self):
         with self.assertRaisesRegex(BenchError, "unread line"):
-            self.elements("garbled.spice")
+            parse_array(case("garbled.spice"))
 
     def test_missing_netlist(self):
         with self.assertRaisesRegex(BenchError, "No such file"):
-            self.elements("not_there.spice")
+            parse_array(case("not_there.spice"))
 
     def test_empty_netlist(self):
         with tempfile.TemporaryDirectory() as folder:
             Path(folder, "empty.spice").write_text("\n")
             with self.assertRaisesRegex(BenchError, "empty"):
-                parse_array(read_text(Path(folder, "empty.spice"), "netlist"))
+                read_text(Path(folder, "empty.spice"), "netlist")
 
-    def test_other_ports(self):
-        text = read_text(CASES / "found_once.spice", "case").replace(" rwl3 vdd vss", " rwl3 vss vdd", 1)
+    def test_other_cell(self):
+        with self.assertRaisesRegex(BenchError, "no .subckt array16x16"):
+            parse_array(case("found_once.spice").replace("array16x16", "array8x8"))
+
+    def test_ports_in_other_order(self):
         with self.assertRaisesRegex(BenchError, "ports"):
-            parse_array(text)
+            parse_array(case("found_once.spice").replace(" rwl3 vdd vss", " rwl3 vss vdd", 1))
 
     def test_no_ends(self):
-        text = read_text(CASES / "found_once.spice", "case").replace(".ends", "*")
         with self.assertRaisesRegex(BenchError, "no .ends"):
-            parse_array(text)
+            parse_array(case("found_once.spice").replace(".ends", "*"))
 
-    def test_storage_net_missing(self):
-        with self.assertRaisesRegex(BenchError, "storage nets"):
-            states(self.elements("missing.spice"))
+    def test_storage_nets_missing(self):
+        with self.assertRaisesRegex(BenchError, "storage nets are not in the netlist"):
+            states(parse_array(case("found_once.spice")))
 
-    def test_states_of_read_cell_and_replica(self):
-        stored = states(self.elements("found_once.spice"))
+    def test_states(self):
+        stored = states(parse_array(with_storage(case("found_once.spice"))))
         self.assertEqual((stored["xx9_16_q"], stored["xx9_16_qb"]), (0, 1))
         self.assertEqual((stored["xx9_15_q"], stored["xx9_15_qb"]), (1, 0))
         self.assertEqual((stored["xx10_16_q"], stored["xx10_16_qb"]), (1, 0))
@@ -420,95 +436,121 @@ class Finder(unittest.TestCase):
 
 class Deck(unittest.TestCase):
     def test_fields_filled(self):
-        elements = parse_array(read_text(CASES / "found_once.spice", "case"))
-        deck = fill(read_text(DECK, "deck"), "h.spice", "n.spice", far_node(elements), states(elements), "25p")
+        elements = parse_array(with_storage(case("found_once.spice")))
+        deck = fill(read_text(DECK, "deck"), "h.spice", "n.spice", far_node(elements), states(elements), "50p")
         self.assertIn("v(xdut.wl8__label14xt5)", deck)
         self.assertIn("v(xdut.xx9_16_q)={0 * vdd}", deck)
+        self.assertIn("v(xdut.xx9_16_qb)={1 * vdd}", deck)
+        self.assertIn("tran 1p $&read_at 0 50p", deck)
         self.assertNotRegex(deck, r"<[a-z]+>")
 
     def test_unknown_field(self):
         with self.assertRaisesRegex(BenchError, "unknown field <corner>"):
-            fill("<header> <netlist> <far> <states> <step> <corner>", "h", "n", "f", {}, "25p")
+            fill("<header> <netlist> <far> <states> <step> <corner>", "h", "n", "f", {}, "50p")
 
     def test_field_missing(self):
         with self.assertRaisesRegex(BenchError, "no field <step>"):
-            fill("<header> <netlist> <far> <states>", "h", "n", "f", {}, "25p")
+            fill("<header> <netlist> <far> <states>", "h", "n", "f", {}, "50p")
 
 
 class Figures(unittest.TestCase):
-    def log(self):
-        return read_text(CASES / "good.log", "case")
-
     def test_good_log(self):
-        figures = parse_figures(self.log())
+        figures = parse_figures(case("good.log"))
         self.assertEqual(figures["bl_cap_ff"], 21.5)
+        self.assertEqual(figures["wl_delay_ps"], 8.5)
         self.assertEqual(figures["read_current_ua"], 61.25)
         self.assertEqual(figures["diff_1ns_mv"], 1510.0)
+        check_settled(figures)
 
     def test_figure_missing(self):
-        text = "\n".join(line for line in self.log().splitlines() if "wl_delay_ps" not in line)
+        text = "\n".join(line for line in case("good.log").splitlines() if "wl_delay_ps" not in line)
         with self.assertRaisesRegex(BenchError, "wl_delay_ps printed 0 times"):
             parse_figures(text)
 
     def test_figure_twice(self):
         with self.assertRaisesRegex(BenchError, "bl_cap_ff printed 2 times"):
-            parse_figures(self.log() + "\nbl_cap_ff = 22\n")
+            parse_figures(case("good.log") + "\nbl_cap_ff = 22\n")
 
     def test_figure_garbled(self):
-        text = self.log().replace("wl_delay_ps = 8.5", "wl_delay_ps = 8.5.2")
         with self.assertRaisesRegex(BenchError, "not a number"):
-            parse_figures(text)
+            parse_figures(case("good.log").replace("wl_delay_ps = 8.5", "wl_delay_ps = 8.5.2"))
 
     def test_figure_not_finite(self):
-        text = self.log().replace("wl_delay_ps = 8.5", "wl_delay_ps = nan")
         with self.assertRaisesRegex(BenchError, "not finite"):
-            parse_figures(text)
+            parse_figures(case("good.log").replace("wl_delay_ps = 8.5", "wl_delay_ps = nan"))
 
     def test_failed_measure(self):
-        text = self.log() + "\n meas tran wl_far when v(xdut.wl8__label14xt5)=0.9 rise=1 failed!\n"
+        text = case("good.log") + "\n meas tran wl_far when v(xdut.wl8__label14xt5)=0.9 rise=1 failed!\n"
         with self.assertRaisesRegex(BenchError, "failed!"):
             parse_figures(text)
 
     def test_error_line(self):
         with self.assertRaisesRegex(BenchError, "Timestep too small"):
-            parse_figures(self.log() + "\ndoAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
+            parse_figures(case("good.log") + "\ndoAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
+
+    def test_drift_at_the_limit(self):
+        for drift in (0.99, -0.99):
+            check_settled({DRIFT: drift})
+        for drift in (1.01, -1.01, 1.0):
+            with self.assertRaisesRegex(BenchError, "moved by"):
+                check_settled({DRIFT: drift})
 
 
 class Run(unittest.TestCase):
-    def test_failed_run_exits_non_zero(self):
+    def run_bench(self, netlist_text, header_text="* header\n.param vdd=1.8\n", path=None):
         with tempfile.TemporaryDirectory() as folder:
-            Path(folder, "header.spice").write_text("* header\n.param vdd=1.8\n")
-            environment = dict(os.environ, SIGNOFF_DIR=folder,
-                               SIGNOFF_HEADER=str(Path(folder, "header.spice")),
-                               SIGNOFF_NETLIST=str(CASES / "found_once.spice"))
+            Path(folder, "header.spice").write_text(header_text)
+            netlist = Path(folder, "cells.spice")
+            if netlist_text is not None:
+                netlist.write_text(netlist_text)
+            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_HEADER=str(Path(folder, "header.spice")),
+                               SIGNOFF_NETLIST=str(netlist))
+            if path is not None:
+                environment["PATH"] = path
             done = subprocess.run([sys.executable, __file__], env=environment, capture_output=True,
-                                  text=True, timeout=120)
-            self.assertNotEqual(done.returncode, 0)
-            self.assertRegex(done.stderr, "array: ngspice")
-            self.assertNotRegex(done.stdout, r"=")
-            self.assertTrue(Path(folder, "array.log").exists())
+                                  text=True, timeout=300)
+            logged = Path(folder, "array.log").exists()
+        return done, logged
+
+    def test_failed_run_exits_non_zero(self):
+        # The header holds no models, so ngspice refuses every device.
+        done, logged = self.run_bench(with_storage(case("found_once.spice")))
+        self.assertNotEqual(done.returncode, 0)
+        self.assertTrue(logged)
+        self.assertRegex(done.stderr, "array: ngspice")
+        self.assertNotIn("=", done.stdout)
+
+    def test_ngspice_not_found(self):
+        done, logged = self.run_bench(with_storage(case("found_once.spice")), path="/nonexistent")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertRegex(done.stderr, "ngspice not found")
 
     def test_missing_netlist_exits_non_zero(self):
-        with tempfile.TemporaryDirectory() as folder:
-            Path(folder, "header.spice").write_text("* header\n")
-            environment = dict(os.environ, SIGNOFF_DIR=folder,
-                               SIGNOFF_HEADER=str(Path(folder, "header.spice")),
-                               SIGNOFF_NETLIST=str(Path(folder, "cells.spice")))
-            done = subprocess.run([sys.executable, __file__], env=environment, capture_output=True,
-                                  text=True, timeout=60)
-            self.assertNotEqual(done.returncode, 0)
-            self.assertRegex(done.stderr, "netlist .*cells.spice")
+        done, logged = self.run_bench(None)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertFalse(logged)
+        self.assertRegex(done.stderr, "netlist .*cells.spice")
+
+    def test_garbled_netlist_exits_non_zero(self):
+        done, logged = self.run_bench(case("garbled.spice"))
+        self.assertNotEqual(done.returncode, 0)
+        self.assertFalse(logged)
+        self.assertRegex(done.stderr, "unread line")
 
 
 class Elmore(unittest.TestCase):
     def test_ladder(self):
-        # Port, 100 Ohm, a (1 fF), 200 Ohm, b (2 fF): t(b) = 100 * 3f + 200 * 2f = 700 fs
+        # t(b) = 100 Ohm * 3 fF + 200 Ohm * 2 fF = 700 fs
         elements = [["R1", "wl8", "wl8__a", "100"], ["R2", "wl8__a", "wl8__b", "200"],
                     ["C1", "wl8__a", "vss", "1f"], ["C2", "wl8__b", "vss", "2e-15"]]
-        delay = elmore(elements, "wl8", "wl8__b", 0)[0]
-        self.assertAlmostEqual(delay * 1e15, 700, places=6)
+        self.assertAlmostEqual(elmore(elements, "wl8", "wl8__b", 0)[0] * 1e15, 700, places=6)
 
-    def test_loop_halves_the_resistance(self):
+    def test_gate_load(self):
+        elements = [["R1", "wl8", "wl8__a", "100"],
+                    ["X1", "bl", "wl8__a", "q", "vss", "sky130_fd_pr__nfet_01v8", "w=1.08", "l=0.15"]]
+        self.assertAlmostEqual(elmore(elements, "wl8", "wl8__a", 2e-15)[0] * 1e15, 200, places=6)
+
+    def test_loop(self):
         elements = [["R1", "wl8", "wl8__a", "100"], ["R2", "wl8", "wl8__a", "100"],
                     ["C1", "wl8__a", "vss", "1f"]]
         self.assertAlmostEqual(elmore(elements, "wl8", "wl8__a", 0)[0] * 1e15, 50, places=6)
@@ -517,6 +559,14 @@ class Elmore(unittest.TestCase):
         elements = [["R1", "wl8", "wl8__a", "100"], ["C1", "wl8__b", "vss", "1f"]]
         with self.assertRaisesRegex(BenchError, "not joined"):
             elmore(elements, "wl8", "wl8__b", 0)
+
+    def test_case_netlist(self):
+        elements = parse_array(case("found_once.spice"))
+        count, area, perimeter, wire = line_load(elements, "bl15")
+        self.assertEqual(count, 1)
+        self.assertAlmostEqual(area, 0.3078)
+        self.assertAlmostEqual(perimeter, 2.73)
+        self.assertAlmostEqual(wire, 2.83525e-17)
 
 
 # ============================================================================

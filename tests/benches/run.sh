@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# run.sh -- cases of the pair_offset and mirror_ratio testbenches
+# run.sh -- cases of the primitive testbenches and the array driver
 # ============================================================================
 set -uo pipefail
 
@@ -8,7 +8,7 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
-for tool in signoff ngspice awk; do
+for tool in signoff ngspice awk python3; do
     if ! command -v "$tool" > /dev/null; then
         echo "benches: $tool not found" >&2
         exit 1
@@ -231,6 +231,20 @@ for edit in add drop; do
     fi
     verdict "$name" "$ok" "$count of $fingers output fingers, ratio = ${value:-none}, expected ${want:-none}"
 done
+
+# ============================================================================
+# Array bench driver
+# ============================================================================
+
+# The unit tests of benches/array.py hold its node finder, netlist checks,
+# figure parsing and a failing ngspice run.
+name=array_driver
+mkdir -p "$work/$name"
+python3 "$root/benches/array.py" test > "$work/$name/out" 2>&1
+status=$?
+ok=no
+[[ $status == 0 ]] && grep -q '^OK' "$work/$name/out" && ok=yes
+verdict "$name" "$ok" "benches/array.py test exited with $status"
 
 echo "benches: $passed passed, $missed listed misses, $failed failed in ${SECONDS} s"
 [[ $failed -eq 0 ]]
