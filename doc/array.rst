@@ -1,0 +1,444 @@
+.. ===========================================================================
+.. array.rst -- datasheet of the 16x16 bit-cell array
+.. ===========================================================================
+
+array16x16: 16 x 16 bit-cell array
+==================================
+
+``array16x16`` holds 16 rows by 16 columns of the 6T cell ``cell6t`` inside
+one ring of dummy cells, with a replica column and four replica rows for
+sense timing. Rows are flipped and columns mirrored alternately, so that
+neighbouring cells share their supply, bit-line and word-line contacts. The
+bit lines run vertically in met2, and each word line is poly strapped in met1
+across every cell. Strap rows hold the substrate and well taps and join the
+met2 supply lines of every column to met1 bars. The cell is drawn by
+``src/cells/array.rs``.
+
+The load figures of section 3 come from ``signoff sim signoff/sram.toml
+array -j 4 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot``
+at commit ``f35e790``, started at 03:45 UTC and ended at 03:54 UTC on
+2026-12-25. During that run only the tests and a failure message of
+``benches/array.py`` were edited in the working tree, and the runs of
+section 4 at commit ``ccc5e8c`` (03:55 to 04:06 UTC) gave the same figures
+to every printed digit. These figures are characterisation, apart from the
+two rows of section 3.2. All corners are at 1.8 V, and the bench runs on the
+array extracted by Magic with wire resistance and capacitance.
+
+1 Structure
+-----------
+
+The cell is 6.83 um wide and 0.905 um tall, with the pull-down devices N1
+and N2 at 1.62/0.15 um, the access devices N3 and N4 at 1.08/0.15 um and the
+pull-up devices P5 and P6 at 0.42/0.15 um. Instances are named
+``x{row}_{column}``, and the rows and columns are assigned as listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row or column
+     - contents
+     - ties
+   * - row 0
+     - bottom dummy row
+     - word line to vss
+   * - rows 1 to 16
+     - live rows, row 1 on wl0 to row 16 on wl15
+     -
+   * - row 17
+     - top dummy row
+     - word line to vss
+   * - rows 18 to 21
+     - replica rows on rwl0 to rwl3, above the top strap row
+     -
+   * - column 0
+     - left dummy column
+     - both bit lines to vdd
+   * - columns 1 to 16
+     - live columns, column 1 on bl0/blb0 to column 16 on bl15/blb15
+     -
+   * - column 17
+     - replica column on rbl
+     - complement bit line to vdd
+   * - column 18
+     - right dummy column
+     - both bit lines to vdd
+
+Strap rows, 2.15 um tall, are placed at the bottom of the array, between wl7
+and wl8, and at the top below the replica rows. Each carries a vdd and a vss
+bar in met1 across the full width. The outline is 19 cells by 22 cell rows
+and three strap rows, and the LEF size is 130.14 um by 26.685 um, because the
+edge cells draw up to 0.2 um past their own outlines.
+
+The replica column stores 1 on rbl in every live row (``cell6t_one``), so a
+live access never discharges rbl. Each replica row holds a cell storing 0 on
+rbl in the replica column (``cell6t_zero``), so each rwl discharges rbl
+through exactly one cell. In the live columns the replica rows hold cells
+without bit-line contacts (``cell6t_nobl``), which load their word line with
+gates only. Every word line, wl0 to wl15 and rwl0 to rwl3, therefore gates 38
+access devices. Every live bit line carries 18 access drains and rbl
+carries 22.
+
+2 Ports
+-------
+
+Each word-line pin sits at the left end of its line, on the row driver's
+side, and each bit-line pin at the bottom end, on the side of the column
+periphery. With ``parasitics = "rc"``, the extraction puts each port node at
+its label, so the port is the near end of its line. The far end of a word
+line is at the right, past column 16, the replica column and the right dummy
+column. The ports are listed in the following table, in their order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - layer
+     - pin
+   * - bl0, blb0 to bl15, blb15
+     - inout
+     - met2
+     - bottom end of the column
+   * - rbl
+     - inout
+     - met2
+     - bottom end of the replica column
+   * - wl0 to wl15
+     - input
+     - met1
+     - left end of the row
+   * - rwl0 to rwl3
+     - input
+     - met1
+     - left end of the replica row
+   * - vdd
+     - power
+     - met1
+     - bar across each strap row
+   * - vss
+     - ground
+     - met1
+     - bar across each strap row
+
+3 Loads
+-------
+
+3.1 Bench
+~~~~~~~~~
+
+The array bench is a command bench. ``benches/array.py`` finds the far end
+of wl8 in the extracted netlist, writes the stored states, fills in
+``benches/array.sp`` and runs ngspice once for each corner. The far end is
+the gate node of the access device that joins wl8 to ``xx9_16_qb``, the blb15
+side of cell x9_16, because blb15 (x = 114.81 um) lies right of bl15
+(x = 110.69 um). The driver stops with an error unless exactly one device
+matches, and also unless every storage net it sets is in the netlist. In
+this extraction the node is ``wl8__label14xt5``.
+
+Every other bit line is tied to VDD and every other word line to ground.
+Cell x9_16 stores 0 on the bl15 side and every other live cell stores 1
+there, so the leakage of the column works against the differential. One
+transient of 1.7 ns, with a maximum step of 50 ps, holds three phases:
+
+- With every word line low, a 40 uA current step discharges bl15 and rbl
+  from VDD while blb15 is held. Each capacitance is the step current times
+  the time to fall from VDD - 0.1 V to VDD - 0.4 V, over 0.3 V.
+- Both lines are precharged again through 1 Ohm switches, which then open.
+  wl8 is driven at its port by a ramp of 20 ps from 0 to 100%. The
+  word-line delay is the time from 50% at the port to 50% at the far end.
+  The differential is v(blb15) - v(bl15) 1 ns after the port crosses 50%.
+- bl15 and blb15 are held at VDD again with wl8 still high. The read current
+  is the current into bl15 250 ps later. The driver fails the run if that
+  current moved by 1% or more over the last 100 ps.
+
+The integration is Gear's, because the trapezoidal rule rang in the current
+of the precharge switch after it closed on a discharged bit line. The figures
+are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bl_cap_ff
+     - replica_cap_ff
+     - wl_delay_ps
+     - diff_1ns_mv
+     - read_current_ua
+   * - tt
+     - 18.995
+     - 21.032
+     - 3.3266
+     - 1822.8
+     - 343.66
+   * - ss_cold
+     - 19.486
+     - 21.627
+     - 3.2893
+     - 1821.9
+     - 337.09
+   * - ss_hot
+     - 19.529
+     - 21.757
+     - 3.2937
+     - 1824.3
+     - 270.21
+   * - ff_cold
+     - 18.324
+     - 20.226
+     - 3.3593
+     - 1820.8
+     - 441.87
+   * - ff_hot
+     - 18.401
+     - 20.317
+     - 3.3656
+     - 1823.4
+     - 364.92
+   * - sf_cold
+     - 17.823
+     - 19.622
+     - 3.3263
+     - 1821.5
+     - 418.23
+   * - sf_hot
+     - 17.895
+     - 19.580
+     - 3.3320
+     - 1824.0
+     - 341.18
+   * - fs_cold
+     - 19.978
+     - 22.224
+     - 3.3224
+     - 1821.5
+     - 354.64
+   * - fs_hot
+     - 20.090
+     - 22.359
+     - 3.3316
+     - 1823.6
+     - 287.09
+
+The capacitances follow the junction capacitance of the kit's corners, which
+is highest at fs and ss and lowest at sf. The word-line delay moves by 2.3%
+over the corners, because the extracted wiring is the same at every corner
+and only the gate capacitance changes. bl15 is fully discharged long before
+the differential is read, so ``diff_1ns_mv`` is VDD plus the coupling of wl8
+onto blb15, less the few millivolts left on bl15. The read current drifted
+by at most 0.30% over its last 100 ps (sf_hot).
+
+3.2 Rows
+~~~~~~~~
+
+The periphery is sized against the word-line delay and the bit-line
+capacitance, so both are held by rows of ``signoff/sram.toml`` at tt,
+ss_cold and ff_hot, with the limits given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - worst of the row's corners
+     - margin
+   * - wl_delay
+     - array.wl_delay_ps
+     - at most 4.2 ps
+     - 3.3656 ps at ff_hot
+     - 25%
+   * - bl_cap
+     - array.bl_cap_ff
+     - at most 24 fF
+     - 19.486 fF at ss_cold
+     - 23%
+
+Each limit is a design value with margin over the measured worst. Over all
+nine corners the bit-line capacitance is greatest at fs_hot, 20.090 fF, which
+is also inside the limit.
+
+4 Time step
+-----------
+
+The bench was run at tt with its maximum step of 50 ps and once with a
+maximum step of 10 ps, each as ``python3 benches/array.py [--max-step 10p]``
+in the environment that signoff gives a tt run, at commit ``ccc5e8c`` from
+03:55 UTC on 2026-12-25. The figures are compared in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 50 ps
+     - 10 ps
+     - difference
+   * - bl_cap_ff
+     - 18.9952
+     - 18.9914
+     - 0.02%
+   * - replica_cap_ff
+     - 21.0324
+     - 21.0312
+     - 0.01%
+   * - wl_delay_ps
+     - 3.3266
+     - 3.3251
+     - 0.05%
+   * - diff_1ns_mv
+     - 1822.78
+     - 1822.78
+     - 0.00%
+   * - read_current_ua
+     - 343.662
+     - 343.817
+     - 0.05%
+   * - accepted time points
+     - 109
+     - 229
+     -
+   * - CPU time (s)
+     - 182
+     - 338
+     -
+
+5 Hand checks at tt
+-------------------
+
+The sums of junction area and perimeter, the wire capacitance of each line
+and the Elmore delay come from ``python3 benches/array.py loads
+build/signoff/sram/netlists/array16x16.spice 1.12``, on the netlist that
+``signoff run signoff/sram.toml --only pex`` extracted at 02:52 UTC on
+2026-12-25 from the layout of commit ``f660260``, which later commits leave
+unchanged.
+
+5.1 Bit-line capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 18 access drains on bl15 have an area of 3.0348 um2 and a perimeter of
+27.220 um, and the extracted capacitors on bl15 sum to 9.301 fF. Since every
+neighbouring net is held, the coupling counts in full. The junction terms
+come from ``sky130_fd_pr__nfet_01v8__tt.pm3.spice`` in
+``libs.ref/sky130_fd_pr/spice`` (cjs = 1.3397e-3 F/m2, mjs = 0.44,
+pbs = 0.729 V, cjsws = 3.674e-11 F/m, mjsws = 0.0009, pbsws = 0.2 V,
+cjswgs = 2.382e-10 F/m, mjswgs = 0.8, pbswgs = 0.956 V, cgdo =
+2.449e-10 F/m). The simulated models of the W 1 to 3 um, L 0.15 to 0.18 um
+bin carry the same values, except cjs = 1.35e-3 F/m2 at tt, which the area
+term takes. With permod = 1
+the perimeter includes the gate edge, which takes the gate-edge sidewall
+term over W for each drain. Each junction term is averaged over the swing of
+the bench, from 1.4 V to 1.7 V of reverse bias. The terms are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - basis
+     - bl15 (fF)
+     - rbl (fF)
+   * - area junction
+     - 0.818 fF/um2 averaged, 3.0348 and 3.6396 um2
+     - 2.48
+     - 2.98
+   * - isolation sidewall
+     - 0.0367 fF/um, perimeter less 18 or 22 times 1.08 um
+     - 0.29
+     - 0.33
+   * - gate-edge sidewall
+     - 0.110 fF/um averaged, 18 or 22 times 1.08 um
+     - 2.14
+     - 2.62
+   * - gate-drain overlap
+     - 0.245 fF/um, 18 or 22 times 1.08 um
+     - 4.76
+     - 5.82
+   * - extracted wiring
+     - capacitors on the net
+     - 9.30
+     - 9.26
+   * - total
+     -
+     - 18.97
+     - 21.01
+   * - bench at tt
+     -
+     - 18.995
+     - 21.032
+
+Both lines agree with the bench within 0.2%. The rbl figures use its 22
+drains, of 3.6396 um2 and 32.660 um.
+
+5.2 Word-line delay
+~~~~~~~~~~~~~~~~~~~
+
+wl8 is extracted as 82 resistors among 49 nodes, in loops, because the poly
+and its met1 strap run in parallel. ``benches/array.py loads`` therefore
+takes the first moment of the response at each node from the nodal
+equations with the port held, which is the Elmore delay of a tree. Magic
+places the 33.37 fF of wire capacitance of wl8 on four nodes. Each of the 38
+gates adds its own load. The oxide capacitance is 8.32 fF/um2 (toxe =
+4.148 nm), so a channel of 1.08 um by 0.130 um (L less 2 dlc) gives 1.17 fF,
+and the two overlaps give 0.53 fF. On the side storing 0 the channel forms
+once wl8 passes the threshold, which gives about 1.37 fF for the swing. On
+the side storing 1 no channel forms, and depletion and the overlaps give
+about 0.88 fF. Each row holds one of each in every cell, so 1.12 fF is
+taken for every gate. The delays at the far node are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate load
+     - Elmore delay (ps)
+   * - overlaps only, 0.53 fF
+     - 2.51
+   * - mean of both sides, 1.12 fF
+     - 3.72
+   * - full channel and overlaps, 1.70 fF
+     - 4.90
+   * - bench at tt, 50% to 50%
+     - 3.33
+
+The ramp of 20 ps is about five times the line's time constant, so the 50%
+delay approaches the first moment itself rather than 0.69 times it. For one
+pole of 3.72 ps the delay under the ramp is 3.61 ps, 8% above the bench. A
+step would give about 0.69 x 3.72 ps = 2.56 ps.
+
+5.3 Read current
+~~~~~~~~~~~~~~~~
+
+With bl15 and the word line at VDD, the access device N3 is saturated and
+the pull-down N1 is in its linear region, with q between them. The device
+bench gives at tt a square-law k' of 192.23 uA/V2 and thresholds of
+629.57 mV (access) and 620.02 mV (pull-down) in ``doc/devices.csv``, measured
+on devices of 1.00 and 1.50 um, which are scaled here to 1.08 and 1.62 um.
+The square law alone gives 571 uA at q = 262 mV, 66% above the bench,
+because the access device is velocity saturated at an overdrive near 1 V.
+With the saturation velocity of the model bin, vsat = 5.60e4 m/s, the
+mobility is k' / Cox = 0.0231 m2/Vs and Esat L = 2 vsat L / mu = 0.727 V.
+The access current is W Cox vsat (VGS - VT)^2 / (VGS - VT + Esat L), and the
+pull-down current k' (W/L) ((VGS - VT) VDS - VDS^2 / 2) / (1 + VDS / (Esat L)).
+Equal currents give q = 158 mV and 297 uA, 14% below the bench's
+343.66 uA. The body effect and the series resistance are left out.
+
+5.4 Differential
+~~~~~~~~~~~~~~~~
+
+At 344 uA the read current would discharge 19 fF by VDD in 0.10 ns, so bl15
+is near ground 1 ns after the word line rises (17.7 mV in the bench). wl8
+couples onto the floating blb15 through the N4 overlap of x9_16 (0.26 fF,
+with both terminals at VDD) and 0.10 fF of extracted wiring, which over
+19 fF gives a rise of 34 mV. The differential is then
+1800 + 34 - 18 = 1816 mV, against 1822.8 mV from the bench, where blb15 rose
+by 40.4 mV.
+
+6 Open items
+------------
+
+The far end of wl8 is not its slowest gate in this extraction. One of the
+four nodes that carry the wire capacitance of wl8 (8.34 fF each) is the gate
+of the q-side access device of x9_12, which sits on 751 Ohm of poly, and its
+Elmore delay is 8.23 ps against 3.72 ps at the far end, with the gate load
+of 1.12 fF. The bench measures the far end, as the row requires, so a
+slower gate inside the row is not held by ``wl_delay``.
