@@ -158,7 +158,7 @@ def far_node(elements, word_line=WORD_LINE, row=READ_ROW, column=READ_COLUMN, si
 
 
 def states(elements):
-    """Stored value of every named storage net, in volts over VDD."""
+    """Stored value of every named storage net, as a fraction of VDD."""
     wanted = {}
     for row in range(1, ROWS + 1):
         for column in range(1, COLUMNS + 1):
@@ -179,7 +179,7 @@ def states(elements):
 # Deck and run
 # ============================================================================
 def fill(template, header, netlist, far, stored, step):
-    lines = [f".ic " + " ".join(f"v(xdut.{net})={{{value} * vdd}}" for net, value in chunk)
+    lines = [".ic " + " ".join(f"v(xdut.{net})={{{value} * vdd}}" for net, value in chunk)
              for chunk in chunks(sorted(stored.items()), 8)]
     fields = {"<header>": str(header), "<netlist>": str(netlist), "<far>": far,
               "<states>": "\n".join(lines), "<step>": step}

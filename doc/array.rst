@@ -256,7 +256,11 @@ ss_cold and ff_hot, with the limits given in the following table.
 
 Each limit is a design value with margin over the measured worst. Over all
 nine corners the bit-line capacitance is greatest at fs_hot, 20.090 fF, which
-is also inside the limit.
+is also inside the limit. The whole run ``signoff run signoff/sram.toml -j 4``
+at commit ``256dcc5``, started at 04:08 UTC and ended at 04:12 UTC on
+2026-12-25, met both rows, with 3.3658 ps at ff_hot and 19.485 fF at
+ss_cold. Its extraction numbered the net pieces differently from the one
+above, which moved every array figure by at most 0.011%.
 
 4 Time step
 -----------
@@ -307,10 +311,10 @@ in the environment that signoff gives a tt run, at commit ``ccc5e8c`` from
 
 The sums of junction area and perimeter, the wire capacitance of each line
 and the Elmore delay come from ``python3 benches/array.py loads
-build/signoff/sram/netlists/array16x16.spice 1.12``, on the netlist that
-``signoff run signoff/sram.toml --only pex`` extracted at 02:52 UTC on
-2026-12-25 from the layout of commit ``f660260``, which later commits leave
-unchanged.
+build/signoff/sram/netlists/array16x16.spice 1.12`` (and 0.53 and 1.70 in
+place of 1.12), run at 04:22 UTC on 2026-12-25 on the netlist of the whole
+run of section 3.2. The extraction of 02:52 UTC, from which the bench
+figures of section 3.1 were simulated, gave the same sums and delays.
 
 5.1 Bit-line capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~
