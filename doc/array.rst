@@ -313,8 +313,9 @@ The sums of junction area and perimeter, the wire capacitance of each line
 and the Elmore delay come from ``python3 benches/array.py loads
 build/signoff/sram/netlists/array16x16.spice 1.12`` (and 0.53 and 1.70 in
 place of 1.12), run at 04:22 UTC on 2026-12-25 on the netlist of the whole
-run of section 3.2. The extraction of 02:52 UTC, from which the bench
-figures of section 3.1 were simulated, gave the same sums and delays.
+run of section 3.2. An earlier extraction of the same layout, by
+``signoff run signoff/sram.toml --only pex`` at commit ``f660260`` at
+02:52 UTC, gave the same sums and delays.
 
 5.1 Bit-line capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~
