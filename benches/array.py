@@ -455,7 +455,7 @@ class Deck(unittest.TestCase):
 
 class Figures(unittest.TestCase):
     def test_good_log(self):
-        figures = parse_figures(case("good.log"))
+        figures = parse_figures(case("good_output.txt"))
         self.assertEqual(figures["bl_cap_ff"], 21.5)
         self.assertEqual(figures["wl_delay_ps"], 8.5)
         self.assertEqual(figures["read_current_ua"], 61.25)
@@ -463,30 +463,30 @@ class Figures(unittest.TestCase):
         check_settled(figures)
 
     def test_figure_missing(self):
-        text = "\n".join(line for line in case("good.log").splitlines() if "wl_delay_ps" not in line)
+        text = "\n".join(line for line in case("good_output.txt").splitlines() if "wl_delay_ps" not in line)
         with self.assertRaisesRegex(BenchError, "wl_delay_ps printed 0 times"):
             parse_figures(text)
 
     def test_figure_twice(self):
         with self.assertRaisesRegex(BenchError, "bl_cap_ff printed 2 times"):
-            parse_figures(case("good.log") + "\nbl_cap_ff = 22\n")
+            parse_figures(case("good_output.txt") + "\nbl_cap_ff = 22\n")
 
     def test_figure_garbled(self):
         with self.assertRaisesRegex(BenchError, "not a number"):
-            parse_figures(case("good.log").replace("wl_delay_ps = 8.5", "wl_delay_ps = 8.5.2"))
+            parse_figures(case("good_output.txt").replace("wl_delay_ps = 8.5", "wl_delay_ps = 8.5.2"))
 
     def test_figure_not_finite(self):
         with self.assertRaisesRegex(BenchError, "not finite"):
-            parse_figures(case("good.log").replace("wl_delay_ps = 8.5", "wl_delay_ps = nan"))
+            parse_figures(case("good_output.txt").replace("wl_delay_ps = 8.5", "wl_delay_ps = nan"))
 
     def test_failed_measure(self):
-        text = case("good.log") + "\n meas tran wl_far when v(xdut.wl8__label14xt5)=0.9 rise=1 failed!\n"
+        text = case("good_output.txt") + "\n meas tran wl_far when v(xdut.wl8__label14xt5)=0.9 rise=1 failed!\n"
         with self.assertRaisesRegex(BenchError, "failed!"):
             parse_figures(text)
 
     def test_error_line(self):
         with self.assertRaisesRegex(BenchError, "Timestep too small"):
-            parse_figures(case("good.log") + "\ndoAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
+            parse_figures(case("good_output.txt") + "\ndoAnalyses: TRAN:  Timestep too small; time = 1e-09\n")
 
     def test_drift_at_the_limit(self):
         for drift in (0.99, -0.99):
