@@ -415,16 +415,17 @@ step would give about 0.69 x 3.72 ps = 2.56 ps.
 
 With bl15 and the word line at VDD, the access device N3 is saturated and
 the pull-down N1 is in its linear region, with q between them. The device
-bench gives at tt a square-law k' of 192.23 uA/V2 and thresholds of
-629.57 mV (access) and 620.02 mV (pull-down) in ``doc/devices.csv``, measured
-on devices of 1.00 and 1.50 um, which are scaled here to 1.08 and 1.62 um.
-The square law alone gives 571 uA at q = 262 mV, 66% above the bench,
+bench gives at tt a square-law k' of 195.13 uA/V2 and thresholds of
+626.96 mV (access) and 618.97 mV (pull-down) in ``doc/devices.csv``, measured
+on devices of the drawn 1.08 and 1.62 um (``benches/devices_table.sh`` at
+02:42 UTC on 2026-12-25).
+The square law alone gives 582 uA at q = 263 mV, 69% above the bench,
 because the access device is velocity saturated at an overdrive near 1 V.
 With the saturation velocity of the model bin, vsat = 5.60e4 m/s, the
-mobility is k' / Cox = 0.0231 m2/Vs and Esat L = 2 vsat L / mu = 0.727 V.
+mobility is k' / Cox = 0.0234 m2/Vs and Esat L = 2 vsat L / mu = 0.716 V.
 The access current is W Cox vsat (VGS - VT)^2 / (VGS - VT + Esat L), and the
 pull-down current k' (W/L) ((VGS - VT) VDS - VDS^2 / 2) / (1 + VDS / (Esat L)).
-Equal currents give q = 158 mV and 297 uA, 14% below the bench's
+Equal currents give q = 157 mV and 300 uA, 13% below the bench's
 343.66 uA. The body effect and the series resistance are left out.
 
 5.4 Differential
