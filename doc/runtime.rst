@@ -7,8 +7,9 @@ Runtime of the CI run
 
 The CI run builds the crate from source, writes the views, runs the unit
 tests, the SNM cross-check, the N-curve characterisation and the whole
-sign-off run. Only the bit-cell tile is signed off so far, so the run is
-short. The bank benches, which dominate the planned budget, stand in
+sign-off runs of the cells and the primitives. The bit-cell tile and the
+16x16 array are signed off so far, and the array bench is the longest step.
+The bank benches, which dominate the planned budget, stand in
 ``signoff/pending`` as ``sirlay:doc:runtime_banks`` until a bank exists.
 
 1 Measured steps
@@ -100,11 +101,84 @@ which check DRC, LVS, extraction and LEF only, and its primitive run took
 the spec check 5 s (the pair offset bench 40 times at tt and the mirror
 ratio bench at nine corners) and the two planted faults 14 s.
 
+The array ``array16x16`` added its extraction and the ``array`` bench to
+the cell sign-off run. ``signoff run signoff/sram.toml --only
+drc,lvs,pex,lef`` on the tree of commit ``f660260`` (02:48 UTC on
+2026-12-25, 8 cores) took 26.3 s of wall time with a peak of 414 MB, of
+which the extraction with wire resistance (``pex``) took 23 s. The bench
+is far dearer than its device count suggests, because the 25,000 resistors
+and 33,000 capacitors of the extracted array fill its matrix in from
+215,000 to about 2 million entries. One corner takes 0.5 to 0.8 s a
+timepoint and about 47 s for the operating point. Each corner was timed
+with ``/usr/bin/time -v python3 benches/array.py`` at commit ``ccc5e8c``
+(03:55 to 04:06 UTC, four at a time on 8 cores), as listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wall time (s)
+     - CPU time (s)
+     - peak memory (MB)
+   * - tt
+     - 184.7
+     - 181.8
+     - 2,047
+   * - ss_cold
+     - 169.0
+     - 166.2
+     - 2,047
+   * - ss_hot
+     - 197.3
+     - 193.8
+     - 2,046
+   * - ff_cold
+     - 183.2
+     - 181.0
+     - 2,047
+   * - ff_hot
+     - 219.8
+     - 217.3
+     - 2,047
+   * - sf_cold
+     - 200.2
+     - 196.7
+     - 2,047
+   * - sf_hot
+     - 240.7
+     - 238.9
+     - 2,047
+   * - fs_cold
+     - 191.3
+     - 188.9
+     - 2,047
+   * - fs_hot
+     - 221.6
+     - 220.6
+     - 2,047
+   * - tt, 10 ps maximum step
+     - 340.0
+     - 337.7
+     - 2,046
+
+The sign-off run uses the bench only at tt, ss_cold and ff_hot, the corners
+of its two rows, which is about 10 CPU minutes. With a peak of 2.05 GB a
+run, the 23 GB of this machine hold ten array runs side by side, so the
+default of one run a core stays inside memory on 8 cores (16.4 GB). The
+nine-corner characterisation of ``doc/array.rst`` (``signoff sim
+signoff/sram.toml array -j 4``) took 8 min 26 s of wall time and 1,481 s
+of CPU time, extraction included, and runs outside CI.
+
 2 Whole CI run
 --------------
 
-``.ci/run`` on a clean clone of commit ``17814a6`` with an empty ``HOME``
-and ``CI=true``, beside the project, took 110 s of wall time on 8 cores,
-ending at 02:08 UTC on 2026-12-25, and 236 s with the whole run held to two
-cores by ``taskset -c 0,1``, ending at 02:12 UTC. Both had a peak of 410 MB
-and exited with 0, and both sign-off runs ended in ``SIGNOFF OPEN``.
+``.ci/run`` on a clean clone of commit ``ba92156`` with an empty ``HOME``
+and ``CI=true``, beside the project, took 4 min 50 s of wall time and
+16 CPU minutes on 8 cores, ending at 04:38 UTC on 2026-12-25, and 9 min 21 s
+with the whole run held to two cores by ``taskset -c 0,1``, ending at 04:49
+UTC. In the two-core run the spec check of the cell sign-off took 403 s, most
+of it the array bench at three corners. Both had a peak of 2.05 GB (one
+array run) and exited with 0, and both sign-off runs ended in ``SIGNOFF
+OPEN``. The earlier run of commit ``17814a6``, before the array, took 110 s
+on 8 cores and 236 s on two.
