@@ -10,7 +10,17 @@ cell6t: 6T bit cell
 ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8`` under the logic
 design rules for a 1.8 V supply. It is tapless and drawn at array pitch.
 ``cell6t_tile`` places one cell under a strap that holds the substrate and
-well taps, and it is the cell that the benches and sign-off use.
+well taps, one slice of the array's strap row (``StrapRow``, 2.15 um tall),
+and it is the cell that the benches and sign-off use.
+
+The tile's strap was later replaced by one slice of the array's strap row,
+which is taller (2.15 um against 1.665 um) and carries the bit lines through
+in met2. ``signoff run signoff/sram.toml`` on the tree after commit
+``e68d63c`` (05:02 UTC on 2026-12-25, the strap-row run) gave the tile sizes marked so
+below. Every specification figure of that run equals the one given here to
+the printed digit, except the write margin at ff_hot, 861.66 mV against
+861.60 mV. The 1.62 V figures of section 8, the N-curve and the plots were
+not rerun with the new strap.
 
 Unless a figure names another run, every figure below comes from
 ``signoff run signoff/sram.toml -j 4`` on commit ``c2543e6``, after ``make
@@ -112,14 +122,14 @@ The drawn sizes are given in the following table.
      - 6.830 um by 0.905 um (6.18 um2)
      - ``cargo test``, ``cells::cell6t::tests::frame_of_the_planned_sizes``
    * - cell6t_tile, LEF size
-     - 7.200 um by 2.895 um
-     - sign-off run, lef check
+     - 7.200 um by 3.380 um
+     - strap-row run, lef check
    * - cell6t_tile, area
-     - 20.844 um2
-     - sign-off run, ``cell6t_tile.area_um2``
+     - 24.336 um2
+     - strap-row run, ``cell6t_tile.area_um2``
    * - cell6t_tile, wiring capacitance
-     - 5.37 fF
-     - sign-off run, ``cell6t_tile.wiring_fF``
+     - 7.09 fF
+     - strap-row run, ``cell6t_tile.wiring_fF``
 
 The tile is clean in Magic's full DRC, including the 15 um tap distance
 rules, and in the kit's KLayout deck. LVS in netgen matches 6 devices and 5

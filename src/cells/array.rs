@@ -59,24 +59,7 @@ impl Array {
     }
 
     pub fn strap_row(&self) -> StrapRow {
-        let f = self.cell.frame();
-        let w = f.width;
-        StrapRow {
-            pitch: w,
-            length: self.mosaic().total_columns(),
-            mirrored: true,
-            slice: Slice {
-                nwell: (f.nwell_left, w - f.nwell_left),
-                // out to the slice edge, so that neighbouring slices share one tap and one implant
-                ptaps: vec![(0, f.nmos_inner), (w - f.nmos_inner, w)],
-                ntaps: vec![(f.nwell_left + 485, w - f.nwell_left - 485)],
-                vss_lines: vec![f.vss_x, w - f.vss_x],
-                vdd_lines: vec![f.vdd_x, w - f.vdd_x],
-                through: vec![f.bl_x, w - f.bl_x],
-            },
-            supplies: ("vss".to_string(), "vdd".to_string()),
-            orientation: Orientation::Horizontal,
-        }
+        strap_row(&self.cell, self.mosaic().total_columns())
     }
 
     /// Outline width and height: the mosaic and the replica rows above it.
@@ -241,6 +224,28 @@ impl Array {
         let schematic = Schematic { ports: self.ports(), devices: Vec::new(), instances };
         lib.add(Cell { name: self.name.clone(), layout, schematic });
         Ok(lib)
+    }
+}
+
+/// The strap row under `length` columns of the cell, its slices mirrored as the columns are.
+pub fn strap_row(cell: &Cell6t, length: usize) -> StrapRow {
+    let f = cell.frame();
+    let w = f.width;
+    StrapRow {
+        pitch: w,
+        length,
+        mirrored: true,
+        slice: Slice {
+            nwell: (f.nwell_left, w - f.nwell_left),
+            // out to the slice edge, so that neighbouring slices share one tap and one implant
+            ptaps: vec![(0, f.nmos_inner), (w - f.nmos_inner, w)],
+            ntaps: vec![(f.nwell_left + 485, w - f.nwell_left - 485)],
+            vss_lines: vec![f.vss_x, w - f.vss_x],
+            vdd_lines: vec![f.vdd_x, w - f.vdd_x],
+            through: vec![f.bl_x, w - f.bl_x],
+        },
+        supplies: ("vss".to_string(), "vdd".to_string()),
+        orientation: Orientation::Horizontal,
     }
 }
 

@@ -4,8 +4,10 @@
 
 pub mod array;
 pub mod cell6t;
-pub mod strap;
 pub mod tile;
+
+/// The strap row above the tile's cell
+pub const STRAP: &str = "cell6t_strap";
 
 use crate::cell::{Abstract, Cell, Library, Pin, PinDirection, PinUse, Shape};
 use crate::tech::{self, Layer};
@@ -14,7 +16,7 @@ use crate::tech::{self, Layer};
 pub fn signed_off() -> (Library, Vec<&'static str>) {
     let mut lib = Library::default();
     let bit = cell6t::Cell6t::default().build();
-    let strap = strap::Strap::for_cell(&cell6t::Cell6t::default()).build();
+    let strap = array::strap_row(&cell6t::Cell6t::default(), 1).build(STRAP).expect("the tile's strap row draws");
     let tile = tile::tile(&bit, &strap);
     lib.add(bit);
     lib.add(strap);

@@ -8,7 +8,7 @@
 
 use crate::cell::{Cell, Layout, Schematic};
 use crate::cells::cell6t::{Cell6t, NAME as CELL6T};
-use crate::cells::strap::{Strap, VDD_ROW, VSS_ROW};
+use crate::cells::array::strap_row;
 use crate::geom::{Rect, Transform};
 use crate::tech::Layer;
 
@@ -22,7 +22,7 @@ pub fn tile(bit: &Cell, strap: &Cell) -> Cell {
 
 pub fn tile_of(sizes: &Cell6t, bit: &Cell, strap: &Cell) -> Cell {
     let f = sizes.frame();
-    let strap_height = Strap::for_cell(sizes).height();
+    let strap_height = crate::prim::strap::HEIGHT;
 
     // everything in the bit cell's frame first, then shifted to a zero origin
     let mut extent = Rect::new(0, 0, f.width, f.height + strap_height);
@@ -62,8 +62,8 @@ pub fn tile_of(sizes: &Cell6t, bit: &Cell, strap: &Cell) -> Cell {
     layout.label(Layer::Met2, "bl", shift(bl_line), true);
     layout.label(Layer::Met2, "blb", shift(bl_line.transform(&turn)), true);
     layout.label(Layer::Met1, "wl", shift(Rect::new(-145, 335, f.width + 145, 570)), true);
-    let vss_bar = Rect::new(f.vss_x - 160, top + VSS_ROW - 130, f.width - f.vss_x + 160, top + VSS_ROW + 130);
-    let vdd_bar = Rect::new(f.vdd_x - 160, top + VDD_ROW - 130, f.width - f.vdd_x + 160, top + VDD_ROW + 130);
+    let (vss_bar, vdd_bar) = strap_row(sizes, 1).bars();
+    let (vss_bar, vdd_bar) = (vss_bar.transform(&strap_at), vdd_bar.transform(&strap_at));
     layout.label(Layer::Met1, "vdd", shift(vdd_bar), true);
     layout.label(Layer::Met1, "vss", shift(vss_bar), true);
 

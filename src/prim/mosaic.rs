@@ -365,6 +365,40 @@ mod tests {
     }
 
     #[test]
+    fn nearest_tap_and_farthest_corner_in_either_order() {
+        // the far tap listed first or second, the diffusion's far corner decides
+        let near = shape(Layer::Tap, Rect::new(0, 0, 500, 500));
+        let far = shape(Layer::Tap, Rect::new(0, 40000, 500, 40500));
+        let diff = shape(Layer::Diff, Rect::new(0, 1000, 500, 15500));
+        let well = [
+            shape(Layer::Nwell, Rect::new(2000, 0, 4000, 2000)),
+            shape(Layer::Tap, Rect::new(2500, 500, 3000, 1000)),
+            shape(Layer::Nsdm, Rect::new(2375, 375, 3125, 1125)),
+        ];
+        for taps in [[near.clone(), far.clone()], [far.clone(), near.clone()]] {
+            let mut shapes = taps.to_vec();
+            shapes.push(diff.clone());
+            shapes.extend(well.iter().cloned());
+            assert!(check_taps(&shapes).is_ok());
+            let mut shapes = taps.to_vec();
+            shapes.push(shape(Layer::Diff, Rect::new(0, 1000, 500, 15505)));
+            shapes.extend(well.iter().cloned());
+            assert!(check_taps(&shapes).unwrap_err().contains("LU.2"));
+        }
+    }
+
+    #[test]
+    fn refuses_a_mosaic_that_cannot_be_placed() {
+        assert!(mosaic(0, 4, true, None).validate().unwrap_err().contains("empty"));
+        assert!(mosaic(4, 0, true, None).validate().unwrap_err().contains("empty"));
+        let off_grid = Mosaic { tile: (6832, 905), ..mosaic(4, 4, true, None) };
+        assert!(off_grid.validate().unwrap_err().contains("grid"));
+        assert!(mosaic(4, 4, true, Some((2150, 0))).validate().is_err());
+        assert!(mosaic(4, 4, true, Some((2152, 4))).validate().is_err());
+        assert!(mosaic(4, 4, true, Some((2150, 4))).validate().is_ok());
+    }
+
+    #[test]
     fn nothing_to_check_fails() {
         assert!(check_taps(&[]).is_err());
     }

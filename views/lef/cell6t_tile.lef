@@ -3,7 +3,7 @@ MACRO cell6t_tile
     CLASS BLOCK  ;
     FOREIGN cell6t_tile  ;
     ORIGIN 0 0 ;
-    SIZE 7.2 BY 2.895 ;
+    SIZE 7.2 BY 3.38 ;
     PIN bl
         DIRECTION INOUT ;
         USE SIGNAL ;
@@ -33,7 +33,7 @@ MACRO cell6t_tile
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 2.65 2.38 4.55 2.64 ;
+                RECT 0.185 2.38 7.015 2.64 ;
         END
     END vdd
     PIN vss
@@ -41,7 +41,7 @@ MACRO cell6t_tile
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0.98 1.97 6.22 2.23 ;
+                RECT 0.185 1.97 7.015 2.23 ;
         END
     END vss
     OBS
@@ -60,9 +60,9 @@ MACRO cell6t_tile
             RECT 3.775 0.715 6.165 0.885 ;
             RECT 3.255 0.67 3.425 1.125 ;
             RECT 3.775 0.43 3.945 0.885 ;
-            RECT 0.595 2.015 1.945 2.185 ;
-            RECT 5.255 2.015 6.605 2.185 ;
-            RECT 2.725 2.425 4.475 2.595 ;
+            RECT 0.285 2.015 1.975 2.185 ;
+            RECT 5.22 2.015 6.91 2.185 ;
+            RECT 3.095 2.425 4.105 2.595 ;
         LAYER met1 ;
             RECT 3.195 1.065 3.485 1.355 ;
             RECT 3.715 0.2 4.005 0.49 ;
@@ -77,10 +77,12 @@ MACRO cell6t_tile
             RECT 5.93 0.165 6.19 1.39 ;
             RECT 2.68 0.165 2.94 1.39 ;
             RECT 4.26 0.165 4.52 1.39 ;
-            RECT 1.01 1.23 1.27 2.26 ;
-            RECT 5.93 1.23 6.19 2.26 ;
-            RECT 2.68 1.23 2.94 2.67 ;
-            RECT 4.26 1.23 4.52 2.67 ;
+            RECT 1.01 1.23 1.27 3.38 ;
+            RECT 5.93 1.23 6.19 3.38 ;
+            RECT 2.68 1.23 2.94 3.38 ;
+            RECT 4.26 1.23 4.52 3.38 ;
+            RECT 1.41 1.23 1.67 3.38 ;
+            RECT 5.53 1.23 5.79 3.38 ;
     END
 END cell6t_tile
 END LIBRARY

@@ -31,7 +31,7 @@ The cells that are built are listed in the following table.
 | cell           | contents | views |
 |----------------|----------|-------|
 | `cell6t`       | full-CMOS 6T bit cell, tapless, at array pitch (6.83 um by 0.905 um) | GDS, LEF (size and obstructions), SPICE |
-| `cell6t_strap` | p taps, n tap, VSS and VDD bars above one cell | GDS (inside the tile) |
+| `cell6t_strap` | one slice of the array's strap row (p taps, n tap, VSS and VDD bars) above one cell | GDS (inside the tile) |
 | `cell6t_tile`  | one `cell6t` with its strap, flat schematic with inner nets `q` and `qb` | GDS, LEF, SPICE |
 | `array16x16`   | 16 by 16 `cell6t` in a dummy ring, three strap rows, a replica column and four replica rows | GDS, LEF, SPICE |
 | `demo_pair`, `demo_mirror`, `demo_mos`, `demo_tapring`, `demo_mosaic` | one demo cell for each primitive of section 3 | GDS, LEF, SPICE |
