@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# run.sh -- cases of the primitive testbenches and the array driver
+# run.sh -- cases of the primitive testbenches and the bench drivers
 # ============================================================================
 set -uo pipefail
 
@@ -245,6 +245,21 @@ status=$?
 ok=no
 [[ $status == 0 ]] && grep -q '^OK' "$work/$name/out" && ok=yes
 verdict "$name" "$ok" "benches/array.py test exited with $status"
+
+# ============================================================================
+# Flip-flop bench driver
+# ============================================================================
+
+# The unit tests of benches/dff.py hold its searches at and past their
+# bracket ends, the clock-to-q verdict, the worst pick, the sweep boundary,
+# bad ngspice answers and a failing ngspice run.
+name=dff_driver
+mkdir -p "$work/$name"
+python3 "$root/benches/dff.py" test > "$work/$name/out" 2>&1
+status=$?
+ok=no
+[[ $status == 0 ]] && grep -q '^OK' "$work/$name/out" && ok=yes
+verdict "$name" "$ok" "benches/dff.py test exited with $status"
 
 echo "benches: $passed passed, $missed listed misses, $failed failed in ${SECONDS} s"
 [[ $failed -eq 0 ]]
