@@ -29,6 +29,8 @@ pub enum Layer {
     Met1,
     Via1,
     Met2,
+    Via2,
+    Met3,
     /// Cell outline for abutment
     Boundary,
 }
@@ -50,6 +52,8 @@ impl Layer {
             Layer::Met1 => (68, 20),
             Layer::Via1 => (68, 44),
             Layer::Met2 => (69, 20),
+            Layer::Via2 => (69, 44),
+            Layer::Met3 => (70, 20),
             Layer::Boundary => (235, 4),
         }
     }
@@ -60,6 +64,7 @@ impl Layer {
             Layer::Li => Some((67, 5)),
             Layer::Met1 => Some((68, 5)),
             Layer::Met2 => Some((69, 5)),
+            Layer::Met3 => Some((70, 5)),
             _ => None,
         }
     }
@@ -70,6 +75,7 @@ impl Layer {
             Layer::Li => Some((67, 16)),
             Layer::Met1 => Some((68, 16)),
             Layer::Met2 => Some((69, 16)),
+            Layer::Met3 => Some((70, 16)),
             _ => None,
         }
     }
@@ -80,6 +86,7 @@ impl Layer {
             Layer::Li => Some("li1"),
             Layer::Met1 => Some("met1"),
             Layer::Met2 => Some("met2"),
+            Layer::Met3 => Some("met3"),
             _ => None,
         }
     }
@@ -157,6 +164,13 @@ rules! {
     MET2_ENC_VIA1        = "m2.4",          55;
     MET2_ENC_VIA1_END    = "m2.5",          85;
     MET2_AREA            = "m2.6",       67600;
+    VIA2_SIZE            = "via2.1a",      200;
+    VIA2_SPACE           = "via2.2",       200;
+    MET2_ENC_VIA2        = "via2.4",        40;
+    MET2_ENC_VIA2_END    = "via2.5",        85;
+    MET3_WIDTH           = "m3.1",         300;
+    MET3_SPACE           = "m3.2",         300;
+    MET3_ENC_VIA2        = "m3.4",          65;
     TAP_DISTANCE         = "LU.2",       15000;
 }
 

@@ -4,6 +4,7 @@
 
 pub mod array;
 pub mod cell6t;
+pub mod logic;
 pub mod tile;
 
 /// The strap row above the tile's cell
@@ -25,7 +26,13 @@ pub fn signed_off() -> (Library, Vec<&'static str>) {
     for cell in array.cells.into_values() {
         lib.add(cell);
     }
-    (lib, vec![tile::NAME, cell6t::NAME, array::NAME])
+    let mut tops = vec![tile::NAME, cell6t::NAME, array::NAME];
+    for gate in logic::cells() {
+        let cell = gate.build().unwrap_or_else(|e| panic!("{e}"));
+        tops.push(logic::NAMES.iter().find(|n| **n == cell.name).expect("every gate is named"));
+        lib.add(cell);
+    }
+    (lib, tops)
 }
 
 fn usage_of(net: &str) -> PinUse {
