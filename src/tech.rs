@@ -31,6 +31,8 @@ pub enum Layer {
     Met2,
     Via2,
     Met3,
+    Via3,
+    Met4,
     /// Cell outline for abutment
     Boundary,
 }
@@ -54,6 +56,8 @@ impl Layer {
             Layer::Met2 => (69, 20),
             Layer::Via2 => (69, 44),
             Layer::Met3 => (70, 20),
+            Layer::Via3 => (70, 44),
+            Layer::Met4 => (71, 20),
             Layer::Boundary => (235, 4),
         }
     }
@@ -65,6 +69,7 @@ impl Layer {
             Layer::Met1 => Some((68, 5)),
             Layer::Met2 => Some((69, 5)),
             Layer::Met3 => Some((70, 5)),
+            Layer::Met4 => Some((71, 5)),
             _ => None,
         }
     }
@@ -76,6 +81,7 @@ impl Layer {
             Layer::Met1 => Some((68, 16)),
             Layer::Met2 => Some((69, 16)),
             Layer::Met3 => Some((70, 16)),
+            Layer::Met4 => Some((71, 16)),
             _ => None,
         }
     }
@@ -87,6 +93,7 @@ impl Layer {
             Layer::Met1 => Some("met1"),
             Layer::Met2 => Some("met2"),
             Layer::Met3 => Some("met3"),
+            Layer::Met4 => Some("met4"),
             _ => None,
         }
     }
@@ -171,6 +178,13 @@ rules! {
     MET3_WIDTH           = "m3.1",         300;
     MET3_SPACE           = "m3.2",         300;
     MET3_ENC_VIA2        = "m3.4",          65;
+    VIA3_SIZE            = "via3.1a",      200;
+    VIA3_SPACE           = "via3.2",       200;
+    MET3_ENC_VIA3        = "via3.4",        60;
+    MET3_ENC_VIA3_END    = "via3.5",        90;
+    MET4_WIDTH           = "m4.1",         300;
+    MET4_SPACE           = "m4.2",         300;
+    MET4_ENC_VIA3        = "m4.3",          65;
     TAP_DISTANCE         = "LU.2",       15000;
 }
 
