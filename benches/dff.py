@@ -17,9 +17,9 @@ from collections import namedtuple
 from pathlib import Path
 
 USAGE = """\
-usage: dff.py         setup, hold and clock-to-q at the corner signoff names
-       dff.py sweep   both searches, then a fixed-step sweep around each figure
-       dff.py test    unit tests"""
+usage: dff.py [--max-step STEP]         setup, hold and clock-to-q at the corner signoff names
+       dff.py [--max-step STEP] sweep   both searches, then a fixed-step sweep around each figure
+       dff.py test                      unit tests"""
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dff.sp"
@@ -53,6 +53,7 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|failed!|timestep too small|sim
                      r"interrupted due to error|no such command|undefined parameter|not available|"
                      r"no such vector|unable to open|could not find|can't find|unknown (subckt|model)", re.I)
 VALUE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$", re.I)
+STEP = re.compile(r"^(\d+\.?\d*|\.\d+)[fpn]$")
 
 
 class BenchError(Exception):
@@ -274,11 +275,14 @@ def passes(trial, settled_ns):
 class Flop:
     """The flip-flop in one ngspice process, one trial a call."""
 
-    def __init__(self, spice):
+    def __init__(self, spice, max_step=None):
         self.spice = spice
         self.trials = []
         self.phase = "search"
+        if max_step is not None:
+            refuse_failures(spice.ask([f"alterparam tmax = {max_step}", "reset"]))
         timing = spice.values([], ["tfall", "tedge", "tstop", "tmax", "slope"])
+        self.max_step_ps = timing["tmax"] * 1e12
         self.edge_ns = timing["tedge"] * 1e9
         self.stop_ns = timing["tstop"] * 1e9
         slope_ns = timing["slope"] * 1e9
@@ -469,7 +473,7 @@ def sweep_lines(rows):
 # ============================================================================
 # Bench
 # ============================================================================
-def bench(action):
+def bench(action, max_step=None):
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -482,15 +486,15 @@ def bench(action):
     started = time.monotonic()
     name = "dff_sweep" if action == "sweep" else "dff"
     with Ngspice(folder, deck, f"{name}.log") as spice:
-        flop = Flop(spice)
+        flop = Flop(spice, max_step)
         polarities = characterise(flop)
         rows = sweep(flop, polarities) if action == "sweep" else None
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     write_trials(Path(folder) / f"{name}_trials.txt", flop.trials)
     for line in describe(polarities):
         print(f"dff: {line}", file=sys.stderr)
-    print(f"dff: {len(flop.trials)} trials in one ngspice process, {used.ru_utime + used.ru_stime:.2f} s of CPU, "
-          f"{time.monotonic() - started:.2f} s in all", file=sys.stderr)
+    print(f"dff: {len(flop.trials)} trials in one ngspice process at a maximum step of {flop.max_step_ps:g} ps, "
+          f"{used.ru_utime + used.ru_stime:.2f} s of CPU, {time.monotonic() - started:.2f} s in all", file=sys.stderr)
     return polarities, rows
 
 
@@ -503,8 +507,8 @@ def write_trials(path, trials):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_bench():
-    polarities, _ = bench("search")
+def run_bench(max_step):
+    polarities, _ = bench("search", max_step)
     values = figures(polarities)
     for name in FIGURES:
         if values[name] is None:
@@ -513,8 +517,8 @@ def run_bench():
         print(line)
 
 
-def run_sweep():
-    _, rows = bench("sweep")
+def run_sweep(max_step):
+    _, rows = bench("sweep", max_step)
     for line in sweep_lines(rows):
         print(line)
     missed = [row for row in rows if not row.agrees]
@@ -911,6 +915,12 @@ class Run(unittest.TestCase):
         self.assertRefused(done, "unread line")
         self.assertFalse(logged)
 
+    def test_bad_max_step(self):
+        done, logged = self.run_bench(case("good.spice"), arguments=["--max-step", "5 ps"])
+        self.assertEqual(done.returncode, 2)
+        self.assertRegex(done.stderr, "usage")
+        self.assertFalse(logged)
+
     def test_failed_sweep(self):
         done, _ = self.run_bench(case("good.spice"), arguments=["sweep"])
         self.assertRefused(done, "dff: ngspice: .*unknown subckt")
@@ -924,11 +934,15 @@ def main(arguments):
         if arguments == ["test"]:
             program = unittest.main(argv=[sys.argv[0]], exit=False, verbosity=1)
             return 0 if program.result.wasSuccessful() else 1
+        max_step = None
+        if arguments[:1] == ["--max-step"] and len(arguments) > 1 and STEP.match(arguments[1]):
+            max_step = arguments[1]
+            arguments = arguments[2:]
         if arguments == []:
-            run_bench()
+            run_bench(max_step)
             return 0
         if arguments == ["sweep"]:
-            run_sweep()
+            run_sweep(max_step)
             return 0
     except BenchError as error:
         print(f"dff: {error}", file=sys.stderr)
