@@ -364,6 +364,20 @@ def worst(first, second):
     return max(first, second)
 
 
+def worst_found(kind, first, second):
+    """The worse of two searches. A search that passes at its hard end lies below the
+    bracket and so below the other polarity's figure, which is then the worst; a search
+    pinned at its easy end, or two pinned at the hard end, leave no figure."""
+    hard, _, _ = BRACKETS[kind]
+    found = [f for f in (first, second) if f.end is None]
+    below = [f for f in (first, second) if f.end == hard]
+    if len(found) == 2:
+        return worst(first.value, second.value)
+    if len(found) == 1 and len(below) == 1:
+        return found[0].value
+    return None
+
+
 def characterise(flop):
     polarities = {}
     for bit in (1, 0):
@@ -377,8 +391,8 @@ def characterise(flop):
 
 def figures(polarities):
     one, zero = polarities[1], polarities[0]
-    return {"setup_ns": worst(one.setup.value, zero.setup.value),
-            "hold_ns": worst(one.hold.value, zero.hold.value),
+    return {"setup_ns": worst_found("setup", one.setup, zero.setup),
+            "hold_ns": worst_found("hold", one.hold, zero.hold),
             "clk_q_ns": worst(one.clk_q_ns, zero.clk_q_ns)}
 
 
@@ -647,6 +661,20 @@ class Worst(unittest.TestCase):
         self.assertIsNone(worst(None, 0.05))
         self.assertIsNone(worst(0.05, None))
 
+    def test_hard_end_gives_way_to_the_other_polarity(self):
+        for kind, hard, easy in (("setup", SETUP_HARD, SETUP_EASY), ("hold", HOLD_HARD, HOLD_EASY)):
+            below, found = Found(None, hard), Found(0.061, None)
+            self.assertEqual(worst_found(kind, below, found), 0.061)
+            self.assertEqual(worst_found(kind, found, below), 0.061)
+            above = Found(None, easy)
+            self.assertIsNone(worst_found(kind, above, found))
+            self.assertIsNone(worst_found(kind, found, above))
+            self.assertIsNone(worst_found(kind, below, below))
+            self.assertIsNone(worst_found(kind, below, above))
+            self.assertIsNone(worst_found(kind, above, below))
+            self.assertEqual(worst_found(kind, Found(0.02, None), Found(0.061, None)), 0.061)
+            self.assertEqual(worst_found(kind, Found(0.061, None), Found(0.02, None)), 0.061)
+
     def test_figures_in_both_orders(self):
         larger = (0.18, Found(0.07, None), Found(-0.02, None))
         smaller = (0.15, Found(0.05, None), Found(-0.04, None))
@@ -675,6 +703,7 @@ class Worst(unittest.TestCase):
 
     def test_pinned_figures_not_printed(self):
         # Setup passes at its hard end and hold fails at its easy end, then the other two ends.
+        # Only the search pinned at its easy end leaves its figure out.
         for setup, hold, ends in (({1: 0.07, 0: -0.05}, {1: -0.03, 0: 0.6}, (SETUP_HARD, HOLD_EASY)),
                                   ({1: 1.2, 0: 0.05}, {1: -1.3, 0: 0.01}, (SETUP_EASY, HOLD_HARD))):
             polarities = characterise(FakeFlop({1: 0.19, 0: 0.15}, setup, hold))
@@ -682,7 +711,9 @@ class Worst(unittest.TestCase):
             self.assertEqual([polarity.setup.end for polarity in pinned], [ends[0]])
             pinned = [polarity for polarity in polarities.values() if polarity.hold.end is not None]
             self.assertEqual([polarity.hold.end for polarity in pinned], [ends[1]])
-            self.assertEqual(figure_lines(figures(polarities)), ["clk_q_ns = 0.19"])
+            names = [line.split(" = ")[0] for line in figure_lines(figures(polarities))]
+            # the polarity pinned at its hard end gives way to the other, found one
+            self.assertEqual(names, ["setup_ns", "clk_q_ns"] if ends[0] == SETUP_HARD else ["hold_ns", "clk_q_ns"])
 
     def test_figures_just_past_the_rows(self):
         flop = FakeFlop({1: 0.19, 0: 0.15}, {1: 0.07, 0: 0.5 + SETUP_STEP}, {1: 0.2 + HOLD_STEP, 0: 0.01})
