@@ -187,3 +187,292 @@ corner loses its state.
 The fault ``dff_keeper_phase`` clocks the slave keeper with the slave gate,
 so the slave floats while the clock is low. The same bench then prints
 1811 mV at tt and 1876 mV at ff_hot, because the stored value is lost.
+
+5 Flip-flop timing
+------------------
+
+5.1 Bench
+~~~~~~~~~
+
+The ``dff`` bench is a command bench. For each corner ``benches/dff.py``
+loads ``benches/dff.sp`` into one ngspice process in pipe mode and runs
+every trial in it, changing the parameters of each trial with ``alterparam``
+and ``reset``, so the models of the kit are read once. q and qb each carry
+10 fF, and clk and d have edges of 50 ps from 0 to 100%. A clock edge at
+0.5 ns stores the opposite of the value under test, and the edge measured is
+the one at 4 ns. Each trial runs to 5.5 ns with a maximum step of 10 ps. The
+trials differ only in when d moves, as given in the following table, with times
+taken from 50% of the measured clock edge to 50% of d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - d moves to the new value
+     - d moves back
+   * - settled
+     - 2 ns before the edge
+     - never
+   * - setup at S
+     - S before the edge
+     - never
+   * - hold at H
+     - 2 ns before the edge
+     - H after the edge
+
+A trial passes when q ends within 10% of VDD of the new value and its
+clock-to-q, from 50% of clk to the last 50% crossing of q, is at most 10%
+over the settled clock-to-q of the same value. The run fails if q is not at
+the stored value at the measured edge, if a settled trial does not capture,
+or if ngspice reports an error or prints a value that does not parse.
+
+Setup is searched from 0 to 1 ns in 9 halvings, which end at 1.95 ps, and
+hold from -1 to 0.5 ns in 10 halvings, which end at 1.46 ps. Each search
+first tries its easy end (1 ns and 0.5 ns), which must pass, and its hard
+end (0 ns and -1 ns), which must fail, and its figure is the smallest
+passing time that it tried. A search that fails at its easy end, passes at
+its hard end or passes nowhere below its easy end gives no figure of its
+own. The bench captures a 1 and a 0, and prints as ``setup_ns`` and
+``hold_ns`` the larger of the two searches. A search that passes at its hard
+end lies below its bracket, and so below the other value's figure, which is
+then printed. Nothing is printed when either search fails at its easy end,
+or when both pass at their hard ends. ``clk_q_ns`` is
+the larger settled clock-to-q. A negative hold means that d may change
+before the edge, so ``hold_ns`` is listed in ``as_printed``. A corner takes
+39 trials.
+
+5.2 Figures
+~~~~~~~~~~~
+
+The figures of the following table come from ``signoff sim
+signoff/sram.toml dff -j 9 --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot`` at commit
+``c7b1632``, on the flip-flop drawn at commit ``1abf253`` and extracted by
+Magic, at 05:58 UTC on 2026-12-25. The whole run took 48 s of CPU. The CPU
+time of each corner is that of the ngspice process in the run of the same
+bench at commit ``ae0113a`` (05:47 UTC), which differed only in printing no
+setup figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - setup_ns
+     - hold_ns
+     - clk_q_ns
+     - CPU (s)
+   * - tt
+     - 0.050781
+     - 0.082519
+     - 0.35607
+     - 5.16
+   * - ss_cold
+     - 0.072266
+     - 0.097168
+     - 0.42715
+     - 6.12
+   * - ss_hot
+     - 0.054688
+     - 0.10156
+     - 0.41848
+     - 5.52
+   * - ff_cold
+     - 0.056641
+     - 0.067871
+     - 0.31805
+     - 6.20
+   * - ff_hot
+     - 0.044922
+     - 0.072266
+     - 0.30834
+     - 5.26
+   * - sf_cold
+     - 0.083984
+     - 0.07666
+     - 0.38832
+     - 5.17
+   * - sf_hot
+     - 0.058594
+     - 0.07959
+     - 0.36584
+     - 5.18
+   * - fs_cold
+     - 0.046875
+     - 0.086914
+     - 0.34412
+     - 5.15
+   * - fs_hot
+     - 0.039062
+     - 0.092773
+     - 0.34818
+     - 4.67
+
+Both rows are met at every corner. ``dff_setup`` is at most 0.0840 ns
+(sf_cold) against its 0.5 ns, and ``dff_hold`` at most 0.1016 ns (ss_hot)
+against its 0.2 ns. The setup search of a 1 passes at its hard end, 0 ns,
+at every corner, so ``setup_ns`` is the setup of a 0. A rising d reaches m
+through the PMOS of the master gate, which ck shuts one inverter after ckb
+has shut the NMOS, so a 1 that arrives just after the edge is still taken.
+The searches of each value, from the run at commit ``ae0113a``, are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - setup of a 0 (ns)
+     - hold of a 1 (ns)
+     - hold of a 0 (ns)
+     - clock-to-q of a 1 (ns)
+     - clock-to-q of a 0 (ns)
+   * - tt
+     - 0.0507812
+     - -0.00830078
+     - 0.0825195
+     - 0.356068
+     - 0.285036
+   * - ss_cold
+     - 0.0722656
+     - -0.0141602
+     - 0.0971680
+     - 0.427149
+     - 0.331328
+   * - ss_hot
+     - 0.0546875
+     - -0.00976562
+     - 0.101562
+     - 0.418484
+     - 0.345246
+   * - ff_cold
+     - 0.0566406
+     - -0.00976562
+     - 0.0678711
+     - 0.318048
+     - 0.237539
+   * - ff_hot
+     - 0.0449219
+     - -0.00390625
+     - 0.0722656
+     - 0.308338
+     - 0.245732
+   * - sf_cold
+     - 0.0839844
+     - -0.0126953
+     - 0.0766602
+     - 0.388318
+     - 0.283329
+   * - sf_hot
+     - 0.0585938
+     - -0.00976562
+     - 0.0795898
+     - 0.365842
+     - 0.283413
+   * - fs_cold
+     - 0.0468750
+     - -0.00830078
+     - 0.0869141
+     - 0.344119
+     - 0.283532
+   * - fs_hot
+     - 0.0390625
+     - 0.000488281
+     - 0.0927734
+     - 0.348184
+     - 0.304269
+
+The hold of a 0 sets ``hold_ns`` at every corner, for the same reason as
+the setup of a 1. The setup of a 0 is at most 0.0840 ns (sf_cold). The
+stand-in schematic of the same 22 devices, run in the same way through a
+scratch configuration with ``--schematic`` at commit ``ae0113a`` at
+05:48 UTC, gave ``hold_ns`` from 0.0283 to 0.0371 ns and ``clk_q_ns`` from
+0.166 to 0.219 ns, and its setup search of a 1 also passed at 0 ns at every
+corner.
+
+5.3 Sweep
+~~~~~~~~~
+
+``python3 benches/dff.py sweep`` repeats both searches and then decides one
+trial every 2 ps at 21 points centred on each searched figure, or on the
+bracket end where a search stopped. The swept boundary is the lowest point
+above the last one that fails. The sweep was run at commit ``ae0113a`` at
+05:47 UTC on 2026-12-25, in the environment and on the netlist of the tt run at
+commit ``ae0113a``, and took 123 trials and 14.3 s of CPU. Its boundaries are
+compared with the searches in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - search
+     - value
+     - searched (ns)
+     - swept (ns)
+     - difference (ps)
+   * - setup
+     - 1
+     - passes at 0
+     - below -0.020
+     -
+   * - setup
+     - 0
+     - 0.050781
+     - 0.052
+     - -1.22
+   * - hold
+     - 1
+     - -0.008301
+     - -0.008
+     - -0.30
+   * - hold
+     - 0
+     - 0.082520
+     - 0.082
+     - 0.52
+
+Every boundary is within one sweep step of its search, and each window
+changes verdict at most once. For a 1 the whole setup window passes down to
+-20 ps, where clock-to-q is 3.1% over its settled value.
+
+5.4 Time step
+~~~~~~~~~~~~~
+
+The bench was run at tt with maximum steps of 20, 10 and 5 ps, each as
+``python3 benches/dff.py --max-step STEP`` in the environment and on the
+netlist of the tt run at
+commit ``ae0113a``, at commit ``ae0113a`` from 05:49 UTC
+on 2026-12-25. The figures are compared in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 20 ps
+     - 10 ps
+     - 5 ps
+   * - hold_ns
+     - 0.0825195
+     - 0.0825195
+     - 0.0825195
+   * - setup of a 0 (ns)
+     - 0.0507812
+     - 0.0507812
+     - 0.0507812
+   * - hold of a 1 (ns)
+     - -0.00830078
+     - -0.00830078
+     - -0.00830078
+   * - clk_q_ns
+     - 0.355974
+     - 0.356068
+     - 0.356101
+   * - clock-to-q of a 0 (ns)
+     - 0.284753
+     - 0.285036
+     - 0.285180
+   * - CPU (s)
+     - 3.35
+     - 4.41
+     - 6.52
+
+Every searched figure is the same at the three steps, and clock-to-q moves
+by at most 0.15%. The 20 ps step leaves under three points on each 50 ps
+edge, so the bench keeps 10 ps.
