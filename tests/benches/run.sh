@@ -261,5 +261,19 @@ ok=no
 [[ $status == 0 ]] && grep -q '^OK' "$work/$name/out" && ok=yes
 verdict "$name" "$ok" "benches/dff.py test exited with $status"
 
+# ============================================================================
+# Row path bench driver
+# ============================================================================
+
+# The unit tests of benches/row_path.py hold its netlist checks, the order
+# of the crossings at 1 fs either side, bad ngspice output and a failing run.
+name=row_path_driver
+mkdir -p "$work/$name"
+python3 "$root/benches/row_path.py" test > "$work/$name/out" 2>&1
+status=$?
+ok=no
+[[ $status == 0 ]] && grep -q '^OK' "$work/$name/out" && ok=yes
+verdict "$name" "$ok" "benches/row_path.py test exited with $status"
+
 echo "benches: $passed passed, $missed listed misses, $failed failed in ${SECONDS} s"
 [[ $failed -eq 0 ]]
