@@ -11,8 +11,10 @@
 .include "<netlist>"
 
 * KLU and Gear integration, as in benches/array.sp, which runs the same
-* extracted array.
-.option klu noinit method=gear
+* extracted array. The step is left to the integrator, but with its default
+* truncation tolerance (trtol = 7) the fall time at the far end came out 45%
+* longer than with a 10 ps maximum step, so the tolerance is tightened to 1.
+.option klu noinit method=gear trtol=1
 
 * ============================================================================
 * Timing
