@@ -29,8 +29,9 @@ use std::collections::BTreeMap;
 
 /// Height of each supply rail in met1, with its tap bar centred under it
 pub const RAIL: i64 = 480;
-/// Tap bar, inset from the rail's outer edge
-pub const TAP_INSET: i64 = 35;
+/// Tap bar, inset from the rail's outer edge by half of difftap.3, so that cells
+/// mirrored onto a shared rail keep their tap bars apart
+pub const TAP_INSET: i64 = 135;
 /// Tap bar ends from the cell's side edges, so that the n-well encloses the n tap inside the cell
 pub const TAP_END: i64 = 180;
 /// met2 track width, wide enough for via2's enclosure across it
@@ -457,11 +458,13 @@ impl Logic {
             }
         }
 
-        // ---- one implant over each row, bridging the gaps between segments
+        // ---- implants across the whole width, so that cells abut in a row or
+        // mirrored onto a shared rail without a gap under nsd.2
         let implant = tech::IMPLANT_ENC_DIFF.nm;
-        let (first, end) = (starts[0] - implant, diff_end + implant);
-        layout.add(Layer::Nsdm, Rect::new(first, n_diff - implant, end, n_diff + wn + implant));
-        layout.add(Layer::Psdm, Rect::new(first, p_diff - implant, end, p_diff + wp + implant));
+        layout.add(Layer::Nsdm, Rect::new(0, n_diff - implant, width, n_diff + wn + implant));
+        layout.add(Layer::Psdm, Rect::new(0, p_diff - implant, width, p_diff + wp + implant));
+        layout.add(Layer::Psdm, Rect::new(0, 0, width, TAP_INSET + bar + implant));
+        layout.add(Layer::Nsdm, Rect::new(0, height - TAP_INSET - bar - implant, width, height));
 
         // ---- tracks and spines
         let via2 = tech::VIA2_SIZE.nm;

@@ -4,6 +4,7 @@
 
 pub mod array;
 pub mod cell6t;
+pub mod decoder;
 pub mod logic;
 pub mod tile;
 

@@ -54,8 +54,8 @@ MACRO dff
     END vdd
     OBS
         LAYER li1 ;
-            RECT 0.22 0.155 6.87 0.325 ;
-            RECT 0.22 9.745 6.87 9.915 ;
+            RECT 0.22 0.255 6.87 0.425 ;
+            RECT 0.22 9.645 6.87 9.815 ;
             RECT 0.26 2.335 0.43 3.005 ;
             RECT 0.74 2.335 0.91 3.005 ;
             RECT 1.22 2.335 1.39 3.005 ;

@@ -38,8 +38,8 @@ MACRO inv
     END vdd
     OBS
         LAYER li1 ;
-            RECT 0.22 0.155 1.09 0.325 ;
-            RECT 0.22 5.265 1.09 5.435 ;
+            RECT 0.22 0.255 1.09 0.425 ;
+            RECT 0.22 5.165 1.09 5.335 ;
             RECT 0.26 1.015 0.43 1.685 ;
             RECT 0.74 1.015 0.91 1.685 ;
             RECT 0.5 1.91 0.67 2.25 ;

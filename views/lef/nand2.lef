@@ -46,8 +46,8 @@ MACRO nand2
     END vdd
     OBS
         LAYER li1 ;
-            RECT 0.22 0.155 1.72 0.325 ;
-            RECT 0.22 5.265 1.72 5.435 ;
+            RECT 0.22 0.255 1.72 0.425 ;
+            RECT 0.22 5.165 1.72 5.335 ;
             RECT 0.26 1.015 0.43 1.685 ;
             RECT 0.74 1.015 0.91 1.685 ;
             RECT 1.22 1.015 1.39 1.685 ;

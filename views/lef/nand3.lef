@@ -54,8 +54,8 @@ MACRO nand3
     END vdd
     OBS
         LAYER li1 ;
-            RECT 0.22 0.155 2.35 0.325 ;
-            RECT 0.22 5.265 2.35 5.435 ;
+            RECT 0.22 0.255 2.35 0.425 ;
+            RECT 0.22 5.165 2.35 5.335 ;
             RECT 0.26 1.015 0.43 1.685 ;
             RECT 0.74 1.015 0.91 1.685 ;
             RECT 1.22 1.015 1.39 1.685 ;

@@ -94,8 +94,8 @@ MACRO predecode2to4
     END vdd
     OBS
         LAYER li1 ;
-            RECT 0.22 0.155 11.75 0.325 ;
-            RECT 0.22 6.585 11.75 6.755 ;
+            RECT 0.22 0.255 11.75 0.425 ;
+            RECT 0.22 6.485 11.75 6.655 ;
             RECT 0.26 1.015 0.43 1.685 ;
             RECT 0.74 1.015 0.91 1.685 ;
             RECT 1.22 1.015 1.39 1.685 ;
