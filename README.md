@@ -34,6 +34,9 @@ The cells that are built are listed in the following table.
 | `cell6t_strap` | one slice of the array's strap row (p taps, n tap, VSS and VDD bars) above one cell | GDS (inside the tile) |
 | `cell6t_tile`  | one `cell6t` with its strap, flat schematic with inner nets `q` and `qb` | GDS, LEF, SPICE |
 | `array16x16`   | 16 by 16 `cell6t` in a dummy ring, three strap rows, a replica column and four replica rows | GDS, LEF, SPICE |
+| `inv`, `nand2`, `nand3` | static gates on two device rows, one height (5.59 um) | GDS, LEF, SPICE |
+| `predecode2to4` | 2-to-4 predecoder of two address bits, gated by the word-line enable | GDS, LEF, SPICE |
+| `dff`          | static master-slave flip-flop on the rising edge, outputs q and qb, no reset | GDS, LEF, SPICE |
 | `demo_pair`, `demo_mirror`, `demo_mos`, `demo_tapring`, `demo_mosaic` | one demo cell for each primitive of section 3 | GDS, LEF, SPICE |
 
 The device sizes are pull-down 1.62/0.15 um, access 1.08/0.15 um and
@@ -42,8 +45,9 @@ of the cell, so strap rows of the array run across the wells. Bit lines
 (met2), supplies (met2) and the n-well run along the column. The word line
 runs along the row in poly, is contacted at both cell edges and is strapped
 in met1 across every cell. The datasheet of the cell is `doc/cell6t.rst`,
-and that of the array, with the loads that size the periphery, is
-`doc/array.rst`.
+that of the array, with the loads that size the periphery, is
+`doc/array.rst`, and that of the row path (flip-flop, gates, predecoder and
+word-line drivers) is `doc/periphery.rst`.
 
 `views/` holds the committed SPICE and LEF views, which the sign-off runs
 hold equal to the built ones. GDS and extraction output are never committed.
@@ -114,13 +118,17 @@ post-processor. They are listed in the following table.
 | devices      | square-law and constant-current thresholds, mu_n/mu_p (no row) | none |
 | pair_offset  | offset_mv of `demo_pair`, 40 mismatch samples | none |
 | mirror_ratio | ratio of `demo_mirror`, nine corners | none |
+| array        | bl_cap_ff, replica_cap_ff, wl_delay_ps, read_current_ua, diff_1ns_mv of `array16x16` | `benches/array.py` (a command bench) |
+| dff          | setup_ns, hold_ns, clk_q_ns of `dff`, bounded searches at nine corners | `benches/dff.py` (a command bench) |
+| dff_static   | droop_mv of `dff` with the clock stopped in either phase | none |
 
 `benches/snm_crosscheck.sh` compares the butterfly SNM with the noise-source
 method at tt, and `write_trip_dc.sp` and `retention_snm.sp` are the second
 simulations of the write margin and retention voltage. The planted faults
 under `tests/faults/` are tried in every sign-off run: `bl_blb_short` must
-fail LVS, `pulldown_below_eq1` the read SNM row, `pair_minimum_length` the
-pair offset row and `mirror_extra_units` the mirror ratio row.
+fail LVS, `pulldown_below_eq1` the read SNM row, `dff_keeper_phase` the
+flip-flop's `dff_static` row, `pair_minimum_length` the pair offset row and
+`mirror_extra_units` the mirror ratio row.
 
 `sirlay sizing` checks the drawn sizes against eq. 1 and eq. 2 of section 3
 of *Low Power SRAM Design Using Block Partitioning* at every corner, from the
