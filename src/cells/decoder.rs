@@ -27,8 +27,6 @@ const JOINT_PITCH: i64 = JOINT + 300;
 /// Supply lines in met2 between the predecoders and the bus
 const SUPPLY: i64 = 600;
 const GAP: i64 = 400;
-/// met1 strap from the supply lines to the driver column
-const STRAP: i64 = 600;
 
 fn label<'a>(cell: &'a Cell, net: &str) -> Result<&'a Label, String> {
     let found: Vec<&Label> = cell.layout.labels.iter().filter(|l| l.text == net && l.port).collect();
@@ -57,6 +55,21 @@ pub fn pair_bottoms(array: &Cell, pin_low: i64) -> Result<Vec<i64>, String> {
 pub fn pair_lines(pair: usize) -> [(&'static str, usize); 3] {
     let a = (2 * pair) % 4;
     [("pa0", a), ("pa1", a + 1), ("pb", 4 + pair / 2)]
+}
+
+/// Every other driver is mirrored, and then its lower pins serve the upper row of its pair.
+pub fn mirrored(pair: usize) -> bool {
+    pair % 2 == 1
+}
+
+/// Bus line of each driver pin of a pair, with the pair's lower and upper rows.
+pub fn pin_lines(pair: usize) -> ([(&'static str, usize); 3], usize, usize) {
+    let lines = pair_lines(pair);
+    if mirrored(pair) {
+        ([("pa0", lines[1].1), ("pa1", lines[0].1), lines[2]], 2 * pair + 1, 2 * pair)
+    } else {
+        (lines, 2 * pair, 2 * pair + 1)
+    }
 }
 
 pub struct Decoder<'a> {
@@ -91,9 +104,11 @@ impl Decoder<'_> {
         }
 
         // ---- columns, left to right
-        let vss_x = pre_w + GAP + SUPPLY / 2;
-        let vdd_x = vss_x + SUPPLY + GAP;
-        let bus_x: Vec<i64> = (0..8).map(|i| vdd_x + SUPPLY / 2 + GAP + LINE / 2 + i as i64 * LINE_PITCH).collect();
+        // vdd lies left of vss, so that the predecoders' vdd rail and the drivers' vss
+        // rails, which share heights, each reach their line without crossing the other
+        let vdd_x = pre_w + GAP + SUPPLY / 2;
+        let vss_x = vdd_x + SUPPLY + GAP;
+        let bus_x: Vec<i64> = (0..8).map(|i| vss_x + SUPPLY / 2 + GAP + LINE / 2 + i as i64 * LINE_PITCH).collect();
         let driver_x = bus_x[7] + LINE / 2 + 2 * GAP + 300;
         let width = driver_x + drv.width();
         let height = array_h.max(2 * pre_h);
@@ -147,7 +162,7 @@ impl Decoder<'_> {
         rail(0, half, vss_x, &mut layout);
         rail(pre_h - half, pre_h + half, vdd_x, &mut layout);
         rail(2 * pre_h - half, 2 * pre_h, vss_x, &mut layout);
-        let top = bottoms[bottoms.len() - 1] + drv.height() + GAP + 2 * (STRAP + GAP);
+        let top = bottoms[bottoms.len() - 1] + drv.height() + 200;
         let vss_line = Rect::new(vss_x - SUPPLY / 2, 0, vss_x + SUPPLY / 2, top);
         let vdd_line = Rect::new(vdd_x - SUPPLY / 2, 0, vdd_x + SUPPLY / 2, top);
         layout.add(Layer::Met2, vss_line);
@@ -158,83 +173,84 @@ impl Decoder<'_> {
         // ---- bus
         let mut reach: Vec<(i64, i64)> = joints.iter().map(|&y| (y, y)).collect();
         for (k, &y) in bottoms.iter().enumerate() {
-            for (pin, line) in pair_lines(k) {
+            for (pin, line) in pin_lines(k).0 {
                 let rect = label(self.driver, pin)?.rect;
-                let yc = y - drv.y0 + (rect.y0 + rect.y1) / 2;
-                reach[line] = (reach[line].0.min(yc), reach[line].1.max(yc));
+                let centre = (rect.y0 + rect.y1) / 2 - drv.y0;
+                let yc = if mirrored(k) { y + drv.height() - centre } else { y + centre };
+                reach[line] = (reach[line].0.min(yc - 200), reach[line].1.max(yc + 200));
             }
         }
         for (&x, &(low, high)) in bus_x.iter().zip(&reach) {
             layout.add(Layer::Met3, Rect::new(x - LINE / 2, low - JOINT / 2 - 100, x + LINE / 2, high + JOINT / 2 + 100));
         }
 
-        // ---- row drivers, their inputs from the bus in met1
+        // ---- row drivers, every other one mirrored so that neighbours share a rail,
+        // their inputs from the bus in met1
+        let mut rails: Vec<(&str, Rect)> = Vec::new();
         for (k, &y) in bottoms.iter().enumerate() {
-            let place = Transform::translate(driver_x - drv.x0, y - drv.y0);
+            let place = if mirrored(k) {
+                Transform { mirror_x: true, quarter_turns: 0, offset: Point::new(driver_x - drv.x0, y + drv.y1) }
+            } else {
+                Transform::translate(driver_x - drv.x0, y - drv.y0)
+            };
             let name = format!("xdrv{k}");
             layout.place(self.driver, &name, place);
+            let (pins, lower, upper) = pin_lines(k);
             let mut nets = Vec::new();
-            for (pin, line) in pair_lines(k) {
+            for (pin, line) in pins {
                 let pin_rect = label(self.driver, pin)?.rect.transform(&place);
                 let yc = (pin_rect.y0 + pin_rect.y1) / 2;
                 let x = bus_x[line];
                 via2(&mut layout, x, yc);
                 via1(&mut layout, x + 300, yc);
-                layout.add(Layer::Met2, Rect::new(x - 185, yc - 160, x + 300 + 160, yc + 160));
-                layout.add(Layer::Met1, Rect::new(x + 300 - 160, pin_rect.y0.min(yc - 160), pin_rect.x0 + 10, pin_rect.y1.max(yc + 160)));
+                layout.add(Layer::Met2, Rect::new(x - 185, yc - 140, x + 300 + 160, yc + 140));
+                layout.add(Layer::Met1, Rect::new(x + 300 - 160, pin_rect.y0, pin_rect.x0 + 10, pin_rect.y1));
                 nets.push(if line < 4 { format!("pa{line}") } else { format!("pb{}", line - 4) });
             }
-            nets.push(format!("wl{}", 2 * k));
-            nets.push(format!("wl{}", 2 * k + 1));
+            nets.push(format!("wl{lower}"));
+            nets.push(format!("wl{upper}"));
             nets.extend(["vdd".to_string(), "vss".to_string()]);
             instances.push(SubcktInstance { name, cell: self.driver.name.clone(), nets });
-            for (pin, row) in [("wl0", 2 * k), ("wl1", 2 * k + 1)] {
+            for (pin, row) in [("wl0", lower), ("wl1", upper)] {
                 let out = label(self.driver, pin)?.rect.transform(&place);
                 let patch = Rect::new(width - 500, out.y0, width, out.y1);
                 layout.add(Layer::Met1, patch);
                 layout.label(Layer::Met1, &format!("wl{row}"), patch, true);
             }
+
+            for net in ["vss", "vdd"] {
+                rails.push((net, label(self.driver, net)?.rect.transform(&place)));
+            }
         }
 
-        // ---- driver supplies: through the strap gap and out to the supply lines
-        self.join_supplies(&mut layout, &bottoms, driver_x, [vss_x, vdd_x])?;
+        // ---- driver rails out to the supply lines, one via pair a rail that two
+        // drivers share, widened into the driver side where a rail is its own
+        rails.sort_by_key(|(net, r)| (*net, r.y0));
+        let mut merged: Vec<(&str, Rect)> = Vec::new();
+        for (net, rail) in rails {
+            match merged.last_mut() {
+                Some((last, r)) if *last == net && r.y1 >= rail.y0 => *r = r.union(&rail),
+                _ => merged.push((net, rail)),
+            }
+        }
+        for (net, rail) in merged {
+            let line = if net == "vss" { vss_x } else { vdd_x };
+            layout.add(Layer::Met1, Rect::new(line - SUPPLY / 2 - 20, rail.y0, driver_x + 10, rail.y1));
+            let span = if rail.height() >= 260 {
+                (rail.y0, rail.y1)
+            } else if bottoms.iter().any(|&y| y == rail.y0) {
+                (rail.y0, rail.y0 + 260)
+            } else {
+                (rail.y1 - 260, rail.y1)
+            };
+            layout.add(Layer::Met1, Rect::new(line - 320, span.0, line + 320, span.1));
+            for dx in [-160, 160] {
+                via1(&mut layout, line + dx, (span.0 + span.1) / 2);
+            }
+        }
 
         let schematic = Schematic { ports: Decoder::ports(), devices: Vec::new(), instances };
         Ok(Cell { name: NAME.to_string(), layout, schematic })
-    }
-
-    /// Each supply of the driver column runs unbroken from below the first pair to above
-    /// the last, and met1 straps below, in the strap gap and above tie it to its line.
-    fn join_supplies(&self, layout: &mut Layout, bottoms: &[i64], driver_x: i64, lines: [i64; 2]) -> Result<(), String> {
-        let drv = self.driver.layout.boundary;
-        let first = bottoms[0];
-        let last = bottoms[bottoms.len() - 1] + drv.height();
-        let pitch = STRAP + GAP;
-        let mut centres = vec![first - GAP - pitch / 2 - STRAP / 2, last + GAP + pitch / 2 + STRAP / 2];
-        for pair in bottoms.windows(2) {
-            if pair[1] - pair[0] > drv.height() {
-                centres.push((pair[0] + drv.height() + pair[1]) / 2);
-            }
-        }
-        let below = centres[0] - pitch / 2 - STRAP / 2 - 100;
-        let above = centres[1] + pitch / 2 + STRAP / 2 + 100;
-        for (side, (net, line)) in ["vss", "vdd"].iter().zip(lines).enumerate() {
-            let pin = label(self.driver, net)?;
-            let rect = pin.rect.transform(&Transform::translate(driver_x - drv.x0, -drv.y0));
-            let (x0, x1) = (rect.x0, rect.x1);
-            layout.add(pin.layer, Rect::new(x0, below, x1, above));
-            for &centre in &centres {
-                let y = centre + (2 * side as i64 - 1) * pitch / 2;
-                let x = (x0 + x1) / 2;
-                let reach = if pin.layer == Layer::Met1 { x1 } else { x + 160 };
-                layout.add(Layer::Met1, Rect::new(line - SUPPLY / 2, y - STRAP / 2, reach, y + STRAP / 2));
-                via1(layout, line, y);
-                if pin.layer == Layer::Met2 {
-                    via1(layout, x, y);
-                }
-            }
-        }
-        Ok(())
     }
 }
 
@@ -250,17 +266,8 @@ mod tests {
     use super::*;
     use crate::cells::{array, logic};
 
-    /// A driver outline with the pins of the real one, and no devices.
-    fn outline(supply: Layer) -> Cell {
-        let mut layout = Layout::new(Rect::new(0, 0, 6000, 1810));
-        for (net, y0) in [("pa0", 200), ("pa1", 700), ("pb", 1200)] {
-            layout.label(Layer::Met1, net, Rect::new(0, y0, 400, y0 + 320), true);
-        }
-        layout.label(Layer::Met1, "wl0", Rect::new(5500, 335, 6000, 570), true);
-        layout.label(Layer::Met1, "wl1", Rect::new(5500, 1240, 6000, 1475), true);
-        layout.label(supply, "vss", Rect::new(1000, 0, 1600, 1810), true);
-        layout.label(supply, "vdd", Rect::new(3000, 0, 3600, 1810), true);
-        Cell { name: "row_driver".to_string(), layout, schematic: Schematic::default() }
+    fn outline() -> Cell {
+        crate::cells::row_driver::RowDriver::default().build()
     }
 
     fn parts() -> (Cell, Cell) {
@@ -271,7 +278,7 @@ mod tests {
     #[test]
     fn word_lines_leave_at_the_array_pins() {
         let (pre, array) = parts();
-        let driver = outline(Layer::Met2);
+        let driver = outline();
         let cell = Decoder { predecoder: &pre, driver: &driver, array: &array }.build().unwrap();
         let right = cell.layout.boundary.x1;
         for row in 0..ROWS {
@@ -285,24 +292,28 @@ mod tests {
 
     #[test]
     fn each_row_takes_its_own_pair_of_lines() {
-        for row in 0..ROWS {
-            let lines = pair_lines(row / 2);
-            let a = lines[row % 2].1;
-            let b = lines[2].1 - 4;
-            assert_eq!(4 * b + a, row, "row {row}");
+        for pair in 0..ROWS / 2 {
+            let (pins, lower, upper) = pin_lines(pair);
+            let b = pins[2].1 - 4;
+            for (pin, row) in [(pins[0], lower), (pins[1], upper)] {
+                assert_eq!(4 * b + pin.1, row, "pair {pair} pin {}", pin.0);
+            }
+            assert_eq!((lower.min(upper), lower.max(upper)), (2 * pair, 2 * pair + 1));
         }
     }
 
     #[test]
     fn schematic_wires_the_predecoders_and_every_pair() {
         let (pre, array) = parts();
-        let driver = outline(Layer::Met2);
+        let driver = outline();
         let cell = Decoder { predecoder: &pre, driver: &driver, array: &array }.build().unwrap();
         let instances = &cell.schematic.instances;
         assert_eq!(instances.len(), 2 + ROWS / 2);
         assert_eq!(instances[0].nets[..5], ["a0", "a0b", "a1", "a1b", "en"]);
         assert_eq!(instances[1].nets[..5], ["a2", "a2b", "a3", "a3b", "en"]);
-        assert_eq!(instances[5].nets, ["pa2", "pa3", "pb1", "wl6", "wl7", "vdd", "vss"]);
+        // pair 3 is mirrored: its lower pins serve row 7
+        assert_eq!(instances[5].nets, ["pa3", "pa2", "pb1", "wl7", "wl6", "vdd", "vss"]);
+        assert_eq!(instances[4].nets, ["pa0", "pa1", "pb1", "wl4", "wl5", "vdd", "vss"]);
         let labelled: Vec<&str> = cell.layout.labels.iter().filter(|l| l.port).map(|l| l.text.as_str()).collect();
         for port in Decoder::ports() {
             assert_eq!(labelled.iter().filter(|l| **l == port).count(), 1, "{port}");
@@ -312,16 +323,16 @@ mod tests {
     #[test]
     fn refuses_a_driver_of_the_wrong_height_or_pins() {
         let (pre, array) = parts();
-        let mut driver = outline(Layer::Met2);
-        driver.layout.boundary = Rect::new(0, 0, 6000, 1800);
+        let mut driver = outline();
+        driver.layout.boundary.y1 -= 10;
         let error = Decoder { predecoder: &pre, driver: &driver, array: &array }.build().unwrap_err();
         assert!(error.contains("two rows"), "{error}");
-        let mut driver = outline(Layer::Met2);
+        let mut driver = outline();
         driver.layout.labels.retain(|l| l.text != "pb");
         let error = Decoder { predecoder: &pre, driver: &driver, array: &array }.build().unwrap_err();
         assert!(error.contains("no pin pb"), "{error}");
-        let mut driver = outline(Layer::Met2);
-        driver.layout.labels.iter_mut().find(|l| l.text == "wl1").unwrap().rect = Rect::new(5500, 1200, 6000, 1435);
+        let mut driver = outline();
+        driver.layout.labels.iter_mut().find(|l| l.text == "wl1").unwrap().rect.y0 -= 40;
         let error = Decoder { predecoder: &pre, driver: &driver, array: &array }.build().unwrap_err();
         assert!(error.contains("wl1"), "{error}");
     }

@@ -6,6 +6,7 @@ pub mod array;
 pub mod cell6t;
 pub mod decoder;
 pub mod logic;
+pub mod row_driver;
 pub mod tile;
 
 /// The strap row above the tile's cell
@@ -33,6 +34,11 @@ pub fn signed_off() -> (Library, Vec<&'static str>) {
         tops.push(logic::NAMES.iter().find(|n| **n == cell.name).expect("every gate is named"));
         lib.add(cell);
     }
+    lib.add(row_driver::RowDriver::default().build());
+    tops.push(row_driver::NAME);
+    let decoder = decoder::build(&lib).unwrap_or_else(|e| panic!("{e}"));
+    lib.add(decoder);
+    tops.push(decoder::NAME);
     (lib, tops)
 }
 
