@@ -38,10 +38,11 @@ PORTS = {
 }
 
 # Rest and measured rows
-# Every address bit flips between the two. Of the sixteen such pairs, the
-# rise into row 5 from row 10 reached its far end last at tt.
-REST_ROW = 10
-MEASURED_ROW = 5
+# Every address bit flips between the two. With the extracted decoder at tt,
+# this rise reached its word line last of the sixteen such pairs, and no
+# other rest row made row 12 slower.
+REST_ROW = 3
+MEASURED_ROW = 12
 
 DEFAULT_STEP = "1n"
 TIME_OUT_S = 1800
