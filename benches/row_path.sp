@@ -2,10 +2,11 @@
 *
 * benches/row_path.py fills in the fields in angle brackets and runs the deck.
 * Four flip-flops register the row address from data sources, the decoder
-* drives the extracted array, and en is held high. The first clock edge loads
-* the rest row, the second loads the measured row, whose word line rises, and
-* the third loads the rest row again, so the measured line falls. Every bit
-* line and rbl are held at VDD and every replica word line at ground.
+* drives the extracted array, and en is high at every clock edge. The first
+* edge loads the rest row, the second loads the measured row, whose word line
+* rises, and the third loads the rest row again, so the measured line falls.
+* Every bit line and rbl are held at VDD and every replica word line at
+* ground.
 
 .include "<header>"
 .include "<netlist>"
@@ -40,9 +41,14 @@
 * ============================================================================
 * Each address bit moves a quarter period after a rising edge, while the
 * master latch is shut, and is sampled at the next rising edge.
+*
+* en rises 100 ps before the first edge, so that every word line is low at
+* the operating point. With the rest row's line already high there, ngspice
+* fell back on gmin stepping, which cost about 450 s of CPU at ff_hot and did
+* not finish in 30 minutes at sf_cold.
 Vdd   vdd  0  {vdd}
 Vss   vss  0  0
-Ven   en   0  {vdd}
+Ven   en   0  pwl(0 0 {first / 2} 0 {first / 2 + edge} {vdd})
 Vclk  clk  0  pwl(0 0 {first} 0 {first + edge} {vdd}
 +                 {first + width} {vdd} {first + width + edge} 0
 +                 {second} 0 {second + edge} {vdd}
