@@ -70,6 +70,14 @@ The cells of the row path are listed in the following table.
      - rising-edge flip-flop, d to q and qb
      - 7.09 x 10.07
      - 22
+   * - ``row_driver``
+     - wl0 = pa0 and pb, wl1 = pa1 and pb, for a pair of rows
+     - 21.075 x 1.81
+     - 12
+   * - ``row_decoder16``
+     - wl\ *r* = en and (a3 a2 a1 a0 = *r*), two predecoders and eight drivers
+     - 41.285 x 26.685
+     - 176
 
 ``inv``, ``nand2`` and ``nand3`` share one height, 5.59 um, so that they
 abut in a row. They drive a fanout of about four gates of their own size.
@@ -146,6 +154,92 @@ the following table.
      - a0b, a1, en
    * - p3
      - a0, a1, en
+
+3.3 Row driver
+~~~~~~~~~~~~~~
+
+``row_driver`` serves two rows of the array, so it is 1.81 um tall and
+meets the array's word-line pins by abutment. Its gates run along the row.
+Every device is one horizontal poly finger, and each stack of diffusion
+holds the lower row's device on its lower gate and the upper row's device
+on its upper gate, with three contact bands between them. Bands of one net
+in neighbouring stacks are joined in met1, and gates of one net continue in
+poly across the gap. The NAND2 of both rows shares one footer, gated by the
+common B line, so that each series NMOS fits one stack. The stacks are
+listed in the following table, from the input side to the array side, as
+the nets of the lower band, lower gate, middle band, upper gate and upper
+band. Every gate length is 0.15 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stack
+     - kind
+     - W (um)
+     - nets
+   * - footer
+     - NMOS
+     - 1.5
+     - vss, pb, m, pb, vss
+   * - inputs
+     - NMOS
+     - 1.5
+     - na, pa0, m, pa1, nb
+   * - pull-up
+     - PMOS
+     - 1.1
+     - na, pa0, vdd, pa1, nb
+   * - pull-up
+     - PMOS
+     - 1.1
+     - na, pb, vdd, pb, nb
+   * - driver
+     - PMOS
+     - 6.0
+     - wl0, na, vdd, nb, wl1
+   * - driver
+     - NMOS
+     - 2.8
+     - wl0, na, vss, nb, wl1
+
+vss runs along the bottom edge and vdd along the top edge in met1. The
+decoder mirrors every other driver, so that neighbours share a rail, and a
+mirrored driver's lower pins then serve the upper row of its pair. The two
+pb gates meet in poly under the vss rail. A substrate tap sits under the
+vss rail on the input side and another beside the driver NMOS, and an
+n-well tap sits on the vdd band between the pull-ups. The driver PMOS of
+6 um drives the 76 fF of a word line (``doc/array.rst``, section 5.2), and
+the NMOS of 2.8 um pulls it down. Each width lies inside one model bin.
+
+3.4 Decoder
+~~~~~~~~~~~
+
+``row_decoder16`` is drawn in the array's frame, so that each word line
+leaves its right edge at exactly the height of the array's pin, and the
+driver column leaves the same gap as the array's middle strap row. The
+predecoder of a0 and a1 (the A lines pa0 to pa3) sits at the bottom left,
+and the predecoder of a2 and a3 (the B lines pb0 to pb3) above it, mirrored
+onto the shared vdd rail. Their outputs reach a met3 bus by met4, and each
+driver input takes its line from the bus in met1. Row pair *k* takes the A
+lines p(2\ *k* mod 4) and p(2\ *k* + 1 mod 4) and the B line p(*k* div 2),
+so that word line *r* rises when the A line of *r* mod 4 and the B line of
+*r* div 4 are both high. Two met2 supply lines run between the predecoders
+and the bus, vdd on the left and vss on the right, so that the
+predecoders' vdd rail and the drivers' vss rails, which share heights, reach
+their own line without crossing the other. Both predecoders gate their
+outputs with en, so every word line falls when en falls.
+
+The ``decoder`` bench steps the address through 0 to 15 every 2 ns with en
+high, then takes en low for one more slot, with 76 fF on every word line,
+and counts the word lines that are high where they should be low or low
+where they should be high, 1.5 ns into each slot. The row
+``decoder_function`` holds the count to 0 at every corner. ``signoff sim
+signoff/sram.toml decoder -j 9`` at the nine corners on the decoder
+extracted with wire resistance, at commit ``fad68ba`` at 06:54 UTC on
+2026-12-25, printed ``wrong_rows = 0`` at every corner. With the expected
+row moved up by one, the same deck and netlist printed 32, two for each
+row, and the fault ``decoder_lines_swapped``, which gives each row pair its
+two A lines the wrong way round, prints 32 at tt.
 
 4 Flip-flop state
 -----------------
