@@ -134,8 +134,28 @@ the NMOS at 0.70/0.15 um and the PMOS at 1.10/0.15 um.
 3.2 Gates and predecoder
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The gates use the same fingers. ``nand2`` and ``nand3`` stack their NMOS
-in series from y to vss and place their PMOS in parallel from vdd to y.
+The gates use the same fingers, NMOS 0.70/0.15 um and PMOS 1.10/0.15 um,
+and their devices are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - NMOS
+     - PMOS
+   * - ``inv``
+     - 1, y to vss
+     - 1, vdd to y
+   * - ``nand2``
+     - 2 in series, y to vss
+     - 2 in parallel, vdd to y
+   * - ``nand3``
+     - 3 in series, y to vss
+     - 3 in parallel, vdd to y
+   * - ``predecode2to4``, each output
+     - NAND3: 3 in series; inverter: 2 in parallel
+     - NAND3: 3 in parallel; inverter: 2 in parallel
+
 Each output of ``predecode2to4`` is a NAND3 of its two address inputs and
 en, followed by an inverter of two fingers in each row, which drives its
 predecoded line along the decoder. The inputs of each output are listed in
