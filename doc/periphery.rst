@@ -247,7 +247,9 @@ so that word line *r* rises when the A line of *r* mod 4 and the B line of
 and the bus, vdd on the left and vss on the right, so that the
 predecoders' vdd rail and the drivers' vss rails, which share heights, reach
 their own line without crossing the other. Both predecoders gate their
-outputs with en, so every word line falls when en falls.
+outputs with en, so every word line falls when en falls. The array's
+word-line met1 starts 40 nm inside its outline, so the bank that abuts the
+two outlines bridges that gap in met1 on every word line.
 
 The ``decoder`` bench steps the address through 0 to 15 every 2 ns with en
 high, then takes en low for one more slot, with 76 fF on every word line,

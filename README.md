@@ -37,6 +37,8 @@ The cells that are built are listed in the following table.
 | `inv`, `nand2`, `nand3` | static gates on two device rows, one height (5.59 um) | GDS, LEF, SPICE |
 | `predecode2to4` | 2-to-4 predecoder of two address bits, gated by the word-line enable | GDS, LEF, SPICE |
 | `dff`          | static master-slave flip-flop on the rising edge, outputs q and qb, no reset | GDS, LEF, SPICE |
+| `row_driver`   | NAND2 and word-line driver for a mirrored pair of rows, 1.81 um tall, gates along the row | GDS, LEF, SPICE |
+| `row_decoder16` | two predecoders and eight row drivers in the array's frame, word lines at the array's pins | GDS, LEF, SPICE |
 | `demo_pair`, `demo_mirror`, `demo_mos`, `demo_tapring`, `demo_mosaic` | one demo cell for each primitive of section 3 | GDS, LEF, SPICE |
 
 The device sizes are pull-down 1.62/0.15 um, access 1.08/0.15 um and
@@ -121,13 +123,15 @@ post-processor. They are listed in the following table.
 | array        | bl_cap_ff, replica_cap_ff, wl_delay_ps, read_current_ua, diff_1ns_mv of `array16x16` | `benches/array.py` (a command bench) |
 | dff          | setup_ns, hold_ns, clk_q_ns of `dff`, bounded searches at nine corners | `benches/dff.py` (a command bench) |
 | dff_static   | droop_mv of `dff` with the clock stopped in either phase | none |
+| decoder      | wrong_rows of `row_decoder16` over the 16 addresses and en low | none |
 
 `benches/snm_crosscheck.sh` compares the butterfly SNM with the noise-source
 method at tt, and `write_trip_dc.sp` and `retention_snm.sp` are the second
 simulations of the write margin and retention voltage. The planted faults
 under `tests/faults/` are tried in every sign-off run: `bl_blb_short` must
 fail LVS, `pulldown_below_eq1` the read SNM row, `dff_keeper_phase` the
-flip-flop's `dff_static` row, `pair_minimum_length` the pair offset row and
+flip-flop's `dff_static` row, `decoder_lines_swapped` the decoder's
+function row, `pair_minimum_length` the pair offset row and
 `mirror_extra_units` the mirror ratio row.
 
 `sirlay sizing` checks the drawn sizes against eq. 1 and eq. 2 of section 3
