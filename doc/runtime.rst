@@ -170,6 +170,21 @@ nine-corner characterisation of ``doc/array.rst`` (``signoff sim
 signoff/sram.toml array -j 4``) took 8 min 26 s of wall time and 1,481 s
 of CPU time, extraction included, and runs outside CI.
 
+The row path added its cells to the extraction and three benches to the
+spec check. The flip-flop bench runs 39 trials a corner in one ngspice
+process, 4.7 to 6.2 s of CPU a corner, and the nine corners of ``signoff
+sim signoff/sram.toml dff -j 9`` at commit ``c7b1632`` took 48 s of CPU
+with extraction. The ``dff_static`` bench took 15 s of CPU for its nine
+corners (commit ``79ac4e2``). One tt corner of the ``decoder`` bench, on
+the decoder extracted with wire resistance, took 27.5 s of wall time and a
+peak of 211 MB when its deck of the whole sign-off run at commit
+``fad68ba`` was rerun by hand with ``/usr/bin/time``, which lets ngspice use
+two threads, so the nine corners cost about 4 CPU minutes in the run. The
+whole cell sign-off ``signoff run signoff/sram.toml -j 6`` at commit
+``fad68ba`` (06:55 to 07:05 UTC on 2026-12-25, 8 cores) took 10 min 29 s of
+wall time and 24 min 49 s of CPU, with 303 s in the spec check and 320 s in
+the four planted faults, two of which simulate their row at nine corners.
+
 2 Whole CI run
 --------------
 
