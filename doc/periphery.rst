@@ -592,3 +592,452 @@ on 2026-12-25. The figures are compared in the following table.
 Every searched figure is the same at the three steps, and clock-to-q moves
 by at most 0.15%. The 20 ps step leaves under three points on each 50 ps
 edge, so the bench keeps 10 ps.
+
+6 Row path timing
+-----------------
+
+6.1 Bench
+~~~~~~~~~
+
+The ``row_path`` bench times the whole row path, from a rising clock edge
+through four flip-flops and the decoder to the far end of a word line of the
+array. It is a command bench on three extracted cells, ``dff``,
+``row_decoder16`` and ``array16x16``, the array with wire resistance and
+capacitance. ``benches/row_path.py`` checks the ports of the flip-flop and
+the decoder, finds the far end of the measured word line, writes the stored
+states of the array, fills in ``benches/row_path.sp`` and runs ngspice once
+for each corner.
+
+Four ``dff`` instances register the row-address bits from data sources and
+drive a0 to a3 from q and a0b to a3b from qb. en is held at VDD, every bit
+line and rbl are held at VDD, and every replica word line is held at ground.
+The clock has a period of 1.6 ns and edges of 50 ps from 0 to 100%. Its
+first rising edge loads the rest row, the second loads the measured row,
+whose word line rises, and the third loads the rest row again, so that the
+measured line falls. Each data source moves a quarter period after a rising
+edge, while the master latch is shut. The slave outputs are held at the
+rest row during the operating point and then released, so the start does
+not depend on where the latches would settle.
+
+The measured row is wl12 and the rest row is wl3, so every address bit
+changes at the measured edge. The row was chosen with a scratch copy of the
+deck on the extracted decoder and flip-flops at tt, with 77 fF on every
+word-line port in place of the array and a maximum step of 10 ps. The rise
+from wl3 to wl12 reached its port last of the sixteen pairs of rows that
+differ in every bit, at 922 ps, and no other rest row made wl12 slower.
+Every other measured row was within 6.5 ps of it, except wl3, wl7, wl11 and
+wl15, whose low-bit predecoder line is driven from q alone, and which were
+about 22 ps faster. The far ends of the sixteen word lines differ by 0.14 ps
+in Elmore delay, so the choice rests on the decoder.
+
+The far end is the gate node of the access device that joins wl12 to the
+blb15 side of cell x13_16, found as for wl8 in section 3.1 of
+``doc/array.rst``, and in this extraction it is ``wl12__label18xt5``. The
+figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - from
+     - to
+   * - ``delay_ns``
+     - 50% of the second rising clock edge
+     - 50% of the far end of wl12, rising
+   * - ``port_delay_ns``
+     - 50% of the second rising clock edge
+     - 50% of wl12 at its port, rising
+   * - ``rise_ps``
+     - 10% of the far end, rising
+     - 90% of the far end, rising
+   * - ``fall_ps``
+     - 90% of the far end, falling
+     - 10% of the far end, falling
+   * - ``fall_delay_ns``
+     - 50% of the third rising clock edge
+     - 50% of the far end, falling
+
+The driver fails the run if ngspice exits with an error or reports one, if
+a crossing is missing, printed twice, not a number or not finite, or if the
+crossings are out of order. The port and the far end must cross 10% and 50%
+after the second edge, the port before the far end, and the far end must
+reach 90% before the third edge and start to fall only after it. The unit
+tests of ``python3 benches/row_path.py test`` hold every one of these
+orderings 1 fs either side of its edge, and run from
+``tests/benches/run.sh``.
+
+The deck takes KLU and Gear integration from ``benches/array.sp``. The step
+is left to the integrator, with breakpoints at the corners of the clock and
+data sources and a maximum step of 1 ns. The truncation tolerance is set to 1
+in place of 7, for the reason given in section 6.4.
+
+6.2 Figures
+~~~~~~~~~~~
+
+The figures of the following table come from ``signoff sim signoff/sram.toml
+row_path --corner tt,ss_cold,ff_hot -j 3`` at commit ``855ba81``, started at
+07:06 UTC and ended at 07:23 UTC on 2026-12-25. The cells are those of
+commit ``c639b73``, extracted by Magic in that run, the decoder and the array
+with wire resistance. The CPU time and the peak memory are those of the
+ngspice process of each corner, as the driver reports them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay_ns
+     - port_delay_ns
+     - rise_ps
+     - fall_ps
+     - fall_delay_ns
+     - CPU (s)
+     - peak (MB)
+   * - tt
+     - 0.922464
+     - 0.918618
+     - 200.827
+     - 155.963
+     - 0.720565
+     - 872
+     - 2266
+   * - ss_cold
+     - 1.07445
+     - 1.07065
+     - 224.786
+     - 152.171
+     - 0.834224
+     - 943
+     - 2264
+   * - ff_hot
+     - 0.804827
+     - 0.801159
+     - 186.814
+     - 152.397
+     - 0.631678
+     - 954
+     - 2265
+
+The word line itself adds 3.7 to 3.8 ps from its port to its far end, so
+almost all of the delay lies in the flip-flops and the decoder. The rise is
+about 28% slower than the fall at every corner, because the rising path
+waits for the qb inverters of the flip-flops and pulls the predecoder's
+NAND3 down through three NMOS in series, while the falling path starts from
+q and pulls the NAND3 up through one PMOS (section 6.5).
+
+The other six corners were run as ``signoff sim signoff/sram.toml row_path
+--corner ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot -j 3`` at the same
+commit, from 07:28 UTC to 08:02 UTC on 2026-12-25, with the figures given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - delay_ns
+     - port_delay_ns
+     - rise_ps
+     - fall_ps
+     - fall_delay_ns
+     - CPU (s)
+   * - ss_hot
+     - 1.09233
+     - 1.08862
+     - 218.560
+     - 179.083
+     - 0.844771
+     - 808
+   * - ff_cold
+     - 0.793518
+     - 0.789757
+     - 184.907
+     - 133.684
+     - 0.627354
+     - 1289
+   * - sf_cold
+     - no figure
+     -
+     -
+     -
+     -
+     - stopped at 30 min
+   * - sf_hot
+     - 0.933915
+     - 0.930157
+     - 214.646
+     - 163.809
+     - 0.725311
+     - 780
+   * - fs_cold
+     - 0.899324
+     - 0.895476
+     - 187.139
+     - 144.553
+     - 0.706886
+     - 467
+   * - fs_hot
+     - 0.941948
+     - 0.938010
+     - 190.962
+     - 169.507
+     - 0.736619
+     - 419
+
+The delay is greatest at ss_hot, 1.7% over ss_cold, because the NMOS of the
+ss corner is weaker hot than cold (k'n of 135.65 against 227.07 uA/V2 in
+``doc/devices.csv``), and least at ff_cold. The rise, which ends on the PMOS
+of the driver, is greatest at ss_cold. The run at sf_cold had not finished
+when signoff stopped it after 30 minutes, and ff_cold took 1289 s of CPU.
+On the stand-in decoder of section 6.4, with the deck of commit ``0aceae2``,
+sf_cold finished in 856 s and gave the greatest rise of the nine corners,
+3.1% over ss_cold.
+
+6.3 Rows
+~~~~~~~~
+
+Two rows of ``signoff/sram.toml`` hold the delay and the rise of the far end
+at tt, ss_cold and ff_hot, with the limits given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - worst of the row's corners
+     - margin
+   * - row_path_delay
+     - row_path.delay_ns
+     - at most 1.35 ns
+     - 1.07445 ns at ss_cold
+     - 26%
+   * - row_path_rise
+     - row_path.rise_ps
+     - at most 280 ps
+     - 224.786 ps at ss_cold
+     - 25%
+
+Each limit is a design value with margin over the measured worst of its
+corners. The greatest delay over the corners that finished, 1.09233 ns at
+ss_hot, and the greatest rise, 224.786 ps at ss_cold, are inside both
+limits as well, so the margin, not the choice of corners, covers ss_hot.
+
+6.4 Time step
+~~~~~~~~~~~~~
+
+The bench was run at tt as it stands and once with a maximum step of 10 ps,
+as ``python3 benches/row_path.py --max-step 10p`` in the environment that
+signoff gives a tt run, on the header and netlist of the tt run of section
+6.2, at commit ``855ba81`` from 07:22 UTC to 07:42 UTC on 2026-12-25. The
+figures are compared in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - as set
+     - 10 ps
+     - difference
+   * - delay_ns
+     - 0.922464
+     - 0.917241
+     - 0.57%
+   * - port_delay_ns
+     - 0.918618
+     - 0.913521
+     - 0.56%
+   * - rise_ps
+     - 200.827
+     - 199.869
+     - 0.48%
+   * - fall_ps
+     - 155.963
+     - 150.469
+     - 3.65%
+   * - fall_delay_ns
+     - 0.720565
+     - 0.714967
+     - 0.78%
+   * - time points
+     - 275
+     - 560
+     -
+   * - CPU time (s)
+     - 872
+     - 1182
+     -
+
+Both rows move by less than 0.6%, far inside their margins, and the fall
+time, which no row holds, by 3.7%. The 10 ps run took 36% more CPU time.
+The fixed part of a run is large, because ngspice reads and expands the
+kit's models and the 3.8 MB array netlist before the operating point.
+
+The truncation tolerance was tightened after a trial on a stand-in
+schematic of the decoder, with the extracted flip-flop and array, the rest
+row wl10 and the measured row wl5. With the default tolerance of 7, the deck
+of commit ``0aceae2`` gave at tt, from 06:04 UTC on 2026-12-25, a fall time of
+140.85 ps and a rise time of 175.37 ps in 150 time points. The same deck with
+a maximum step of 10 ps gave 97.008 ps and 150.005 ps in 559 points and
+897 s of CPU. With a tolerance of 1 (commit ``fbf2ff3``, from 06:32 UTC) the
+free step gave 100.608 ps and 153.062 ps in 290 points and 564 s of CPU,
+and its delay of 0.667353 ns was 0.86% above that of the 10 ps run.
+
+6.5 Hand check at tt
+~~~~~~~~~~~~~~~~~~~~
+
+The delay of the rising word line is estimated stage by stage at tt from the
+device table (``doc/devices.csv``) and the loads of the extracted cells of
+section 6.2. The flip-flop's clock-to-q is taken from section 5.2, 0.3561 ns
+for a 1 and 0.2850 ns for a 0 with q at 10 fF, against 10.8 fF of decoder
+wiring and gates on q here. Each gate then adds its step delay C VDD / (2 I)
+and the ramp term of Sakurai and Newton, (1/2 - (1 - VT / VDD) / (1 + a)) tT,
+with a = 2 for the square law of the table and tT the 0 to 100% ramp of its
+input, taken as C VDD / I of the stage before.
+
+The NMOS current is the velocity-saturated one of section 5.3 of
+``doc/array.rst`` (k'n = 195.13 uA/V2, VTn = 626.96 mV, vsat = 5.60e4 m/s),
+339 uA per um of width. The PMOS current is the square law with k'p =
+46.808 uA/V2 and a threshold magnitude of 615.43 mV, 219 uA per um. A series stack divides the
+current of one device by its height, and the row NAND2 is taken as its
+1.5 um device on the 3.0 um foot that the two rows share. Each load is the
+extracted wiring of the net, its drain junctions with the terms of section
+5.1 of ``doc/array.rst``, and 1.571 fF per um of gate width (the channel of
+1.08 fF/um and both overlaps). The word line carries 35.13 fF of wiring and
+38 gates at 1.12 fF, counted as for wl8 in section 5.2 of ``doc/array.rst``,
+and 6.67 fF of the driver's own drains and wiring. The stages of the rising
+path are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - current (uA)
+     - load (fF)
+     - step (ps)
+     - ramp (ps)
+     - arrival (ps)
+   * - a0 and a1 fall, clock-to-q of a 0
+     -
+     -
+     -
+     -
+     - 285.0
+   * - a0b and a1b rise, PMOS 1.1 um of the qb inverter
+     - 241
+     - 14.75
+     - 55.1
+     - 41.1
+     - 381.3
+   * - low-bit NAND3 falls, three NMOS 0.7 um in series
+     - 79
+     - 11.44
+     - 130.0
+     - 31.2
+     - 542.5
+   * - pa0 rises, PMOS 2 x 1.1 um
+     - 482
+     - 35.91
+     - 67.1
+     - 73.0
+     - 682.5
+   * - a2 and a3 rise, clock-to-q of a 1
+     -
+     -
+     -
+     -
+     - 356.1
+   * - high-bit NAND3 falls, three NMOS 0.7 um in series
+     - 79
+     - 11.44
+     - 130.0
+     - 40.9
+     - 527.0
+   * - pb3 rises, PMOS 2 x 1.1 um
+     - 482
+     - 26.91
+     - 50.3
+     - 73.0
+     - 650.2
+   * - row NAND2 falls, after pa0
+     - 339
+     - 17.56
+     - 46.6
+     - 37.9
+     - 767.0
+   * - wl12 rises at its port, PMOS 6 um
+     - 1314
+     - 84.36
+     - 57.8
+     - 26.1
+     - 851.0
+   * - far end of wl12, Elmore delay
+     -
+     -
+     -
+     -
+     - 854.8
+
+The low-bit line arrives last at the row NAND2, because pa0 carries 18.6 fF
+of bus wiring against 9.6 fF on pb3. The driver's step delay is 0.69 R C with
+R = 993 Ohm and C = 84.36 fF. The estimate of 0.855 ns is 7.3% below the
+bench's 0.922464 ns, and that of the port, 0.851 ns, is 7.4% below 0.918618 ns.
+
+The falling word line is estimated in the same way. a2 and a3 fall after the
+clock-to-q of a 0, the high-bit NAND3 rises through one PMOS of 1.1 um, pb3
+falls through two NMOS of 0.7 um, the row NAND2 rises through one PMOS of
+1.1 um, and the 2.8 um NMOS of the driver (R = 1373 Ohm) pulls wl12 down,
+with the stages listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - current (uA)
+     - load (fF)
+     - step (ps)
+     - ramp (ps)
+     - arrival (ps)
+   * - a2 and a3 fall, clock-to-q of a 0
+     -
+     -
+     -
+     -
+     - 285.0
+   * - high-bit NAND3 rises, PMOS 1.1 um
+     - 241
+     - 11.44
+     - 42.7
+     - 41.1
+     - 368.9
+   * - pb3 falls, NMOS 2 x 0.7 um
+     - 475
+     - 26.91
+     - 51.0
+     - 24.2
+     - 444.1
+   * - row NAND2 rises, PMOS 1.1 um
+     - 241
+     - 17.56
+     - 65.6
+     - 28.6
+     - 538.3
+   * - wl12 falls at its port, NMOS 2.8 um
+     - 950
+     - 84.36
+     - 79.9
+     - 37.1
+     - 655.3
+   * - far end of wl12, Elmore delay
+     -
+     -
+     -
+     -
+     - 659.1
+
+The estimate of 0.659 ns is 8.5% below the bench's fall delay of
+0.720565 ns. Both estimates put the rise 30% above the fall, and the bench
+puts it 28% above. A factor of 2 would show, and so would an exchanged
+edge, which would put the rise estimate 19% above the bench and the fall
+estimate 29% below it, against 7 to 9% below for both as measured. The estimates leave out the coupling of the wiring to nets that
+switch at the same time and the current of the opposing device while an
+input passes, and the currents of the narrower devices come from the table
+of the 1.08 um access device and the 0.42 um pull-up.
