@@ -185,6 +185,19 @@ whole cell sign-off ``signoff run signoff/sram.toml -j 6`` at commit
 wall time and 24 min 49 s of CPU, with 303 s in the spec check and 320 s in
 the four planted faults, two of which simulate their row at nine corners.
 
+The ``row_path`` bench runs the four extracted flip-flops, the decoder and
+the array extracted with wire resistance in one deck, and is the dearest
+bench of the cell sign-off. At tt, ss_cold and ff_hot, the corners of its
+rows, the ngspice process took 872, 943 and 954 s of CPU with a peak of
+2.27 GB, in ``signoff sim signoff/sram.toml row_path --corner
+tt,ss_cold,ff_hot -j 3`` at commit ``855ba81`` (07:06 to 07:23 UTC on
+2026-12-25), so it adds about 46 CPU minutes to the sign-off run. A run
+costs about 3 s a time point, five times what the array bench costs,
+because the switching flip-flops and decoder take more Newton iterations
+on the same filled-in matrix. The other six corners (``doc/periphery.rst``,
+section 6.2) run outside CI, and sf_cold did not finish within the
+30 minutes that signoff allows a run.
+
 2 Whole CI run
 --------------
 
