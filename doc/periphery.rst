@@ -609,9 +609,10 @@ states of the array, fills in ``benches/row_path.sp`` and runs ngspice once
 for each corner.
 
 Four ``dff`` instances register the row-address bits from data sources and
-drive a0 to a3 from q and a0b to a3b from qb. en is held at VDD, every bit
-line and rbl are held at VDD, and every replica word line is held at ground.
-The clock has a period of 1.6 ns and edges of 50 ps from 0 to 100%. Its
+drive a0 to a3 from q and a0b to a3b from qb. The enable en rises at
+100 ps, before the first clock edge, and stays at VDD. Every bit line and
+rbl are held at VDD, and every replica word line is held at ground. The
+clock has a period of 1.6 ns and edges of 50 ps from 0 to 100%. Its
 first rising edge loads the rest row, the second loads the measured row,
 whose word line rises, and the third loads the rest row again, so that the
 measured line falls. Each data source moves a quarter period after a rising
@@ -671,15 +672,29 @@ is left to the integrator, with breakpoints at the corners of the clock and
 data sources and a maximum step of 1 ns. The truncation tolerance is set to 1
 in place of 7, for the reason given in section 6.4.
 
+The enable is held low through the operating point, so that every word line
+is low there, as in the array bench. In the runs at commit ``855ba81``, with
+en at VDD from the start, the line of the rest row was high at the operating
+point, and ngspice fell back on dynamic gmin stepping at tt, ss_cold,
+ff_hot, ss_hot, ff_cold and sf_hot. Whether it
+did depended on the extraction as well. ff_hot took 954 s of CPU with gmin
+stepping at commit ``855ba81`` and 510 s without it on a new extraction of
+the same cells at commit ``65f0686``, at 08:08 UTC. At sf_cold the operating
+point was still in gmin stepping when signoff stopped the run after 30
+minutes, and again after 13 minutes of CPU in a run by hand. With en low,
+tt and ss_cold converged without it, in 411 and 456 s of CPU, while ff_hot
+and sf_cold still needed it and took 726 and 812 s (section 6.2).
+
 6.2 Figures
 ~~~~~~~~~~~
 
 The figures of the following table come from ``signoff sim signoff/sram.toml
-row_path --corner tt,ss_cold,ff_hot -j 3`` at commit ``855ba81``, started at
-07:06 UTC and ended at 07:23 UTC on 2026-12-25. The cells are those of
-commit ``c639b73``, extracted by Magic in that run, the decoder and the array
-with wire resistance. The CPU time and the peak memory are those of the
-ngspice process of each corner, as the driver reports them.
+row_path --corner tt,ss_cold,ff_hot,sf_cold -j 4`` at commit ``84c1490``,
+started at 08:24 UTC and ended at 08:38 UTC on 2026-12-25. The cells are
+those of commit ``c639b73``, extracted by Magic in that run, the decoder and
+the array with wire resistance. The CPU time and the peak memory are those
+of the ngspice process of each corner, as the driver reports them, and the
+last column tells whether the operating point needed gmin stepping.
 
 .. list-table::
    :header-rows: 1
@@ -692,30 +707,49 @@ ngspice process of each corner, as the driver reports them.
      - fall_delay_ns
      - CPU (s)
      - peak (MB)
+     - gmin stepping
    * - tt
-     - 0.922464
-     - 0.918618
-     - 200.827
-     - 155.963
-     - 0.720565
-     - 872
-     - 2266
+     - 0.922284
+     - 0.918426
+     - 201.270
+     - 155.998
+     - 0.720227
+     - 411
+     - 2262
+     - no
    * - ss_cold
-     - 1.07445
-     - 1.07065
-     - 224.786
-     - 152.171
-     - 0.834224
-     - 943
-     - 2264
+     - 1.07440
+     - 1.07060
+     - 224.823
+     - 152.778
+     - 0.833509
+     - 456
+     - 2261
+     - no
    * - ff_hot
-     - 0.804827
-     - 0.801159
-     - 186.814
-     - 152.397
-     - 0.631678
-     - 954
-     - 2265
+     - 0.804831
+     - 0.801168
+     - 186.667
+     - 152.416
+     - 0.631866
+     - 726
+     - 2262
+     - yes
+   * - sf_cold
+     - 0.954048
+     - 0.950333
+     - 225.883
+     - 142.011
+     - 0.740236
+     - 812
+     - 2262
+     - yes
+
+Both rows of section 6.3 were met in this run, with 1.0744 ns and
+224.823 ps at ss_cold. The run at commit ``855ba81`` (07:06 to 07:23 UTC),
+whose deck held en at VDD from the start, gave the same figures within 0.4%
+at tt, ss_cold and ff_hot, with gmin stepping at all three and 872 to 954 s
+of CPU.
 
 The word line itself adds 3.7 to 3.8 ps from its port to its far end, so
 almost all of the delay lies in the flip-flops and the decoder. The rise is
@@ -724,10 +758,10 @@ waits for the qb inverters of the flip-flops and pulls the predecoder's
 NAND3 down through three NMOS in series, while the falling path starts from
 q and pulls the NAND3 up through one PMOS (section 6.5).
 
-The other six corners were run as ``signoff sim signoff/sram.toml row_path
---corner ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot -j 3`` at the same
-commit, from 07:28 UTC to 08:02 UTC on 2026-12-25, with the figures given in
-the following table.
+The other corners were run as ``signoff sim signoff/sram.toml row_path
+--corner ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot -j 3`` at commit
+``855ba81``, with en at VDD from the start, from 07:28 UTC to 08:02 UTC on
+2026-12-25, with the figures given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -782,14 +816,13 @@ the following table.
      - 0.736619
      - 419
 
-The delay is greatest at ss_hot, 1.7% over ss_cold, because the NMOS of the
-ss corner is weaker hot than cold (k'n of 135.65 against 227.07 uA/V2 in
-``doc/devices.csv``), and least at ff_cold. The rise, which ends on the PMOS
-of the driver, is greatest at ss_cold. The run at sf_cold had not finished
-when signoff stopped it after 30 minutes, and ff_cold took 1289 s of CPU.
-On the stand-in decoder of section 6.4, with the deck of commit ``0aceae2``,
-sf_cold finished in 856 s and gave the greatest rise of the nine corners,
-3.1% over ss_cold.
+Over the nine corners the delay is greatest at ss_hot, 1.7% over ss_cold,
+because the NMOS of the ss corner is weaker hot than cold (k'n of 135.65
+against 227.07 uA/V2 in ``doc/devices.csv``), and least at ff_cold. The
+rise, which ends on the PMOS of the driver, is greatest at sf_cold, 0.5%
+over ss_cold. The run at sf_cold in this set had not finished when signoff
+stopped it after 30 minutes, and its figures above come from the run at
+commit ``84c1490``.
 
 6.3 Rows
 ~~~~~~~~
@@ -817,18 +850,20 @@ at tt, ss_cold and ff_hot, with the limits given in the following table.
      - 25%
 
 Each limit is a design value with margin over the measured worst of its
-corners. The greatest delay over the corners that finished, 1.09233 ns at
-ss_hot, and the greatest rise, 224.786 ps at ss_cold, are inside both
-limits as well, so the margin, not the choice of corners, covers ss_hot.
+corners, taken from the run at commit ``855ba81``. The greatest delay over
+the nine corners, 1.09233 ns at ss_hot, and the greatest rise, 225.883 ps at
+sf_cold, are inside the limits as well, so the margin, not the choice of
+corners, covers those two.
 
 6.4 Time step
 ~~~~~~~~~~~~~
 
 The bench was run at tt as it stands and once with a maximum step of 10 ps,
 as ``python3 benches/row_path.py --max-step 10p`` in the environment that
-signoff gives a tt run, on the header and netlist of the tt run of section
-6.2, at commit ``855ba81`` from 07:22 UTC to 07:42 UTC on 2026-12-25. The
-figures are compared in the following table.
+signoff gives a tt run, on the header and netlist of the tt run at commit
+``855ba81`` of section 6.2, at that commit from 07:22 UTC to 07:42 UTC on
+2026-12-25. Both runs held en at VDD from the start and needed gmin
+stepping. The figures are compared in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -895,9 +930,9 @@ input, taken as C VDD / I of the stage before.
 
 The NMOS current is the velocity-saturated one of section 5.3 of
 ``doc/array.rst`` (k'n = 195.13 uA/V2, VTn = 626.96 mV, vsat = 5.60e4 m/s),
-339 uA per um of width. The PMOS current is the square law with k'p =
-46.808 uA/V2 and a threshold magnitude of 615.43 mV, 219 uA per um. A series stack divides the
-current of one device by its height, and the row NAND2 is taken as its
+339 uA per um of width. The PMOS current is the square law with k'p = 46.808
+uA/V2 and a threshold of 615.43 mV, 219 uA per um. A series stack divides
+the current of one device by its height, and the row NAND2 is taken as its
 1.5 um device on the 3.0 um foot that the two rows share. Each load is the
 extracted wiring of the net, its drain junctions with the terms of section
 5.1 of ``doc/array.rst``, and 1.571 fF per um of gate width (the channel of
@@ -979,7 +1014,8 @@ path are listed in the following table.
 The low-bit line arrives last at the row NAND2, because pa0 carries 18.6 fF
 of bus wiring against 9.6 fF on pb3. The driver's step delay is 0.69 R C with
 R = 993 Ohm and C = 84.36 fF. The estimate of 0.855 ns is 7.3% below the
-bench's 0.922464 ns, and that of the port, 0.851 ns, is 7.4% below 0.918618 ns.
+bench's 0.922284 ns at commit ``84c1490``, and that of the port, 0.851 ns, is
+7.3% below 0.918426 ns.
 
 The falling word line is estimated in the same way. a2 and a3 fall after the
 clock-to-q of a 0, the high-bit NAND3 rises through one PMOS of 1.1 um, pb3
@@ -1034,10 +1070,11 @@ with the stages listed in the following table.
      - 659.1
 
 The estimate of 0.659 ns is 8.5% below the bench's fall delay of
-0.720565 ns. Both estimates put the rise 30% above the fall, and the bench
+0.720227 ns. Both estimates put the rise 30% above the fall, and the bench
 puts it 28% above. A factor of 2 would show, and so would an exchanged
 edge, which would put the rise estimate 19% above the bench and the fall
-estimate 29% below it, against 7 to 9% below for both as measured. The estimates leave out the coupling of the wiring to nets that
-switch at the same time and the current of the opposing device while an
-input passes, and the currents of the narrower devices come from the table
-of the 1.08 um access device and the 0.42 um pull-up.
+estimate 29% below it, against 7 to 9% below for both as measured. The
+estimates leave out the coupling of the wiring to nets that switch at the
+same time and the current of the opposing device while an input passes,
+and the currents of the narrower devices come from the table of the
+1.08 um access device and the 0.42 um pull-up.

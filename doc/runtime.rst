@@ -188,18 +188,28 @@ the four planted faults, two of which simulate their row at nine corners.
 The ``row_path`` bench runs the four extracted flip-flops, the decoder and
 the array extracted with wire resistance in one deck, and is the dearest
 bench of the cell sign-off. At tt, ss_cold and ff_hot, the corners of its
-rows, the ngspice process took 872, 943 and 954 s of CPU with a peak of
-2.27 GB, in ``signoff sim signoff/sram.toml row_path --corner
-tt,ss_cold,ff_hot -j 3`` at commit ``855ba81`` (07:06 to 07:23 UTC on
-2026-12-25), so it adds about 46 CPU minutes to the sign-off run. A run
-costs about 3 s a time point, five times what the array bench costs,
-because the switching flip-flops and decoder take more Newton iterations
-on the same filled-in matrix. The other six corners (``doc/periphery.rst``,
-section 6.2) run outside CI, and sf_cold did not finish within the
-30 minutes that signoff allows a run.
+rows, the ngspice process took 411, 456 and 726 s of CPU with a peak of
+about 2.26 GB, in ``signoff sim signoff/sram.toml row_path --corner
+tt,ss_cold,ff_hot,sf_cold -j 4`` at commit ``84c1490`` (08:24 to 08:38 UTC
+on 2026-12-25), so it adds about 27 CPU minutes to the sign-off run. Most of
+a run is the operating point, and ff_hot (and sf_cold, 812 s) still fall
+back on gmin stepping there (``doc/periphery.rst``, section 6.1). The other
+corners run outside CI.
 
 2 Whole CI run
 --------------
+
+``.ci/run`` on a clean clone of commit ``fa412c2`` (the row path merged,
+before the deck held en low through the operating point), with an empty
+``HOME`` and ``CI=true``, took 1,168 s of wall time and 58.5 CPU minutes on
+8 cores, from 08:10 to 08:29 UTC on 2026-12-25, with a peak of 2.3 GB. Its
+cell sign-off spent 934 s in the spec check, which waits on the three
+row_path corners, and 141 s in the faults, and ended in ``SIGNOFF OPEN``.
+The two-core case was not measured after the row path. From the CPU time,
+the later deck (about 19 CPU minutes less) and the longest chain of the
+spec check (two rounds of row_path corners), it is estimated at 35 to
+45 minutes, inside the 60 minutes and the 100 CPU minutes of the budget.
+The runs below predate the row path.
 
 ``.ci/run`` on a clean clone of commit ``ba92156`` with an empty ``HOME``
 and ``CI=true``, beside the project, took 4 min 50 s of wall time and
