@@ -3,6 +3,7 @@
 # dff.py -- flip-flop bench driver, setup and hold searches
 # ============================================================================
 
+import importlib.util
 import math
 import os
 import re
@@ -24,6 +25,11 @@ usage: dff.py [--max-step STEP]         setup, hold and clock-to-q at the corner
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dff.sp"
 CASES = ROOT / "tests" / "cases" / "dff"
+
+# benches/array.py by path, because a module named array would shadow Python's own
+_spec = importlib.util.spec_from_file_location("array_bench", ROOT / "benches" / "array.py")
+array_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(array_bench)
 
 CELL = "dff"
 PORTS = ["d", "clk", "q", "qb", "vdd", "vss"]
@@ -56,8 +62,7 @@ VALUE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$", re.I)
 STEP = re.compile(r"^(\d+\.?\d*|\.\d+)[fpn]$")
 
 
-class BenchError(Exception):
-    pass
+BenchError = array_bench.BenchError
 
 
 Trial = namedtuple("Trial", "captured clk_q_ns")
@@ -69,29 +74,9 @@ Row = namedtuple("Row", "kind bit found swept_ns changes agrees")
 # ============================================================================
 # Netlist and deck
 # ============================================================================
-def read_text(path, what):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"{what} {path}: {error.strerror}")
-    if not text.strip():
-        raise BenchError(f"{what} {path} is empty")
-    return text
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError(f"continuation with nothing to continue: {raw}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+# File reading and continuation lines as in the array bench
+read_text = array_bench.read_text
+logical_lines = array_bench.logical_lines
 
 
 def check_netlist(text):

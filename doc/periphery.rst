@@ -681,7 +681,7 @@ did depended on the extraction as well. ff_hot took 954 s of CPU with gmin
 stepping at commit ``855ba81`` and 510 s without it on a new extraction of
 the same cells at commit ``65f0686``, at 08:08 UTC. At sf_cold the operating
 point was still in gmin stepping when signoff stopped the run after 30
-minutes, and again after 13 minutes of CPU in a run by hand. With en low,
+minutes, and again after 13 minutes of CPU in a run of ngspice outside signoff. With en low,
 tt and ss_cold converged without it, in 411 and 456 s of CPU, while ff_hot
 and sf_cold still needed it and took 726 and 812 s (section 6.2).
 

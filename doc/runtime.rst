@@ -178,7 +178,7 @@ with extraction. The ``dff_static`` bench took 15 s of CPU for its nine
 corners (commit ``79ac4e2``). One tt corner of the ``decoder`` bench, on
 the decoder extracted with wire resistance, took 27.5 s of wall time and a
 peak of 211 MB when its deck of the whole sign-off run at commit
-``fad68ba`` was rerun by hand with ``/usr/bin/time``, which lets ngspice use
+``fad68ba`` was run again directly with ``/usr/bin/time``, which lets ngspice use
 two threads, so the nine corners cost about 4 CPU minutes in the run. The
 whole cell sign-off ``signoff run signoff/sram.toml -j 6`` at commit
 ``fad68ba`` (06:55 to 07:05 UTC on 2026-12-25, 8 cores) took 10 min 29 s of
