@@ -205,10 +205,18 @@ before the deck held en low through the operating point), with an empty
 8 cores, from 08:10 to 08:29 UTC on 2026-12-25, with a peak of 2.3 GB. Its
 cell sign-off spent 934 s in the spec check, which waits on the three
 row_path corners, and 141 s in the faults, and ended in ``SIGNOFF OPEN``.
-The two-core case was not measured after the row path. From the CPU time,
-the later deck (about 19 CPU minutes less) and the longest chain of the
-spec check (two rounds of row_path corners), it is estimated at 35 to
-45 minutes, inside the 60 minutes and the 100 CPU minutes of the budget.
+``.ci/run`` on a clean clone of commit ``670b153``, with the deck that holds
+en low through the operating point, took 1,433 s of wall time and 72.7 CPU
+minutes on 8 cores, from 08:42 to 09:06 UTC on 2026-12-25, with a peak of
+2.3 GB. Its spec check took 1,147 s, longer than the 934 s before, so at
+least one row_path corner of this extraction spent longer in gmin stepping
+than the runs of ``doc/periphery.rst``. The two-core case was not measured
+after the row path. The spec check waits on three row_path corners of up to
+about 19 minutes each, which two cores take in two rounds, so the two-core
+run is estimated at 45 to 55 minutes, inside the 60 minutes but with little
+margin, and it stands in ``signoff/pending`` as
+``sirlay:doc:runtime_rowpath`` until it is measured or the operating point
+of the row path is made cheaper.
 The runs below predate the row path.
 
 ``.ci/run`` on a clean clone of commit ``ba92156`` with an empty ``HOME``
