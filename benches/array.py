@@ -206,19 +206,20 @@ def parse_figures(text, names=FIGURES + (DRIFT,)):
         match = FIGURE_LINE.match(line)
         if match and match.group(1).lower() in names:
             values.setdefault(match.group(1).lower(), []).append(match.group(2))
-    figures = {}
-    for name in names:
-        printed = values.get(name, [])
-        if len(printed) != 1:
-            raise BenchError(f"{name} printed {len(printed)} times, expected once")
-        try:
-            number = float(printed[0])
-        except ValueError:
-            raise BenchError(f"{name} = {printed[0]} is not a number")
-        if not math.isfinite(number):
-            raise BenchError(f"{name} = {printed[0]} is not finite")
-        figures[name] = number
-    return figures
+    return {name: one_number(name, values.get(name, [])) for name in names}
+
+
+def one_number(name, printed):
+    """The value of a figure that must be printed exactly once, as a finite number."""
+    if len(printed) != 1:
+        raise BenchError(f"{name} printed {len(printed)} times, expected once")
+    try:
+        number = float(printed[0])
+    except ValueError:
+        raise BenchError(f"{name} = {printed[0]} is not a number")
+    if not math.isfinite(number):
+        raise BenchError(f"{name} = {printed[0]} is not finite")
+    return number
 
 
 def check_settled(figures):
@@ -228,8 +229,8 @@ def check_settled(figures):
                          f"more than {DRIFT_MAX_PCT:g}%")
 
 
-def run_ngspice(folder, deck, time_out=TIME_OUT_S):
-    path = Path(folder) / "array.sp"
+def run_ngspice(folder, deck, time_out=TIME_OUT_S, name="array"):
+    path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
@@ -239,7 +240,7 @@ def run_ngspice(folder, deck, time_out=TIME_OUT_S):
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice ran past {time_out} s")
     output = done.stdout + done.stderr
-    (Path(folder) / "array.log").write_text(output)
+    (Path(folder) / f"{name}.log").write_text(output)
     if done.returncode != 0:
         first = next((line.strip() for line in output.splitlines() if FAILURE.search(line)), "no error line")
         raise BenchError(f"ngspice exited with {done.returncode}: {first}")

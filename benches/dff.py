@@ -151,19 +151,7 @@ def parse_values(lines, names):
         match = VALUE_LINE.match(line.strip())
         if match:
             printed.setdefault(match.group(1).lower(), []).append(match.group(2))
-    values = {}
-    for name in names:
-        found = printed.get(name, [])
-        if len(found) != 1:
-            raise BenchError(f"{name} printed {len(found)} times, expected once")
-        try:
-            number = float(found[0])
-        except ValueError:
-            raise BenchError(f"{name} = {found[0]} is not a number")
-        if not math.isfinite(number):
-            raise BenchError(f"{name} = {found[0]} is not finite")
-        values[name] = number
-    return values
+    return {name: array_bench.one_number(name, printed.get(name, [])) for name in names}
 
 
 class Ngspice:

@@ -111,22 +111,7 @@ def fill(template, header, netlist, rest, measured, far, stored, step):
 
 
 def run_ngspice(folder, deck, time_out=TIME_OUT_S):
-    path = Path(folder) / "row_path.sp"
-    path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=time_out)
-    except FileNotFoundError:
-        raise BenchError("ngspice not found")
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {time_out} s")
-    output = done.stdout + done.stderr
-    (Path(folder) / "row_path.log").write_text(output)
-    if done.returncode != 0:
-        first = next((line.strip() for line in output.splitlines() if array_bench.FAILURE.search(line)),
-                     "no error line")
-        raise BenchError(f"ngspice exited with {done.returncode}: {first}")
-    return output
+    return array_bench.run_ngspice(folder, deck, time_out, name="row_path")
 
 
 def usage_of_children():
