@@ -38,10 +38,11 @@ FAR_SIDE = "qb"
 
 DEFAULT_STEP = "50p"
 TIME_OUT_S = 1800
-FIGURES = ("bl_cap_ff", "replica_cap_ff", "wl_delay_ps", "diff_1ns_mv", "read_current_ua")
+FIGURES = ("bl_cap_ff", "replica_cap_ff", "wl_delay_ps", "diff_10ps_mv", "diff_1ns_mv",
+           "read_current_ua", "replica_current_ua")
 
-# The read current must move by less than this over the last 100 ps.
-DRIFT = "read_drift_pct"
+# Each current must move by less than this over its last 100 ps.
+DRIFTS = ("read_drift_pct", "replica_drift_pct")
 DRIFT_MAX_PCT = 1.0
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|failed!|timestep too small|simulation\(s\) aborted|"
@@ -157,8 +158,34 @@ def far_node(elements, word_line=WORD_LINE, row=READ_ROW, column=READ_COLUMN, si
     return gates[0]
 
 
+def latches(elements):
+    """Both storage nets of every cross-coupled pair of pull-downs, by base net name."""
+    pulled = {}
+    for _, (drain, gate, source, _), model, _ in devices(elements):
+        if "nfet" not in model:
+            continue
+        for out, rail in ((drain, source), (source, drain)):
+            if is_piece(rail, "vss") and not any(is_piece(node, supply) for node in (out, gate)
+                                                  for supply in ("vss", "vdd")):
+                pulled.setdefault(base_net(out), set()).add(base_net(gate))
+    return sorted({tuple(sorted((net, other))) for net, gates in pulled.items() for other in gates
+                   if net != other and net in pulled.get(other, ())})
+
+
+def base_net(node):
+    return node.split("__")[0]
+
+
 def states(elements):
-    """Stored value of every named storage net, as a fraction of VDD."""
+    """Stored value of every storage net, as a fraction of VDD.
+
+    The live cells, the replica column and the replica cells are set by
+    name. The dummy ring and the replica rows' cells in the live columns
+    have no named nets, and a latch left to the operating point sits near
+    its metastable point, where Newton's method failed and ngspice fell
+    back on gmin stepping. Each such latch stores 1 on the net whose name
+    sorts first.
+    """
     wanted = {}
     for row in range(1, ROWS + 1):
         for column in range(1, COLUMNS + 1):
@@ -172,6 +199,12 @@ def states(elements):
     missing = sorted(net for net in wanted if net not in nodes)
     if missing:
         raise BenchError(f"{len(missing)} storage nets are not in the netlist, first {missing[0]}")
+    for first, second in latches(elements):
+        if first in wanted or second in wanted:
+            continue
+        if first not in nodes or second not in nodes:
+            raise BenchError(f"latch {first} {second} has no node of its base name")
+        wanted[first], wanted[second] = 1, 0
     return wanted
 
 
@@ -197,7 +230,7 @@ def chunks(items, size):
     return [items[start:start + size] for start in range(0, len(items), size)]
 
 
-def parse_figures(text, names=FIGURES + (DRIFT,)):
+def parse_figures(text, names=FIGURES + DRIFTS):
     for line in text.splitlines():
         if FAILURE.search(line):
             raise BenchError(f"ngspice: {line.strip()}")
@@ -223,10 +256,12 @@ def one_number(name, printed):
 
 
 def check_settled(figures):
-    drift = figures[DRIFT]
-    if not abs(drift) < DRIFT_MAX_PCT:
-        raise BenchError(f"the read current moved by {drift:g}% over its last 100 ps, "
-                         f"more than {DRIFT_MAX_PCT:g}%")
+    for name in DRIFTS:
+        drift = figures[name]
+        if not abs(drift) < DRIFT_MAX_PCT:
+            current = name.removesuffix("_drift_pct")
+            raise BenchError(f"the {current} current moved by {drift:g}% over its last 100 ps, "
+                             f"more than {DRIFT_MAX_PCT:g}%")
 
 
 def run_ngspice(folder, deck, time_out=TIME_OUT_S, name="array"):
@@ -425,6 +460,36 @@ class Finder(unittest.TestCase):
         with self.assertRaisesRegex(BenchError, "storage nets are not in the netlist"):
             states(parse_array(case("found_once.spice")))
 
+    def test_latch_found_once(self):
+        pair = [["X10", "net_a__p1", "net_b", "vss__label0xt1", "vss", "sky130_fd_pr__nfet_01v8", "w=1.62"],
+                ["X11", "vss__label0xt2", "net_a", "net_b__p3", "vss", "sky130_fd_pr__nfet_01v8", "w=1.62"]]
+        self.assertEqual(latches(pair), [("net_a", "net_b")])
+        self.assertEqual(latches(list(reversed(pair))), [("net_a", "net_b")])
+
+    def test_latch_needs_both_pull_downs(self):
+        half = [["X10", "net_a", "net_b", "vss", "vss", "sky130_fd_pr__nfet_01v8", "w=1.62"],
+                ["X11", "net_b", "net_a", "vdd", "vdd", "sky130_fd_pr__pfet_01v8", "w=0.42"]]
+        self.assertEqual(latches(half), [])
+        tied = [["X10", "vdd", "net_b", "vss", "vss", "sky130_fd_pr__nfet_01v8", "w=1.62"],
+                ["X11", "net_b", "vdd", "vss", "vss", "sky130_fd_pr__nfet_01v8", "w=1.62"]]
+        self.assertEqual(latches(tied), [])
+
+    def test_unnamed_latch_is_set(self):
+        extra = ("X90 net_b__p1 net_a vss vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.15\n"
+                 "X91 net_a__p2 net_b__p4 vss vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.15\n"
+                 "R90 net_a net_a__p2 10\nR91 net_b net_b__p1 10\n")
+        text = with_storage(case("found_once.spice")).replace(".ends", extra + ".ends")
+        stored = states(parse_array(text))
+        self.assertEqual((stored["net_a"], stored["net_b"]), (1, 0))
+        self.assertEqual(stored["xx9_16_q"], 0)
+
+    def test_unnamed_latch_without_base_node(self):
+        extra = ("X90 net_b__p1 net_a__p3 vss vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.15\n"
+                 "X91 net_a__p2 net_b__p4 vss vss sky130_fd_pr__nfet_01v8 w=1.62 l=0.15\n")
+        text = with_storage(case("found_once.spice")).replace(".ends", extra + ".ends")
+        with self.assertRaisesRegex(BenchError, "latch net_a net_b has no node"):
+            states(parse_array(text))
+
     def test_states(self):
         stored = states(parse_array(with_storage(case("found_once.spice"))))
         self.assertEqual((stored["xx9_16_q"], stored["xx9_16_qb"]), (0, 1))
@@ -442,7 +507,7 @@ class Deck(unittest.TestCase):
         self.assertIn("v(xdut.wl8__label14xt5)", deck)
         self.assertIn("v(xdut.xx9_16_q)={0 * vdd}", deck)
         self.assertIn("v(xdut.xx9_16_qb)={1 * vdd}", deck)
-        self.assertIn("tran 1p $&read_at 0 50p", deck)
+        self.assertIn("tran 1p $&rwl_at 0 50p", deck)
         self.assertNotRegex(deck, r"<[a-z]+>")
 
     def test_unknown_field(self):
@@ -491,10 +556,23 @@ class Figures(unittest.TestCase):
 
     def test_drift_at_the_limit(self):
         for drift in (0.99, -0.99):
-            check_settled({DRIFT: drift})
+            check_settled({"read_drift_pct": drift, "replica_drift_pct": drift})
         for drift in (1.01, -1.01, 1.0):
-            with self.assertRaisesRegex(BenchError, "moved by"):
-                check_settled({DRIFT: drift})
+            with self.assertRaisesRegex(BenchError, "read current moved by"):
+                check_settled({"read_drift_pct": drift, "replica_drift_pct": 0.5})
+            with self.assertRaisesRegex(BenchError, "replica current moved by"):
+                check_settled({"read_drift_pct": 0.5, "replica_drift_pct": drift})
+
+    def test_new_figures(self):
+        figures = parse_figures(case("good_output.txt"))
+        self.assertEqual(figures["diff_10ps_mv"], 42.5)
+        self.assertEqual(figures["replica_current_ua"], 245.0)
+
+    def test_replica_drift_missing(self):
+        text = "\n".join(line for line in case("good_output.txt").splitlines()
+                         if not line.startswith("replica_drift_pct"))
+        with self.assertRaisesRegex(BenchError, "replica_drift_pct printed 0 times"):
+            parse_figures(text)
 
 
 class Run(unittest.TestCase):

@@ -6,8 +6,10 @@
 * the swing from VDD - 0.1 V to VDD - 0.4 V. After both lines are precharged
 * again, wl8 is driven at its port by a 20 ps ramp (0 to 100%) with bl15 and
 * blb15 floating. The cell x9_16 stores 0 on the bl15 side, and every other
-* live cell stores 1 there. Last, bl15 and blb15 are held at VDD with wl8
+* live cell stores 1 there. Next, bl15 and blb15 are held at VDD with wl8
 * still high, and the read current is the current into bl15 250 ps later.
+* Last, the four replica word lines rise together with rbl held at VDD, and
+* the replica current is the current into rbl 250 ps later.
 
 .include "<header>"
 .include "<netlist>"
@@ -31,23 +33,28 @@
 .param wl_rise  = 20p
 .param read_on  = 1.45n
 .param read_at  = 1.7n
+.param rwl_on   = 1.75n
+.param rwl_at   = 2.0n
 .param edge     = 10p
 .csparam icap    = {icap}
 .csparam read_at = {read_at}
+.csparam rwl_at  = {rwl_at}
 
 * ============================================================================
 * Supplies, array and word line
 * ============================================================================
 * Every bit line but bl15, blb15 and rbl is tied to the supply, as in
-* precharge, and every word line but wl8 to ground.
+* precharge, and every word line but wl8 to ground. One source drives the
+* four replica word lines at their ports.
 Vdd  vdd  0  {vdd}
 Vss  vss  0  0
 Vwl  wl8  0  pwl(0 0 {wl_start} 0 {wl_start + wl_rise} {vdd})
+Vrwl rwl  0  pwl(0 0 {rwl_on} 0 {rwl_on + wl_rise} {vdd})
 
 xdut vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 +    vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd bl15 blb15 rbl
 +    vss vss vss vss vss vss vss vss wl8 vss vss vss vss vss vss vss
-+    vss vss vss vss
++    rwl rwl rwl rwl
 +    vdd vss array16x16
 
 * ============================================================================
@@ -81,8 +88,8 @@ Srbl      sup_rbl  rbl    pc_rbl  0  precharge
 <states>
 
 .control
-save v(vdd) v(wl8) v(xdut.<far>) v(bl15) v(blb15) v(rbl) i(vsup_bl)
-tran 1p $&read_at 0 <step>
+save v(vdd) v(wl8) v(xdut.<far>) v(bl15) v(blb15) v(rbl) i(vsup_bl) i(vsup_rbl)
+tran 1p $&rwl_at 0 <step>
 
 let supply = v(vdd)
 let upper  = supply - 0.1
@@ -107,11 +114,14 @@ meas tran wl_far   when v(xdut.<far>)=$&half  rise=1
 let wl_delay_ps = 1e12 * (wl_far - wl_near)
 
 let sense_at   = wl_near + 1n
+let early_at   = wl_far + 10p
 let difference = v(blb15) - v(bl15)
+meas tran diff_10ps     find difference  at=$&early_at
 meas tran diff_1ns      find difference  at=$&sense_at
 meas tran bl_at_sense   find v(bl15)     at=$&sense_at
 meas tran blb_at_sense  find v(blb15)    at=$&sense_at
-let diff_1ns_mv = 1000 * diff_1ns
+let diff_10ps_mv = 1000 * diff_10ps
+let diff_1ns_mv  = 1000 * diff_1ns
 
 * ============================================================================
 * Read current
@@ -122,6 +132,17 @@ meas tran read_earlier  find i(vsup_bl)  at=$&settle_at
 let read_current_ua = -1e6 * read_current
 let read_drift_pct  = 100 * (read_earlier - read_current) / read_current
 
-print bl_cap_ff replica_cap_ff wl_delay_ps diff_1ns_mv read_current_ua read_drift_pct
+* ============================================================================
+* Replica current
+* ============================================================================
+let replica_settle_at  = rwl_at - 100p
+meas tran replica_current  find i(vsup_rbl)  at=$&rwl_at
+meas tran replica_earlier  find i(vsup_rbl)  at=$&replica_settle_at
+let replica_current_ua = -1e6 * replica_current
+let replica_drift_pct  = 100 * (replica_earlier - replica_current) / replica_current
+
+print bl_cap_ff replica_cap_ff wl_delay_ps diff_10ps_mv diff_1ns_mv read_current_ua replica_current_ua
+print read_drift_pct replica_drift_pct
+rusage all
 .endc
 .end

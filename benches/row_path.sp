@@ -95,7 +95,7 @@ xarray vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 .control
 save v(clk) v(<port>) v(xarray.<far>)
 tran 1p $&stop 0 <step>
-rusage tranpoints
+rusage all
 
 let half  = supply / 2
 let lower = 0.1 * supply
