@@ -27,7 +27,7 @@ fn build(args: &[String]) -> Result<(), String> {
     };
     let (lib, tops) = cells::signed_off();
     write_views(&out, &lib, tops.iter().copied())?;
-    let (lib, tops) = prim::demo::signed_off();
+    let (lib, tops) = cells::demo::signed_off();
     write_views(&out, &lib, tops.iter().map(String::as_str))
 }
 

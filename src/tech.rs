@@ -290,9 +290,8 @@ pub fn check_bin_edges(bins: &[Bin], device: &str, width: i64, length: i64) -> R
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
-    use crate::cell::MosKind;
     use std::path::PathBuf;
 
     #[test]
@@ -312,15 +311,17 @@ mod tests {
     // Model bins
     // ------------------------------------------------------------------------
 
-    const CORNERS: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
+    pub(crate) const CORNERS: [&str; 5] = ["tt", "ss", "ff", "sf", "fs"];
 
     fn model_file(model: &str, corner: &str) -> PathBuf {
         let root = std::env::var_os("PDK_ROOT").unwrap_or_else(|| "/opt/pdk".into());
         Path::new(&root).join("sky130A/libs.ref/sky130_fd_pr/spice").join(format!("{model}__{corner}.pm3.spice"))
     }
 
-    fn kit_bins(kind: MosKind, corner: &str) -> Vec<Bin> {
-        let model = kind.model();
+    const NFET: &str = "sky130_fd_pr__nfet_01v8";
+    const PFET: &str = "sky130_fd_pr__pfet_01v8";
+
+    pub(crate) fn kit_bins(model: &str, corner: &str) -> Vec<Bin> {
         model_bins(&model_file(model, corner), &format!("{model}__model.")).unwrap_or_else(|e| panic!("{e}"))
     }
 
@@ -328,46 +329,9 @@ mod tests {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/binedge").join(name)
     }
 
-    /// Every device of every signed-off cell on a bin edge, as (cell, message)
-    fn bin_edge_failures() -> Vec<(String, String)> {
-        let mut tables = Vec::new();
-        for corner in CORNERS {
-            for kind in [MosKind::Nfet, MosKind::Pfet] {
-                tables.push((corner, kind, kit_bins(kind, corner)));
-            }
-        }
-
-        let (cells, _) = crate::cells::signed_off();
-        let (demo, _) = crate::prim::demo::signed_off();
-        let mut failures = Vec::new();
-        for cell in cells.cells.values().chain(demo.cells.values()) {
-            for mos in &cell.schematic.devices {
-                let device = format!("{}/{} {}", cell.name, mos.name, mos.kind.model());
-                let mut message = String::new();
-                let mut corners = Vec::new();
-                for (corner, _, bins) in tables.iter().filter(|t| t.1 == mos.kind) {
-                    if let Err(text) = check_bin_edges(bins, &device, mos.width, mos.length) {
-                        message = text;
-                        corners.push(*corner);
-                    }
-                }
-                if !corners.is_empty() {
-                    failures.push((cell.name.clone(), format!("{message} ({})", corners.join(" "))));
-                }
-            }
-        }
-        failures
-    }
-
-    #[test]
-    fn signed_off_devices_are_off_bin_edges() {
-        let failures: Vec<String> = bin_edge_failures().into_iter().map(|(_, m)| m).collect();
-        assert!(failures.is_empty(), "devices on a bin edge:\n{}", failures.join("\n"));
-    }
-
     #[test]
     fn edges_inside_the_range_fail() {
-        let nfet = kit_bins(MosKind::Nfet, "tt");
+        let nfet = kit_bins(NFET, "tt");
         assert!(check_bin_edges(&nfet, "n", 1000, 150).is_err());
         assert!(check_bin_edges(&nfet, "n", 420, 150).is_err());
         // lengths too: 0.5 um is the edge between two L ranges, 0.45 um lies inside one
@@ -377,13 +341,13 @@ mod tests {
 
     #[test]
     fn lowest_edge_passes() {
-        let pfet = kit_bins(MosKind::Pfet, "tt");
+        let pfet = kit_bins(PFET, "tt");
         assert_eq!(check_bin_edges(&pfet, "p", 420, 150), Ok(()));
     }
 
     #[test]
     fn widths_off_the_edges_pass() {
-        let nfet = kit_bins(MosKind::Nfet, "tt");
+        let nfet = kit_bins(NFET, "tt");
         for width in [1005, 1080, 1620] {
             assert_eq!(check_bin_edges(&nfet, "n", width, 150), Ok(()), "nfet {width} nm");
         }
@@ -391,7 +355,7 @@ mod tests {
 
     #[test]
     fn width_outside_every_bin_fails() {
-        let nfet = kit_bins(MosKind::Nfet, "tt");
+        let nfet = kit_bins(NFET, "tt");
         let message = check_bin_edges(&nfet, "n", 355, 150).unwrap_err();
         assert!(message.contains("no bin holds"), "{message}");
     }

@@ -12,8 +12,7 @@
 // Contacts on the cell outline (supplies, bit lines, word line) are shared
 // with the mirrored neighbour.
 
-use crate::cell::{Cell, Layout, Mos, MosKind, Schematic};
-use crate::cells::contact_columns;
+use crate::cell::{contact_columns, Cell, Layout, Mos, MosKind, Schematic};
 use crate::geom::{Rect, Transform};
 use crate::tech::{self, Layer};
 
@@ -389,7 +388,7 @@ mod tests {
         assert!(extra(Variant::OneOnBl).x1 < f.width / 2);
         assert!(extra(Variant::ZeroOnBl).x0 > f.width / 2);
         // no bit-line contacts in either half
-        let bl_contacts = crate::cells::contact_columns(f.nmos_inner - cell.access.width, f.nmos_inner, tech::DIFF_ENC_LICON.nm).len();
+        let bl_contacts = crate::cell::contact_columns(f.nmos_inner - cell.access.width, f.nmos_inner, tech::DIFF_ENC_LICON.nm).len();
         assert_eq!(count(Variant::NoBitContacts, Layer::Licon), count(Variant::Plain, Layer::Licon) - 2 * bl_contacts);
     }
 }

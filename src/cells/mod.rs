@@ -1,10 +1,11 @@
 // ============================================================================
-// cells/mod.rs -- the bit cell, its strap and tile, and their abstracts
+// cells/mod.rs -- cells of the bank and the primitive demos
 // ============================================================================
 
 pub mod array;
 pub mod cell6t;
 pub mod decoder;
+pub mod demo;
 pub mod logic;
 pub mod row_driver;
 pub mod tile;
@@ -12,8 +13,8 @@ pub mod tile;
 /// The strap row above the tile's cell
 pub const STRAP: &str = "cell6t_strap";
 
-use crate::cell::{Abstract, Cell, Library, Pin, PinDirection, PinUse, Shape};
-use crate::tech::{self, Layer};
+use crate::cell::Library;
+use crate::tech::Layer;
 
 /// Every cell that sign-off or a bench names, with the cells below it.
 pub fn signed_off() -> (Library, Vec<&'static str>) {
@@ -42,67 +43,6 @@ pub fn signed_off() -> (Library, Vec<&'static str>) {
     (lib, tops)
 }
 
-fn usage_of(net: &str) -> PinUse {
-    match net {
-        "vdd" => PinUse::Power,
-        "vss" => PinUse::Ground,
-        _ => PinUse::Signal,
-    }
-}
-
-fn direction_of(net: &str) -> PinDirection {
-    match net {
-        net if net.starts_with("wl") || net.starts_with("rwl") => PinDirection::Input,
-        _ => PinDirection::Inout,
-    }
-}
-
-/// Pins from the port labels of the top cell, each the labelled rectangle;
-/// every other piece of routing metal, flattened, is an obstruction.
-pub fn abstract_of(cell: &Cell, flat: &[Shape]) -> Abstract {
-    let bbox = cell.layout.boundary;
-    let mut pins: Vec<Pin> = Vec::new();
-    for label in cell.layout.labels.iter().filter(|l| l.port) {
-        let shape = Shape { layer: label.layer, rect: label.rect };
-        match pins.iter_mut().find(|p| p.name == label.text) {
-            Some(pin) => pin.shapes.push(shape),
-            None => pins.push(Pin {
-                name: label.text.clone(),
-                direction: direction_of(&label.text),
-                usage: usage_of(&label.text),
-                shapes: vec![shape],
-            }),
-        }
-    }
-    let pin_shapes: Vec<&Shape> = pins.iter().flat_map(|p| p.shapes.iter()).collect();
-    // Shapes shared with an abutting neighbour are clipped to the outline.
-    let obstructions = flat
-        .iter()
-        .filter(|s| s.layer.is_routing())
-        .filter(|s| !pin_shapes.iter().any(|p| p.layer == s.layer && p.rect.contains(&s.rect)))
-        .filter_map(|s| s.rect.clip(&bbox).map(|rect| Shape { layer: s.layer, rect }))
-        .collect();
-    Abstract { size: (bbox.width(), bbox.height()), pins, obstructions: merged(obstructions) }
-}
-
-/// Above this many obstruction shapes, as in an array, each layer's obstruction is
-/// one rectangle over all of its shapes.
-pub const OBSTRUCTION_LIMIT: usize = 1000;
-
-fn merged(obstructions: Vec<Shape>) -> Vec<Shape> {
-    if obstructions.len() <= OBSTRUCTION_LIMIT {
-        return obstructions;
-    }
-    let mut by_layer: Vec<Shape> = Vec::new();
-    for shape in obstructions {
-        match by_layer.iter_mut().find(|s| s.layer == shape.layer) {
-            Some(s) => s.rect = s.rect.union(&shape.rect),
-            None => by_layer.push(shape),
-        }
-    }
-    by_layer
-}
-
 /// Bounding box of every drawn shape but the outline.
 pub fn extent(lib: &Library, name: &str) -> crate::geom::Rect {
     lib.flatten(name)
@@ -113,20 +53,14 @@ pub fn extent(lib: &Library, name: &str) -> crate::geom::Rect {
         .expect("cell has no shapes")
 }
 
-/// Lower-left x of each licon of a row centred in [x0, x1], at the licon pitch.
-pub fn contact_columns(x0: i64, x1: i64, enclosure: i64) -> Vec<i64> {
-    let size = tech::LICON_SIZE.nm;
-    let pitch = size + tech::LICON_SPACE.nm;
-    let room = x1 - x0 - 2 * enclosure;
-    let count = ((room + tech::LICON_SPACE.nm) / pitch).max(1);
-    let span = count * size + (count - 1) * tech::LICON_SPACE.nm;
-    let first = (x0 + (x1 - x0 - span) / 2).div_euclid(tech::GRID) * tech::GRID;
-    (0..count).map(|i| first + i * pitch).collect()
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::{abstract_of, MosKind};
+    use crate::emit;
+    use crate::tech::check_bin_edges;
+    use crate::tech::tests::{kit_bins, CORNERS};
+    use lef21::LefLibrary;
 
     #[test]
     fn array_obstructions_are_one_per_layer() {
@@ -139,9 +73,79 @@ mod tests {
         assert!(abstract_of(tile, &lib.flatten(tile::NAME)).obstructions.len() > 3);
     }
 
+    // ------------------------------------------------------------------------
+    // Views
+    // ------------------------------------------------------------------------
+
     #[test]
-    fn contact_row_is_centred_and_enclosed() {
-        assert_eq!(contact_columns(275, 1775, 40), vec![430, 770, 1110, 1450]);
-        assert_eq!(contact_columns(2295, 2715, 40), vec![2420]);
+    fn gds_is_the_same_on_every_build() {
+        let (lib, tops) = signed_off();
+        for top in tops {
+            let bytes = |pass: u32| {
+                let path = std::env::temp_dir().join(format!("sirlay-{}-{pass}-{top}.gds", std::process::id()));
+                emit::gds(&lib, top).save(&path).unwrap();
+                let bytes = std::fs::read(&path).unwrap();
+                std::fs::remove_file(&path).unwrap();
+                bytes
+            };
+            let first = bytes(1);
+            std::thread::sleep(std::time::Duration::from_millis(1100));
+            assert!(first == bytes(2), "{top} differs between two builds");
+        }
+    }
+
+    #[test]
+    fn lef_reads_back() {
+        let (lib, tops) = signed_off();
+        for top in tops {
+            let text = emit::lef_text(&lib, top).unwrap();
+            assert!(text.lines().any(|l| l == format!("MACRO {top}")), "{text}");
+            let path = std::env::temp_dir().join(format!("sirlay-{}-{top}.lef", std::process::id()));
+            std::fs::write(&path, &text).unwrap();
+            let back = LefLibrary::open(&path).unwrap_or_else(|e| panic!("{top}: {e:?}"));
+            std::fs::remove_file(&path).unwrap();
+            assert_eq!(back.macros[0].name, top);
+        }
+    }
+
+    // ------------------------------------------------------------------------
+    // Model bins
+    // ------------------------------------------------------------------------
+
+    /// Every device of every signed-off cell on a bin edge, as (cell, message)
+    fn bin_edge_failures() -> Vec<(String, String)> {
+        let mut tables = Vec::new();
+        for corner in CORNERS {
+            for kind in [MosKind::Nfet, MosKind::Pfet] {
+                tables.push((corner, kind, kit_bins(kind.model(), corner)));
+            }
+        }
+
+        let (cells, _) = signed_off();
+        let (demos, _) = demo::signed_off();
+        let mut failures = Vec::new();
+        for cell in cells.cells.values().chain(demos.cells.values()) {
+            for mos in &cell.schematic.devices {
+                let device = format!("{}/{} {}", cell.name, mos.name, mos.kind.model());
+                let mut message = String::new();
+                let mut corners = Vec::new();
+                for (corner, _, bins) in tables.iter().filter(|t| t.1 == mos.kind) {
+                    if let Err(text) = check_bin_edges(bins, &device, mos.width, mos.length) {
+                        message = text;
+                        corners.push(*corner);
+                    }
+                }
+                if !corners.is_empty() {
+                    failures.push((cell.name.clone(), format!("{message} ({})", corners.join(" "))));
+                }
+            }
+        }
+        failures
+    }
+
+    #[test]
+    fn signed_off_devices_are_off_bin_edges() {
+        let failures: Vec<String> = bin_edge_failures().into_iter().map(|(_, m)| m).collect();
+        assert!(failures.is_empty(), "devices on a bin edge:\n{}", failures.join("\n"));
     }
 }

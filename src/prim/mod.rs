@@ -2,7 +2,6 @@
 // prim/mod.rs -- layout primitives and their shared checks
 // ============================================================================
 
-pub mod demo;
 pub mod mirror;
 pub mod mos;
 pub mod mosaic;

@@ -2,8 +2,7 @@
 // prim/strap.rs -- row of well and substrate taps at array pitch
 // ============================================================================
 
-use crate::cell::{Cell, Layout, Schematic};
-use crate::cells::contact_columns;
+use crate::cell::{contact_columns, Cell, Layout, Schematic};
 use crate::geom::{Point, Rect, Transform};
 use crate::tech::{self, Layer};
 

@@ -186,7 +186,7 @@ impl TapRing {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
 
     fn substrate_ring(open: &[Side]) -> Result<TapRing, String> {
@@ -228,7 +228,7 @@ mod tests {
 
     /// Pieces of tap, li and met1 joined through licon and mcon, each with its label count.
     /// Stands in for LVS on a ring that holds no device.
-    fn pieces(cell: &Cell) -> Vec<(Vec<(Layer, Rect)>, usize)> {
+    pub(crate) fn pieces(cell: &Cell) -> Vec<(Vec<(Layer, Rect)>, usize)> {
         let conducting: Vec<(Layer, Rect)> = cell
             .layout
             .shapes
@@ -293,10 +293,6 @@ mod tests {
             assert_eq!(found.len(), 1, "open {open:?}: {} pieces", found.len());
             assert_eq!(found[0].1, cell.layout.labels.len());
         }
-        let (lib, _) = crate::prim::demo::signed_off();
-        let demo = lib.get("demo_tapring").unwrap();
-        let found = pieces(demo);
-        assert_eq!((found.len(), found[0].1), (1, demo.layout.labels.len()));
     }
 
     #[test]

@@ -1,5 +1,5 @@
 // ============================================================================
-// prim/demo.rs -- demo cells that sign off each primitive
+// cells/demo.rs -- demo cells that sign off each primitive
 // ============================================================================
 
 use crate::cell::{Cell, Layout, Library, MosKind, Schematic, SubcktInstance};
@@ -109,13 +109,13 @@ pub fn signed_off() -> (Library, Vec<String>) {
     }
 
     // Mosaic and StrapRow: 4 by 4 bit cells in their dummy ring, a strap row below and above
-    let mosaic = crate::cells::array::Array {
+    let mosaic = super::array::Array {
         name: "demo_mosaic".to_string(),
         rows: 4,
         columns: 4,
         replica_rows: 0,
         strap_interval: 4,
-        ..crate::cells::array::Array::bank16()
+        ..super::array::Array::bank16()
     };
     for cell in mosaic.build().expect("demo mosaic").cells.into_values() {
         lib.add(cell);
@@ -150,6 +150,14 @@ mod tests {
                 );
             }
         }
+    }
+
+    #[test]
+    fn demo_ring_is_one_labelled_net() {
+        let (lib, _) = signed_off();
+        let demo = lib.get("demo_tapring").unwrap();
+        let found = crate::prim::tapring::tests::pieces(demo);
+        assert_eq!((found.len(), found[0].1), (1, demo.layout.labels.len()));
     }
 
     #[test]
