@@ -238,7 +238,7 @@ impl Decoder<'_> {
             layout.add(Layer::Met1, Rect::new(line - SUPPLY / 2 - 20, rail.y0, driver_x + 10, rail.y1));
             let span = if rail.height() >= 260 {
                 (rail.y0, rail.y1)
-            } else if bottoms.iter().any(|&y| y == rail.y0) {
+            } else if bottoms.contains(&rail.y0) {
                 (rail.y0, rail.y0 + 260)
             } else {
                 (rail.y1 - 260, rail.y1)

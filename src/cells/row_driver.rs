@@ -205,14 +205,14 @@ impl RowDriver {
             let mcons = fit(mcon_room.0, mcon_room.1, mcon, mcon + tech::MCON_SPACE.nm);
             let mcon_x = centred(mcon_room.0, mcon_room.1, mcon, mcon + tech::MCON_SPACE.nm, mcons);
             let mut mets = [Rect::new(0, 0, 1, 1); 3];
-            for band in 0..3 {
+            for (band, met) in mets.iter_mut().enumerate() {
                 let (y0, y1) = band_y(band);
                 for &sx in &starts {
                     layout.add(Layer::Licon, Rect::new(sx, y0, sx + licon, y1));
                 }
                 layout.add(Layer::Li, Rect::new(li.0, y0, li.1, y1));
                 let (m0, m1) = band_met1(band);
-                mets[band] = Rect::new(mcon_x[0] - tech::MET1_ENC_MCON_END.nm, m0, mcon_x[mcons - 1] + mcon + tech::MET1_ENC_MCON_END.nm, m1);
+                *met = Rect::new(mcon_x[0] - tech::MET1_ENC_MCON_END.nm, m0, mcon_x[mcons - 1] + mcon + tech::MET1_ENC_MCON_END.nm, m1);
                 let cut = if stack.kind == MosKind::Nfet && band == 0 && stack.bands[1] == "vss" {
                     let x = sink_x((x0, x1));
                     Some((x - 130 - tech::MET1_SPACE.nm, x + 130 + tech::MET1_SPACE.nm))
@@ -220,10 +220,10 @@ impl RowDriver {
                     None
                 };
                 match cut {
-                    None => layout.add(Layer::Met1, mets[band]),
+                    None => layout.add(Layer::Met1, *met),
                     Some((c0, c1)) => {
-                        layout.add(Layer::Met1, Rect::new(mets[band].x0, m0, c0, m1));
-                        layout.add(Layer::Met1, Rect::new(c1, m0, mets[band].x1, m1));
+                        layout.add(Layer::Met1, Rect::new(met.x0, m0, c0, m1));
+                        layout.add(Layer::Met1, Rect::new(c1, m0, met.x1, m1));
                     }
                 }
                 for &mx in &mcon_x {
@@ -246,19 +246,20 @@ impl RowDriver {
         let ext = tech::POLY_EXT_GATE.nm;
         let mut gate_spans: Vec<[(i64, i64); 2]> = ends.iter().map(|&(x0, x1)| [(x0 - ext, x1 + ext); 2]).collect();
         for i in 0..stacks.len() - 1 {
-            for g in 0..2 {
+            for (g, span) in gate_spans[i].iter_mut().enumerate() {
                 if stacks[i].gates[g] == stacks[i + 1].gates[g] {
-                    gate_spans[i][g].1 = ends[i + 1].0;
+                    span.1 = ends[i + 1].0;
                 }
             }
         }
         // left ends out to the pad columns and the pb joints
-        for g in 0..2 {
-            gate_spans[0][g].0 = p.footer_pads;
-            gate_spans[0][g].1 = p.pb_left + 75;
-            gate_spans[1][g].0 = p.input_pads;
-            gate_spans[3][g].0 = p.pb_right - 75;
-            gate_spans[4][g].0 = p.driver_pads;
+        for span in &mut gate_spans[0] {
+            *span = (p.footer_pads, p.pb_left + 75);
+        }
+        for (stack, left) in [(1, p.input_pads), (3, p.pb_right - 75), (4, p.driver_pads)] {
+            for span in &mut gate_spans[stack] {
+                span.0 = left;
+            }
         }
         for spans in &gate_spans {
             for (g, &(x0, x1)) in spans.iter().enumerate() {
@@ -296,11 +297,11 @@ impl RowDriver {
             layout.add(Layer::Met1, Rect::new(a.x1 - 10, a.y0, b.x0 + 10, a.y1));
         };
         for i in 0..stacks.len() - 1 {
-            for band in 0..3 {
+            for (band, (a, b)) in band_met[i].iter().zip(&band_met[i + 1]).enumerate() {
                 let same = stacks[i].bands[band] == stacks[i + 1].bands[band];
                 // the middle band of the footer and the inputs joins in met2, clear of the input pads
                 if same && !(i == 0 && band == 1) {
-                    join(&mut layout, &band_met[i][band], &band_met[i + 1][band]);
+                    join(&mut layout, a, b);
                 }
             }
         }
@@ -471,10 +472,8 @@ mod tests {
             assert!(r.height() >= 260, "{net}");
         }
         // a mirrored copy puts each output on the other row's pin
-        for (a, b) in [("wl0", "wl1")] {
-            let (ra, rb) = (pin(&cell, a), pin(&cell, b));
-            assert_eq!((HEIGHT - ra.y1, HEIGHT - ra.y0), (rb.y0, rb.y1));
-        }
+        let (wl0, wl1) = (pin(&cell, "wl0"), pin(&cell, "wl1"));
+        assert_eq!((HEIGHT - wl0.y1, HEIGHT - wl0.y0), (wl1.y0, wl1.y1));
     }
 
     #[test]

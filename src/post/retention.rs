@@ -121,8 +121,8 @@ fn trial(name: &str, row: &Row, full: f64) -> Result<Trial, String> {
         ));
     }
     let flag = |column: &str, value: f64| match value {
-        v if v == 1.0 => Ok(true),
-        v if v == 0.0 => Ok(false),
+        1.0 => Ok(true),
+        0.0 => Ok(false),
         _ => Err(format!("{name}:{number}: {column} is {value}, not 0 or 1")),
     };
     let trial = Trial {

@@ -227,7 +227,7 @@ pub fn check_taps_named(shapes: &[Shape], name_of: impl Fn(&Rect) -> String) -> 
 /// Wells that touch or overlap, grouped.
 fn well_regions(wells: &[Rect]) -> Vec<Vec<Rect>> {
     let mut group: Vec<usize> = (0..wells.len()).collect();
-    fn root(group: &mut Vec<usize>, i: usize) -> usize {
+    fn root(group: &mut [usize], i: usize) -> usize {
         let mut r = i;
         while group[r] != r {
             r = group[r];
@@ -245,9 +245,9 @@ fn well_regions(wells: &[Rect]) -> Vec<Vec<Rect>> {
         }
     }
     let mut regions: std::collections::BTreeMap<usize, Vec<Rect>> = Default::default();
-    for i in 0..wells.len() {
+    for (i, well) in wells.iter().enumerate() {
         let r = root(&mut group, i);
-        regions.entry(r).or_default().push(wells[i]);
+        regions.entry(r).or_default().push(*well);
     }
     regions.into_values().collect()
 }
