@@ -7,7 +7,7 @@ use crate::post::table::{parse_table, read_table, Columns, Header, Names, Scale,
 use std::ffi::OsString;
 use std::path::Path;
 
-const USAGE: &str = "usage: sirlay ncurve [--dir DIR]   (default DIR: $SIGNOFF_DIR)";
+const USAGE: &str = "usage: sirlay ncurve [--dir DIR] [--points]   (default DIR: $SIGNOFF_DIR)";
 
 const MIN_POINTS: usize = 10;
 
@@ -233,11 +233,14 @@ pub fn margins(curve: &Curve, node: &str) -> Result<Margins, String> {
 
 /// Entry point of `sirlay ncurve`.
 pub fn main(args: &[String]) -> Result<(), String> {
-    print_report(args, report)
+    match args.split_last() {
+        Some((last, rest)) if last == "--points" => print_report(rest, points),
+        _ => print_report(args, report),
+    }
 }
 
-/// Every figure as printed, or the first problem found; nothing is printed on failure.
-pub fn report(args: &[String], signoff_dir: Option<OsString>) -> Result<String, String> {
+/// Both curves of a run, q first, after checking that they span the same sweep.
+fn curves(args: &[String], signoff_dir: Option<OsString>) -> Result<[(&'static str, Margins); 2], String> {
     let dir = bench_dir(args, signoff_dir, USAGE)?;
 
     let q_path = dir.join("ncurve_q.dat");
@@ -256,8 +259,15 @@ pub fn report(args: &[String], signoff_dir: Option<OsString>) -> Result<String, 
         ));
     }
 
-    let q = margins(&q_curve, "q").map_err(|e| format!("{}: {e}", q_path.display()))?.figures();
-    let qb = margins(&qb_curve, "qb").map_err(|e| format!("{}: {e}", qb_path.display()))?.figures();
+    let q = margins(&q_curve, "q").map_err(|e| format!("{}: {e}", q_path.display()))?;
+    let qb = margins(&qb_curve, "qb").map_err(|e| format!("{}: {e}", qb_path.display()))?;
+    Ok([("q", q), ("qb", qb)])
+}
+
+/// Every figure as printed, or the first problem found; nothing is printed on failure.
+pub fn report(args: &[String], signoff_dir: Option<OsString>) -> Result<String, String> {
+    let [(_, q), (_, qb)] = curves(args, signoff_dir)?;
+    let (q, qb) = (q.figures(), qb.figures());
     let worse = q.worse(&qb);
 
     let mut text = String::new();
@@ -266,6 +276,21 @@ pub fn report(args: &[String], signoff_dir: Option<OsString>) -> Result<String, 
         text.push_str(&format!("sinm{suffix}_ua = {}\n", microamps(figures.sinm)));
         text.push_str(&format!("wtv{suffix}_mv = {}\n", millivolts(figures.wtv)));
         text.push_str(&format!("wti{suffix}_ua = {}\n", microamps(figures.wti)));
+    }
+    Ok(text)
+}
+
+/// Crossings and peaks of both curves, unrounded, for a check against operating points.
+pub fn points(args: &[String], signoff_dir: Option<OsString>) -> Result<String, String> {
+    let mut text = String::new();
+    for (node, m) in curves(args, signoff_dir)? {
+        for (name, volts) in [("a", m.a), ("b", m.b), ("b_write", m.b_write), ("c", m.c)] {
+            text.push_str(&format!("{name}_{node}_v = {volts:.10}\n"));
+        }
+        text.push_str(&format!("sinm_{node}_ua = {:.7}\n", m.sinm * 1e6));
+        text.push_str(&format!("sinm_at_{node}_v = {:.10}\n", m.sinm_at));
+        text.push_str(&format!("wti_{node}_ua = {:.7}\n", m.wti * 1e6));
+        text.push_str(&format!("wti_at_{node}_v = {:.10}\n", m.wti_at));
     }
     Ok(text)
 }
@@ -564,6 +589,27 @@ mod tests {
             assert_eq!(line(&printed, "wtv_mv"), "450.00");
             assert_eq!(line(&printed, "wti_ua"), "17.77");
         }
+    }
+
+    #[test]
+    fn points_are_unrounded_for_both_curves() {
+        let wide = cubic(0.2, 0.15, MICRO, 0.0, 0.001);
+        let narrow = cubic(0.25, 0.14, 1.2 * MICRO, 0.0, 0.001);
+        let dir = bench("points", &wide, &narrow);
+        let printed = points(&["--dir".to_string(), dir.display().to_string()], None).unwrap();
+        assert_eq!(printed.lines().count(), 16, "{printed}");
+
+        let value = |name: &str| line(&printed, name).parse::<f64>().unwrap();
+        // the files hold ten digits, so the figures are those of the curves as read back
+        let q = margins(&read_curve(&dir.join("ncurve_q.dat")).unwrap(), "q").unwrap();
+        let qb = margins(&read_curve(&dir.join("ncurve_qb.dat")).unwrap(), "qb").unwrap();
+        assert_near(value("a_q_v"), q.a, 1e-10, "a_q_v");
+        assert_near(value("sinm_q_ua"), q.sinm / MICRO, 1e-7, "sinm_q_ua");
+        assert_near(value("wti_at_q_v"), q.wti_at, 1e-10, "wti_at_q_v");
+        assert_near(value("c_qb_v"), qb.c, 1e-10, "c_qb_v");
+        assert_eq!(line(&printed, "b_q_v"), line(&printed, "b_write_q_v"));
+
+        assert!(report_in(&dir).unwrap().starts_with("svnm_mv = 700.00\n"));
     }
 
     #[test]

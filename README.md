@@ -127,7 +127,10 @@ post-processor. They are listed in the following table.
 
 `benches/snm_crosscheck.sh` compares the butterfly SNM with the noise-source
 method at tt, and `write_trip_dc.sp` and `retention_snm.sp` are the second
-simulations of the write margin and retention voltage. The planted faults
+simulations of the write margin and retention voltage. `benches/ncurve_op.sh`
+compares the crossings and peaks of an `ncurve` run with operating points of
+the same tile (`benches/ncurve_op.sp`, run after `signoff sim
+signoff/sram.toml ncurve --corner tt`). The planted faults
 under `tests/faults/` are tried in every sign-off run: `bl_blb_short` must
 fail LVS, `pulldown_below_eq1` the read SNM row, `dff_keeper_phase` the
 flip-flop's `dff_static` row, `decoder_lines_swapped` the decoder's
