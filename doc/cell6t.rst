@@ -282,8 +282,10 @@ the stored state and gives 849.27 mV at tt on the schematic, against
 tt --schematic`` at 02:52 UTC and ``ngspice -b benches/write_trip_dc.sp`` at
 02:53 UTC on 2026-12-25). The unit test
 ``writetrip::tests::agrees_with_the_dc_sweep`` holds stored ramp data to the
-DC figure within 2 mV. Its stored case comes from the cell before the
-resize (N1 1.50 um, N3 1.00 um).
+DC figure within 2 mV. Its case in ``tests/cases/write_trip/tt_schematic``
+comes from the same schematic run repeated on commit ``87b5f85`` at 12:14 UTC
+on 2026-12-25 and thinned away from the crossing. That run again gave
+848.52 mV, and the DC sweep on the same commit again gave 849.27 mV.
 
 5 Data retention voltage
 ------------------------
@@ -330,8 +332,9 @@ passes at 132.1 mV (``signoff sim signoff/sram.toml retention --corner tt
 --schematic`` at 02:52 UTC on 2026-12-25), which agrees with the
 butterflies. The unit test
 ``retention::tests::agrees_with_the_hold_butterflies`` holds the two on
-stored runs of the cell before the resize, which closed between 135.5 mV
-and 136.0 mV.
+stored runs of the same commands on commit ``87b5f85`` (12:14 and 12:15 UTC
+on 2026-12-25), which again gave the search bracket of 131.3 mV to 132.1 mV
+and butterflies that open between 131.0 mV and 131.5 mV.
 
 6 N-curve
 ---------
@@ -413,14 +416,20 @@ compared.
 
 The tt curve is compared with operating points of the intact extracted
 tile in read. The bench run is ``signoff sim signoff/sram.toml ncurve
---corner tt`` on commit ``8d52078`` at 03:06 UTC on 2026-12-25, and the
-operating points come from ``ngspice -b`` at 03:08 UTC of decks made from
-its ``run.sp``, with the same models, options and extracted netlist. These
-decks are not kept in the tree. For the crossings both forcing sources are
-left open through 1 TOhm, and a node set on the low, middle or high state
-gives A, B or C. For the peaks the node is held through 1 mOhm at the
-voltage where the curve has its peak, and the current of the source is
-read. The figures of the q curve are given in the following table.
+--corner tt`` on commit ``87b5f85`` at 12:15:32 UTC on 2026-12-25, and the
+operating points come from ``bash benches/ncurve_op.sh`` on the same commit
+at 12:15:34 UTC. The script runs ``benches/ncurve_op.sp`` in ngspice with
+the header, models and extracted netlist of the bench's ``run.sp``, and
+takes the peak voltages from ``sirlay ncurve --points``. For the crossings
+both forcing sources are left open through 1 TOhm, and a node set on the
+low, middle or high state gives A, B or C. For the peaks the node is held
+through 1 mOhm at the voltage where the curve has its peak, and the current
+of the source is read. The deck tightens the convergence tolerances to
+reltol 1e-8, vntol 1 pV and abstol 1 fA. An operating point from a distant
+start stops once its last step falls within reltol, and the default of
+1e-3 that the bench uses is 0.5 uA at the SINM peak. The script fails when a crossing differs by more
+than 10 uV or a peak current by more than 0.01 uA. The figures of the q
+curve are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -431,12 +440,12 @@ read. The figures of the q curve are given in the following table.
      - difference
    * - A (V)
      - 0.2142087
-     - 0.2142085
-     - 0.14 uV
+     - 0.2142086
+     - 0.12 uV
    * - B (V)
      - 0.8342996
      - 0.8342982
-     - 1.37 uV
+     - 1.40 uV
    * - C (V)
      - 1.7999985
      - 1.7999985
@@ -448,21 +457,21 @@ read. The figures of the q curve are given in the following table.
    * - WTI (uA), at 1.32390 V
      - 27.44185
      - 27.44185
-     - 0.0002 nA
+     - 0.0003 nA
 
 The qb curve gives the same crossings within 3 nV and the same peaks within
-0.01 nA. With the node held 1 mV to either side of each peak, the source
-current is smaller in size (by about 9.1 nA at SINM and 0.19 nA at WTI), so
-both peaks are extrema. The read butterfly run of section 3 leaves the low
-node at 0.2142084 V with the other node forced to 1.8 V, which agrees with
-A. The unit test ``ncurve::tests::tt_run_against_operating_points`` still
-holds the stored run of the cell before the resize (N1 1.50 um, N3 1.00 um)
-in ``tests/cases/ncurve/tt`` against its operating points of 21:59 UTC on
-2026-12-24 (A at 0.2134 V, B at 0.8343 V, C at 1.8000 V, SINM 478.79 uA and
-WTI 27.50 uA).
+0.01 nA as the q curve, and differs from its own operating points by at most
+1.40 uV and 0.005 nA. With the node held 1 mV to either side of each peak,
+the source current is smaller in size (by about 9.1 nA at SINM and 0.19 nA
+at WTI), so both peaks are extrema. The read butterfly run of section 3
+leaves the low node at 0.2142084 V with the other node forced to 1.8 V,
+which agrees with A. The unit test ``ncurve::tests::tt_run_against_operating_points`` holds
+the same bench run, stored in ``tests/cases/ncurve/tt``, to these operating
+points within the tolerances of the script.
 
-The q curve at tt is shown below. ``doc/plot_cell6t.py`` draws it from the
-same bench run.
+The q curve at tt is shown below. ``doc/plot_cell6t.py`` drew it from the
+bench run on commit ``8d52078`` at 03:06 UTC on 2026-12-25, whose crossings
+and peaks equal those of the table to the digits shown.
 
 .. image:: img/cell6t_ncurve_tt.png
 

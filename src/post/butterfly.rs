@@ -355,14 +355,14 @@ mod tests {
     #[test]
     fn five_crossings_take_the_outer_eyes() {
         // Read curves of the extracted tile at sf_cold, whose gain near the trip point is about
-        // one, so the butterfly crosses five times. 317.4 mV is the largest square on each side
+        // one, so the butterfly crosses five times. 315.4 mV is the largest square on each side
         // of the diagonal from an independent sampled search of the same files.
         let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/snm/sf_cold_read");
         let forward = read_sweep(&dir.join("read_fwd.dat")).unwrap();
         let reverse = read_sweep(&dir.join("read_rev.dat")).unwrap();
         let found = lobes(&forward, &reverse).unwrap();
-        assert_mv(found.upper_left, 317.4, 0.3);
-        assert_mv(found.lower_right, 317.4, 0.3);
+        assert_mv(found.upper_left, 315.4, 0.3);
+        assert_mv(found.lower_right, 315.4, 0.3);
     }
 
     #[test]

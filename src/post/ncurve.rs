@@ -507,38 +507,39 @@ mod tests {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/ncurve").join(name)
     }
 
-    // The crossings are compared with .op runs of the intact cell in read (extracted tile, tt,
-    // nodesets on the low, high and middle states) and the peaks with the current of the
-    // forcing source in a .op at the peak voltage.
+    // The crossings and peak currents are the operating points of benches/ncurve_op.sh on the
+    // same run (intact extracted tile in read at tt, node sets on the low, middle and high
+    // states, the node held through 1 mOhm at the peak voltages below). The current 1 mV to
+    // either side of each of those voltages is smaller, by 9.1 nA and 0.19 nA.
     #[test]
     fn tt_run_against_operating_points() {
         for node in ["q", "qb"] {
             let curve = read_curve(&case("tt").join(format!("ncurve_{node}.dat"))).unwrap();
             let found = margins(&curve, node).unwrap();
-            assert_near(found.a, 0.2134353135, 1e-5, "a");
-            assert_near(found.b, 0.8342822706, 1e-5, "b");
-            assert_near(found.c, 1.7999986816, 1e-5, "c");
-            assert_near(found.sinm_at, 0.6278078157, 1e-4, "sinm_at");
-            assert_near(found.sinm / MICRO, 478.7914778, 0.01, "sinm");
-            assert_near(found.wti_at, 1.3233391083, 1e-4, "wti_at");
-            assert_near(found.wti / MICRO, 27.5014163, 0.01, "wti");
+            assert_near(found.a, 0.2142085688, 1e-5, "a");
+            assert_near(found.b, 0.8342982106, 1e-5, "b");
+            assert_near(found.c, 1.7999984517, 1e-5, "c");
+            assert_near(found.sinm_at, 0.6235403721, 1e-4, "sinm_at");
+            assert_near(found.sinm / MICRO, 513.1355683, 0.01, "sinm");
+            assert_near(found.wti_at, 1.3239028181, 1e-4, "wti_at");
+            assert_near(found.wti / MICRO, 27.4418533, 0.01, "wti");
         }
 
         let printed = report(&["--dir".to_string(), case("tt").display().to_string()], None).unwrap();
         assert!(
-            printed.starts_with("svnm_mv = 620.84\nsinm_ua = 478.79\nwtv_mv = 965.71\nwti_ua = 27.50\n"),
+            printed.starts_with("svnm_mv = 620.09\nsinm_ua = 513.13\nwtv_mv = 965.69\nwti_ua = 27.44\n"),
             "{printed}"
         );
     }
 
     #[test]
     fn sf_cold_run_takes_the_outer_crossings() {
-        // Crossings of this run: 0.2009, 0.7605, 0.8294, 0.8976 and 1.8000 V.
+        // Crossings of this run: 0.2013, 0.7698, 0.8299, 0.8895 and 1.8000 V.
         let curve = read_curve(&case("sf_cold").join("ncurve_q.dat")).unwrap();
         let found = margins(&curve, "q").unwrap();
-        assert_near(found.a, 0.2009, 1e-4, "A");
-        assert_near(found.b, 0.7605, 1e-4, "B next to A");
-        assert_near(found.b_write, 0.8976, 1e-4, "B next to C");
+        assert_near(found.a, 0.2013, 1e-4, "A");
+        assert_near(found.b, 0.7698, 1e-4, "B next to A");
+        assert_near(found.b_write, 0.8895, 1e-4, "B next to C");
         assert_near(found.c, 1.8, 1e-4, "C");
         assert!(report(&["--dir".to_string(), case("sf_cold").display().to_string()], None).is_ok());
     }

@@ -556,12 +556,12 @@ mod tests {
     }
 
     // Schematic at tt. The hold butterflies of benches/retention_snm.sp have no eyes at
-    // 135.5 mV and two at 136.0 mV. The search of benches/retention.sp fails at 135.2 mV
-    // and passes at 136.0 mV, so the two brackets overlap.
+    // 131.0 mV and two at 131.5 mV. The search of benches/retention.sp fails at 131.3 mV
+    // and passes at 132.1 mV, so the two brackets overlap.
     #[test]
     fn agrees_with_the_hold_butterflies() {
-        let closed = hold_snm("135.5");
-        let open = hold_snm("136.0");
+        let closed = hold_snm("131.0");
+        let open = hold_snm("131.5");
         assert_eq!(closed, 0.0);
         assert!(open > 0.0, "{open}");
 
@@ -570,21 +570,20 @@ mod tests {
         for q_high in [true, false] {
             let found = search(&trials, q_high).unwrap();
             assert!(found.inversions.is_empty());
-            assert!(found.failing < 0.136 && found.drv > 0.1355, "{found:?}");
-            assert!((found.drv - 0.136).abs() <= RESOLUTION + 2e-3, "{found:?}");
+            assert!(found.failing < 0.1315 && found.drv > 0.131, "{found:?}");
+            assert!((found.drv - 0.1315).abs() <= RESOLUTION + 2e-3, "{found:?}");
         }
     }
 
-    // Extracted layout at tt with the supply at 1.62 V, from `signoff sim signoff/sram.toml
-    // retention --at vdd=1.62` at 00:52 UTC on 2026-12-25, whose post printed 136.00 mV for
-    // both states.
+    // Extracted layout at tt with the supply at 1.62 V, whose post printed 132.10 mV for both
+    // states (the run is named in the case's SOURCE).
     #[test]
     fn reads_a_run_at_1v62() {
         let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/retention/tt_1v62");
         let trials = read_trials(&dir.join(TABLE)).unwrap();
         assert_eq!(trials[0].supply, 1.62);
         let (figures, warnings) = report(&["--dir".to_string(), dir.display().to_string()], None).unwrap();
-        assert_eq!(figures, "drv_mv = 136.00\ndrv_q1_mv = 136.00\ndrv_q0_mv = 136.00\n");
+        assert_eq!(figures, "drv_mv = 132.10\ndrv_q1_mv = 132.10\ndrv_q0_mv = 132.10\n");
         assert!(warnings.is_empty(), "{warnings:?}");
     }
 

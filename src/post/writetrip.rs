@@ -320,13 +320,14 @@ mod tests {
     #[test]
     fn agrees_with_the_dc_sweep() {
         // Transient runs of the schematic at tt, kept whole within 5 mV of the crossing and
-        // thinned to every 100th point elsewhere. ngspice -b benches/write_trip_dc.sp gives
-        // 834.17 mV in both states from the DC fold, and the 4 us ramp lags the fold by about 1 mV.
+        // thinned to every 100th point elsewhere by tests/cases/write_trip/thin.awk. ngspice -b
+        // benches/write_trip_dc.sp gives 849.27 mV in both states from the DC fold (commit
+        // 87b5f85, 12:14:54 UTC on 2026-12-25), and the 4 us ramp lags the fold by 0.75 mV.
         let dir = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/write_trip/tt_schematic");
         let printed = report(&["--dir".to_string(), dir.display().to_string()], None).unwrap();
         for name in ["write_margin_mv", "write_margin_q1_mv", "write_margin_q0_mv"] {
             let margin = figure(&printed, name);
-            assert!((margin - 834.17).abs() < 2.0, "{name} = {margin} mV, DC sweep 834.17 mV");
+            assert!((margin - 849.27).abs() < 2.0, "{name} = {margin} mV, DC sweep 849.27 mV");
         }
     }
 
