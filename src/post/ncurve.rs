@@ -7,7 +7,7 @@ use crate::post::table::{parse_table, read_table, Columns, Header, Names, Scale,
 use std::ffi::OsString;
 use std::path::Path;
 
-const USAGE: &str = "usage: sirlay ncurve [--dir DIR]   (default DIR: $SIGNOFF_DIR)";
+const USAGE: &str = "usage: sirlay ncurve [--dir DIR] [--points]   (default DIR: $SIGNOFF_DIR)";
 
 const MIN_POINTS: usize = 10;
 
@@ -233,11 +233,14 @@ pub fn margins(curve: &Curve, node: &str) -> Result<Margins, String> {
 
 /// Entry point of `sirlay ncurve`.
 pub fn main(args: &[String]) -> Result<(), String> {
-    print_report(args, report)
+    match args.split_last() {
+        Some((last, rest)) if last == "--points" => print_report(rest, points),
+        _ => print_report(args, report),
+    }
 }
 
-/// Every figure as printed, or the first problem found; nothing is printed on failure.
-pub fn report(args: &[String], signoff_dir: Option<OsString>) -> Result<String, String> {
+/// Both curves of a run, q first, after checking that they span the same sweep.
+fn curves(args: &[String], signoff_dir: Option<OsString>) -> Result<[(&'static str, Margins); 2], String> {
     let dir = bench_dir(args, signoff_dir, USAGE)?;
 
     let q_path = dir.join("ncurve_q.dat");
@@ -256,8 +259,15 @@ pub fn report(args: &[String], signoff_dir: Option<OsString>) -> Result<String, 
         ));
     }
 
-    let q = margins(&q_curve, "q").map_err(|e| format!("{}: {e}", q_path.display()))?.figures();
-    let qb = margins(&qb_curve, "qb").map_err(|e| format!("{}: {e}", qb_path.display()))?.figures();
+    let q = margins(&q_curve, "q").map_err(|e| format!("{}: {e}", q_path.display()))?;
+    let qb = margins(&qb_curve, "qb").map_err(|e| format!("{}: {e}", qb_path.display()))?;
+    Ok([("q", q), ("qb", qb)])
+}
+
+/// Every figure as printed, or the first problem found; nothing is printed on failure.
+pub fn report(args: &[String], signoff_dir: Option<OsString>) -> Result<String, String> {
+    let [(_, q), (_, qb)] = curves(args, signoff_dir)?;
+    let (q, qb) = (q.figures(), qb.figures());
     let worse = q.worse(&qb);
 
     let mut text = String::new();
@@ -266,6 +276,21 @@ pub fn report(args: &[String], signoff_dir: Option<OsString>) -> Result<String, 
         text.push_str(&format!("sinm{suffix}_ua = {}\n", microamps(figures.sinm)));
         text.push_str(&format!("wtv{suffix}_mv = {}\n", millivolts(figures.wtv)));
         text.push_str(&format!("wti{suffix}_ua = {}\n", microamps(figures.wti)));
+    }
+    Ok(text)
+}
+
+/// Crossings and peaks of both curves, unrounded, for a check against operating points.
+pub fn points(args: &[String], signoff_dir: Option<OsString>) -> Result<String, String> {
+    let mut text = String::new();
+    for (node, m) in curves(args, signoff_dir)? {
+        for (name, volts) in [("a", m.a), ("b", m.b), ("b_write", m.b_write), ("c", m.c)] {
+            text.push_str(&format!("{name}_{node}_v = {volts:.10}\n"));
+        }
+        text.push_str(&format!("sinm_{node}_ua = {:.7}\n", m.sinm * 1e6));
+        text.push_str(&format!("sinm_at_{node}_v = {:.10}\n", m.sinm_at));
+        text.push_str(&format!("wti_{node}_ua = {:.7}\n", m.wti * 1e6));
+        text.push_str(&format!("wti_at_{node}_v = {:.10}\n", m.wti_at));
     }
     Ok(text)
 }
@@ -482,38 +507,39 @@ mod tests {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/ncurve").join(name)
     }
 
-    // The crossings are compared with .op runs of the intact cell in read (extracted tile, tt,
-    // nodesets on the low, high and middle states) and the peaks with the current of the
-    // forcing source in a .op at the peak voltage.
+    // The crossings and peak currents are the operating points of benches/ncurve_op.sh on the
+    // same run (intact extracted tile in read at tt, node sets on the low, middle and high
+    // states, the node held through 1 mOhm at the peak voltages below). The current 1 mV to
+    // either side of each of those voltages is smaller, by 9.1 nA and 0.19 nA.
     #[test]
     fn tt_run_against_operating_points() {
         for node in ["q", "qb"] {
             let curve = read_curve(&case("tt").join(format!("ncurve_{node}.dat"))).unwrap();
             let found = margins(&curve, node).unwrap();
-            assert_near(found.a, 0.2134353135, 1e-5, "a");
-            assert_near(found.b, 0.8342822706, 1e-5, "b");
-            assert_near(found.c, 1.7999986816, 1e-5, "c");
-            assert_near(found.sinm_at, 0.6278078157, 1e-4, "sinm_at");
-            assert_near(found.sinm / MICRO, 478.7914778, 0.01, "sinm");
-            assert_near(found.wti_at, 1.3233391083, 1e-4, "wti_at");
-            assert_near(found.wti / MICRO, 27.5014163, 0.01, "wti");
+            assert_near(found.a, 0.2142085688, 1e-5, "a");
+            assert_near(found.b, 0.8342982106, 1e-5, "b");
+            assert_near(found.c, 1.7999984517, 1e-5, "c");
+            assert_near(found.sinm_at, 0.6235403721, 1e-4, "sinm_at");
+            assert_near(found.sinm / MICRO, 513.1355683, 0.01, "sinm");
+            assert_near(found.wti_at, 1.3239028181, 1e-4, "wti_at");
+            assert_near(found.wti / MICRO, 27.4418533, 0.01, "wti");
         }
 
         let printed = report(&["--dir".to_string(), case("tt").display().to_string()], None).unwrap();
         assert!(
-            printed.starts_with("svnm_mv = 620.84\nsinm_ua = 478.79\nwtv_mv = 965.71\nwti_ua = 27.50\n"),
+            printed.starts_with("svnm_mv = 620.09\nsinm_ua = 513.13\nwtv_mv = 965.69\nwti_ua = 27.44\n"),
             "{printed}"
         );
     }
 
     #[test]
     fn sf_cold_run_takes_the_outer_crossings() {
-        // Crossings of this run: 0.2009, 0.7605, 0.8294, 0.8976 and 1.8000 V.
+        // Crossings of this run: 0.2013, 0.7698, 0.8299, 0.8895 and 1.8000 V.
         let curve = read_curve(&case("sf_cold").join("ncurve_q.dat")).unwrap();
         let found = margins(&curve, "q").unwrap();
-        assert_near(found.a, 0.2009, 1e-4, "A");
-        assert_near(found.b, 0.7605, 1e-4, "B next to A");
-        assert_near(found.b_write, 0.8976, 1e-4, "B next to C");
+        assert_near(found.a, 0.2013, 1e-4, "A");
+        assert_near(found.b, 0.7698, 1e-4, "B next to A");
+        assert_near(found.b_write, 0.8895, 1e-4, "B next to C");
         assert_near(found.c, 1.8, 1e-4, "C");
         assert!(report(&["--dir".to_string(), case("sf_cold").display().to_string()], None).is_ok());
     }
@@ -564,6 +590,27 @@ mod tests {
             assert_eq!(line(&printed, "wtv_mv"), "450.00");
             assert_eq!(line(&printed, "wti_ua"), "17.77");
         }
+    }
+
+    #[test]
+    fn points_are_unrounded_for_both_curves() {
+        let wide = cubic(0.2, 0.15, MICRO, 0.0, 0.001);
+        let narrow = cubic(0.25, 0.14, 1.2 * MICRO, 0.0, 0.001);
+        let dir = bench("points", &wide, &narrow);
+        let printed = points(&["--dir".to_string(), dir.display().to_string()], None).unwrap();
+        assert_eq!(printed.lines().count(), 16, "{printed}");
+
+        let value = |name: &str| line(&printed, name).parse::<f64>().unwrap();
+        // the files hold ten digits, so the figures are those of the curves as read back
+        let q = margins(&read_curve(&dir.join("ncurve_q.dat")).unwrap(), "q").unwrap();
+        let qb = margins(&read_curve(&dir.join("ncurve_qb.dat")).unwrap(), "qb").unwrap();
+        assert_near(value("a_q_v"), q.a, 1e-10, "a_q_v");
+        assert_near(value("sinm_q_ua"), q.sinm / MICRO, 1e-7, "sinm_q_ua");
+        assert_near(value("wti_at_q_v"), q.wti_at, 1e-10, "wti_at_q_v");
+        assert_near(value("c_qb_v"), qb.c, 1e-10, "c_qb_v");
+        assert_eq!(line(&printed, "b_q_v"), line(&printed, "b_write_q_v"));
+
+        assert!(report_in(&dir).unwrap().starts_with("svnm_mv = 700.00\n"));
     }
 
     #[test]
