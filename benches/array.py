@@ -45,6 +45,12 @@ FIGURES = ("bl_cap_ff", "replica_cap_ff", "wl_delay_ps", "diff_10ps_mv", "diff_1
 DRIFTS = ("read_drift_pct", "replica_drift_pct")
 DRIFT_MAX_PCT = 1.0
 
+HELD = {0: "held_low", 1: "held_high"}
+
+# The operating point must come from Newton's method alone.
+FALLBACK = re.compile(r"starting dynamic gmin stepping|starting true gmin stepping|starting source stepping|"
+                      r"transient op started", re.I)
+
 FAILURE = re.compile(r"^\s*(error|fatal)\b|failed!|timestep too small|simulation\(s\) aborted|"
                      r"interrupted due to error|no such command|undefined parameter|"
                      r"unable to open|could not find|unknown (subckt|model)", re.I)
@@ -211,11 +217,14 @@ def states(elements):
 # ============================================================================
 # Deck and run
 # ============================================================================
+def holds(instance, stored):
+    """A hold switch from every storage net of the instance to the rail it stores."""
+    return [f"Shold_{net} {instance}.{net} {HELD[value]} hold 0 hold on" for net, value in sorted(stored.items())]
+
+
 def fill(template, header, netlist, far, stored, step):
-    lines = [".ic " + " ".join(f"v(xdut.{net})={{{value} * vdd}}" for net, value in chunk)
-             for chunk in chunks(sorted(stored.items()), 8)]
     fields = {"<header>": str(header), "<netlist>": str(netlist), "<far>": far,
-              "<states>": "\n".join(lines), "<step>": step}
+              "<states>": "\n".join(holds("xdut", stored)), "<step>": step}
     for field, value in fields.items():
         if field not in template:
             raise BenchError(f"the deck has no field {field}")
@@ -234,6 +243,8 @@ def parse_figures(text, names=FIGURES + DRIFTS):
     for line in text.splitlines():
         if FAILURE.search(line):
             raise BenchError(f"ngspice: {line.strip()}")
+        if FALLBACK.search(line):
+            raise BenchError(f"the operating point fell back from Newton's method: {line.strip()}")
     values = {}
     for line in text.splitlines():
         match = FIGURE_LINE.match(line)
@@ -505,8 +516,9 @@ class Deck(unittest.TestCase):
         elements = parse_array(with_storage(case("found_once.spice")))
         deck = fill(read_text(DECK, "deck"), "h.spice", "n.spice", far_node(elements), states(elements), "50p")
         self.assertIn("v(xdut.wl8__label14xt5)", deck)
-        self.assertIn("v(xdut.xx9_16_q)={0 * vdd}", deck)
-        self.assertIn("v(xdut.xx9_16_qb)={1 * vdd}", deck)
+        self.assertIn("Shold_xx9_16_q xdut.xx9_16_q held_low hold 0 hold on", deck)
+        self.assertIn("Shold_xx9_16_qb xdut.xx9_16_qb held_high hold 0 hold on", deck)
+        self.assertNotIn(".ic v(xdut.", deck)
         self.assertIn("tran 1p $&rwl_at 0 50p", deck)
         self.assertNotRegex(deck, r"<[a-z]+>")
 
@@ -549,6 +561,16 @@ class Figures(unittest.TestCase):
         text = case("good_output.txt") + "\n meas tran wl_far when v(xdut.wl8__label14xt5)=0.9 rise=1 failed!\n"
         with self.assertRaisesRegex(BenchError, "failed!"):
             parse_figures(text)
+
+    def test_gmin_stepping(self):
+        text = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+        with self.assertRaisesRegex(BenchError, "fell back from Newton's method: Note: Starting dynamic gmin"):
+            parse_figures(text + case("good_output.txt"))
+
+    def test_source_stepping_and_transient_op(self):
+        for note in ("Note: Starting source stepping", "Note: Transient op started"):
+            with self.assertRaisesRegex(BenchError, "fell back from Newton's method"):
+                parse_figures(case("good_output.txt") + "\n" + note + "\n")
 
     def test_error_line(self):
         with self.assertRaisesRegex(BenchError, "Timestep too small"):

@@ -82,9 +82,17 @@ Srbl      sup_rbl  rbl    pc_rbl  0  precharge
 * ============================================================================
 * Stored states
 * ============================================================================
-* The operating point holds these nets and the pieces joined to them, then
-* releases them, so uic must not be added.
+* The operating point holds the three floating lines, then releases them, so
+* uic must not be added. Every storage net is held instead through a switch
+* that opens 1 ps into the transient, because ngspice scans every matrix row
+* for each net given in .ic at every Newton iteration of the operating point,
+* which cost about 4 s an iteration with the storage nets listed there.
 .ic v(bl15)={vdd} v(blb15)={vdd} v(rbl)={vdd}
+.param release = 1p
+.model hold sw vt=0.5 vh=0 ron=100 roff=1e12
+Vhold       hold       0  pwl(0 1 {release} 1 {release + edge} 0)
+Vheld_high  held_high  0  {vdd}
+Vheld_low   held_low   0  0
 <states>
 
 .control

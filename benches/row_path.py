@@ -96,10 +96,10 @@ def bits(row):
 def fill(template, header, netlist, rest, measured, far, stored, step):
     levels = ".param " + " ".join(f"rest{bit}={value}" for bit, value in enumerate(bits(rest)))
     levels += "\n.param " + " ".join(f"measured{bit}={value}" for bit, value in enumerate(bits(measured)))
-    lines = [".ic " + " ".join(f"v(xarray.{net})={{{value} * vdd}}" for net, value in chunk)
-             for chunk in array_bench.chunks(sorted(stored.items()), 8)]
+    lines = [f"Shold_wl{row} wl{row} held_low hold 0 hold on" for row in range(ROWS)]
     fields = {"<header>": str(header), "<netlist>": str(netlist), "<levels>": levels,
-              "<port>": f"wl{measured}", "<far>": far, "<states>": "\n".join(lines), "<step>": step}
+              "<port>": f"wl{measured}", "<far>": far, "<lines>": "\n".join(lines),
+              "<states>": "\n".join(array_bench.holds("xarray", stored)), "<step>": step}
     for field, value in fields.items():
         if field not in template:
             raise BenchError(f"the deck has no field {field}")
@@ -242,7 +242,8 @@ class Deck(unittest.TestCase):
         self.assertIn(".param measured0=1 measured1=0 measured2=1 measured3=0", deck)
         self.assertIn("save v(clk) v(wl5) v(xarray.wl5__label11xt5)", deck)
         self.assertIn("when v(wl5)=$&half", deck)
-        self.assertIn("v(xarray.xx9_16_qb)={1 * vdd}", deck)
+        self.assertIn("Shold_xx9_16_qb xarray.xx9_16_qb held_high hold 0 hold on", deck)
+        self.assertIn("Shold_wl15 wl15 held_low hold 0 hold on", deck)
         self.assertIn(f"tran 1p $&stop 0 {DEFAULT_STEP}", deck)
         self.assertNotRegex(deck, r"<[a-z]+>")
 
@@ -260,11 +261,12 @@ class Deck(unittest.TestCase):
 
     def test_unknown_field(self):
         with self.assertRaisesRegex(BenchError, "unknown field <corner>"):
-            fill("<header> <netlist> <levels> <port> <far> <states> <step> <corner>", "h", "n", 10, 5, "f", {}, "1n")
+            fill("<header> <netlist> <levels> <port> <far> <lines> <states> <step> <corner>", "h", "n", 10, 5,
+                 "f", {}, "1n")
 
     def test_field_missing(self):
         with self.assertRaisesRegex(BenchError, "no field <port>"):
-            fill("<header> <netlist> <levels> <far> <states> <step>", "h", "n", 10, 5, "f", {}, "1n")
+            fill("<header> <netlist> <levels> <far> <lines> <states> <step>", "h", "n", 10, 5, "f", {}, "1n")
 
 
 class Figures(unittest.TestCase):

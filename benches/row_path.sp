@@ -85,11 +85,36 @@ xarray vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 * ============================================================================
 * Starting states
 * ============================================================================
-* The slave latches would otherwise start from an arbitrary operating point,
-* so their outputs are held at the rest row. The operating point holds these
-* nets and then releases them, so uic must not be added.
-.ic v(a0)={rest0 * vdd} v(a0b)={(1 - rest0) * vdd} v(a1)={rest1 * vdd} v(a1b)={(1 - rest1) * vdd}
-.ic v(a2)={rest2 * vdd} v(a2b)={(1 - rest2) * vdd} v(a3)={rest3 * vdd} v(a3b)={(1 - rest3) * vdd}
+* Switches hold the flip-flop outputs at the rest row, every word line low
+* and every storage net of the array at its stored level while the operating
+* point is found, and open 1 ps into the transient. At -40 C on the sf and ff
+* corners, Newton's method did not converge from the all-zero start with the
+* word-line drivers' wide NMOS on at zero drain voltage, and ngspice fell
+* back on gmin stepping, which took most of a run. The switches replace .ic,
+* which made ngspice scan every matrix row for each listed net at every
+* Newton iteration.
+.param release = 1p
+.model hold sw vt=0.5 vh=0 ron=100 roff=1e12
+Vhold       hold       0  pwl(0 1 {release} 1 {release + edge} 0)
+Vheld_high  held_high  0  {vdd}
+Vheld_low   held_low   0  0
+Vheld_a0  held_a0  0   {rest0 * vdd}
+Vheld_a1  held_a1  0   {rest1 * vdd}
+Vheld_a2  held_a2  0   {rest2 * vdd}
+Vheld_a3  held_a3  0   {rest3 * vdd}
+Vheld_a0b  held_a0b  0   {(1 - rest0) * vdd}
+Vheld_a1b  held_a1b  0   {(1 - rest1) * vdd}
+Vheld_a2b  held_a2b  0   {(1 - rest2) * vdd}
+Vheld_a3b  held_a3b  0   {(1 - rest3) * vdd}
+Shold_a0    a0    held_a0   hold 0 hold on
+Shold_a1    a1    held_a1   hold 0 hold on
+Shold_a2    a2    held_a2   hold 0 hold on
+Shold_a3    a3    held_a3   hold 0 hold on
+Shold_a0b   a0b   held_a0b  hold 0 hold on
+Shold_a1b   a1b   held_a1b  hold 0 hold on
+Shold_a2b   a2b   held_a2b  hold 0 hold on
+Shold_a3b   a3b   held_a3b  hold 0 hold on
+<lines>
 <states>
 
 .control

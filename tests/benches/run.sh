@@ -233,47 +233,22 @@ for edit in add drop; do
 done
 
 # ============================================================================
-# Array bench driver
+# Bench drivers and the netlist tools
 # ============================================================================
 
-# The unit tests of benches/array.py hold its node finder, netlist checks,
-# figure parsing and a failing ngspice run.
-name=array_driver
-mkdir -p "$work/$name"
-python3 "$root/benches/array.py" test > "$work/$name/out" 2>&1
-status=$?
-ok=no
-[[ $status == 0 ]] && grep -q '^OK' "$work/$name/out" && ok=yes
-verdict "$name" "$ok" "benches/array.py test exited with $status"
-
-# ============================================================================
-# Flip-flop bench driver
-# ============================================================================
-
-# The unit tests of benches/dff.py hold its searches at and past their
-# bracket ends, the clock-to-q verdict, the worst pick, the sweep boundary,
-# bad ngspice answers and a failing ngspice run.
-name=dff_driver
-mkdir -p "$work/$name"
-python3 "$root/benches/dff.py" test > "$work/$name/out" 2>&1
-status=$?
-ok=no
-[[ $status == 0 ]] && grep -q '^OK' "$work/$name/out" && ok=yes
-verdict "$name" "$ok" "benches/dff.py test exited with $status"
-
-# ============================================================================
-# Row path bench driver
-# ============================================================================
-
-# The unit tests of benches/row_path.py hold its netlist checks, the order
-# of the crossings at 1 fs either side, bad ngspice output and a failing run.
-name=row_path_driver
-mkdir -p "$work/$name"
-python3 "$root/benches/row_path.py" test > "$work/$name/out" 2>&1
-status=$?
-ok=no
-[[ $status == 0 ]] && grep -q '^OK' "$work/$name/out" && ok=yes
-verdict "$name" "$ok" "benches/row_path.py test exited with $status"
+# Each script's unit tests: the array driver's node finder, netlist checks,
+# figure parsing and latch finder; the flip-flop searches at and past their
+# bracket ends; the row path's crossing order; the netlist comparison past
+# 2% either way; the parasitic reduction on small hand networks.
+for script in benches/array.py benches/dff.py benches/row_path.py benches/netlist_compare.py pex/reduce.py; do
+    name=$(basename "$script" .py)_driver
+    mkdir -p "$work/$name"
+    python3 "$root/$script" test > "$work/$name/out" 2>&1
+    status=$?
+    ok=no
+    [[ $status == 0 ]] && grep -q '^OK' "$work/$name/out" && ok=yes
+    verdict "$name" "$ok" "$script test exited with $status"
+done
 
 echo "benches: $passed passed, $missed listed misses, $failed failed in ${SECONDS} s"
 [[ $failed -eq 0 ]]
