@@ -6,12 +6,16 @@ CARGO   ?= cargo
 SIRLAY  := target/release/sirlay
 SIGNOFF ?= signoff
 
-.PHONY: views test signoff crosscheck devices study clean
+.PHONY: views test signoff crosscheck devices study pex-study clean
 
-# ---- views of every signed-off cell
+# ---- views of every signed-off cell, and the array's reduced rc netlist
 views:
 	$(CARGO) build --release --locked
 	$(SIRLAY) build
+	$(SIGNOFF) extract signoff/sram_full.toml array16x16
+	mkdir -p build/pex
+	cp build/extracted/array16x16.spice build/pex/array16x16_full.spice
+	python3 pex/reduce.py build/pex/array16x16_full.spice build/pex/array16x16.spice
 
 # ---- unit tests, the SNM cross-check, the N-curve, then both whole sign-off runs
 test: views
@@ -22,8 +26,13 @@ test: views
 	bash tests/benches/run.sh
 	bash benches/snm_crosscheck.sh
 	$(SIGNOFF) sim signoff/sram.toml ncurve
+	bash benches/ncurve_op.sh
 	$(SIGNOFF) run signoff/sram.toml
 	$(SIGNOFF) run signoff/primitives.toml
+	$(SIGNOFF) sim signoff/sram.toml array --corner ff_cold
+	$(SIGNOFF) sim signoff/sram_full.toml array --corner ff_cold
+	python3 benches/netlist_compare.py build/signoff/sram.sim.array/spec/array/ff_cold \
+	    build/signoff/sram_full.sim.array/spec/array/ff_cold
 
 signoff: views
 	$(SIGNOFF) run signoff/sram.toml
@@ -39,6 +48,14 @@ devices: views
 
 study: views
 	bash benches/sizing_study.sh
+
+# ---- the array's other rc netlists of the parasitic study
+pex-study: views
+	cd build/pex && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../pex/magic_rc.tcl > magic_rc.log
+	python3 pex/reduce.py rename build/pex/array16x16_magic.spice build/pex/array16x16_full.spice \
+	    build/pex/array16x16_magic_named.spice
+	python3 pex/reduce.py leaves build/pex/array16x16_full.spice build/pex/array16x16_leaves.spice
 
 clean:
 	rm -rf build
