@@ -37,6 +37,9 @@ PORTS = {
                       + ["en"] + [f"wl{row}" for row in range(ROWS)] + ["vdd", "vss"]),
 }
 
+# Latch nets of each flip-flop that the deck holds at the rest row
+HELD_FLOP_NETS = ("m", "mb", "s")
+
 # Rest and measured rows
 # Every address bit flips between the two. With the extracted decoder at tt,
 # this rise reached its word line last of the sixteen such pairs, and no
@@ -71,6 +74,21 @@ def subcircuit_ports(text):
     return found
 
 
+def subcircuit_nodes(text, cell):
+    """Every node that an element of the subcircuit touches."""
+    nodes, inside = set(), False
+    for line in array_bench.logical_lines(text):
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            inside = tokens[1:2] == [cell]
+        elif head.startswith(".ends"):
+            inside = False
+        elif inside:
+            nodes.update(tokens[1:5] if head[0] == "x" else tokens[1:3])
+    return nodes
+
+
 def check_cells(text):
     found = subcircuit_ports(text)
     for cell, ports in PORTS.items():
@@ -78,6 +96,11 @@ def check_cells(text):
             raise BenchError(f"no .subckt {cell} in the netlist")
         if found[cell] != ports:
             raise BenchError(f"ports of {cell} differ from the bench's: {' '.join(found[cell])}")
+    # A hold switch on a net the flip-flop lacks would make a new node and hold nothing.
+    nodes = subcircuit_nodes(text, "dff")
+    for net in HELD_FLOP_NETS:
+        if net not in nodes:
+            raise BenchError(f"dff has no net {net} for its hold switch")
 
 
 def far_node(elements, row):
@@ -206,6 +229,13 @@ class Netlist(unittest.TestCase):
         text = case("cells.spice").replace("dff d clk q qb", "dff d clk qb q")
         with self.assertRaisesRegex(BenchError, "ports of dff"):
             check_cells(text)
+
+    def test_flop_net_missing(self):
+        for net in HELD_FLOP_NETS:
+            text = case("cells.spice").replace(f" {net} ", " renamed ")
+            with self.subTest(net=net):
+                with self.assertRaisesRegex(BenchError, f"dff has no net {net} for its hold switch"):
+                    check_cells(text)
 
     def test_cell_twice(self):
         text = case("cells.spice") + ".subckt dff d clk q qb vdd vss\n.ends dff\n"

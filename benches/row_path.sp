@@ -85,27 +85,30 @@ xarray vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 * ============================================================================
 * Starting states
 * ============================================================================
-* Switches hold the flip-flop outputs at the rest row, every word line low
-* and every storage net of the array at its stored level while the operating
-* point is found, and open 1 ps into the transient. At -40 C on the sf and ff
-* corners, Newton's method did not converge from the all-zero start with the
-* word-line drivers' wide NMOS on at zero drain voltage, and ngspice fell
-* back on gmin stepping, which took most of a run. The switches replace .ic,
-* which made ngspice scan every matrix row for each listed net at every
+* Switches hold both latches of every flip-flop at the rest row, every word
+* line low and every storage net of the array at its stored level while the
+* operating point is found, and open 1 ps into the transient. At -40 C,
+* Newton's method did not converge from the all-zero start with an NMOS on
+* at zero drain voltage (the word-line drivers, and the latches at ss and fs),
+* and ngspice fell back on gmin stepping, which took most of a run. The
+* master is transparent at the start, so it holds the data bit, which is the
+* rest row's. The switches start on, because a switch that starts off and
+* closes during the operating point restarts Newton's method. They replace
+* .ic, which made ngspice scan every matrix row for each listed net at every
 * Newton iteration.
 .param release = 1p
 .model hold sw vt=0.5 vh=0 ron=100 roff=1e12
 Vhold       hold       0  pwl(0 1 {release} 1 {release + edge} 0)
 Vheld_high  held_high  0  {vdd}
 Vheld_low   held_low   0  0
-Vheld_a0  held_a0  0   {rest0 * vdd}
-Vheld_a1  held_a1  0   {rest1 * vdd}
-Vheld_a2  held_a2  0   {rest2 * vdd}
-Vheld_a3  held_a3  0   {rest3 * vdd}
-Vheld_a0b  held_a0b  0   {(1 - rest0) * vdd}
-Vheld_a1b  held_a1b  0   {(1 - rest1) * vdd}
-Vheld_a2b  held_a2b  0   {(1 - rest2) * vdd}
-Vheld_a3b  held_a3b  0   {(1 - rest3) * vdd}
+Vheld_a0    held_a0    0  {rest0 * vdd}
+Vheld_a1    held_a1    0  {rest1 * vdd}
+Vheld_a2    held_a2    0  {rest2 * vdd}
+Vheld_a3    held_a3    0  {rest3 * vdd}
+Vheld_a0b   held_a0b   0  {(1 - rest0) * vdd}
+Vheld_a1b   held_a1b   0  {(1 - rest1) * vdd}
+Vheld_a2b   held_a2b   0  {(1 - rest2) * vdd}
+Vheld_a3b   held_a3b   0  {(1 - rest3) * vdd}
 Shold_a0    a0    held_a0   hold 0 hold on
 Shold_a1    a1    held_a1   hold 0 hold on
 Shold_a2    a2    held_a2   hold 0 hold on
@@ -114,6 +117,18 @@ Shold_a0b   a0b   held_a0b  hold 0 hold on
 Shold_a1b   a1b   held_a1b  hold 0 hold on
 Shold_a2b   a2b   held_a2b  hold 0 hold on
 Shold_a3b   a3b   held_a3b  hold 0 hold on
+Shold_m0    xflop0.m   held_a0   hold 0 hold on
+Shold_m1    xflop1.m   held_a1   hold 0 hold on
+Shold_m2    xflop2.m   held_a2   hold 0 hold on
+Shold_m3    xflop3.m   held_a3   hold 0 hold on
+Shold_mb0   xflop0.mb  held_a0b  hold 0 hold on
+Shold_mb1   xflop1.mb  held_a1b  hold 0 hold on
+Shold_mb2   xflop2.mb  held_a2b  hold 0 hold on
+Shold_mb3   xflop3.mb  held_a3b  hold 0 hold on
+Shold_s0    xflop0.s   held_a0b  hold 0 hold on
+Shold_s1    xflop1.s   held_a1b  hold 0 hold on
+Shold_s2    xflop2.s   held_a2b  hold 0 hold on
+Shold_s3    xflop3.s   held_a3b  hold 0 hold on
 <lines>
 <states>
 

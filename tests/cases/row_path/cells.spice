@@ -1,6 +1,8 @@
 * cells.spice -- the three cells, each word line reaching its far cell's qb side once
 .subckt dff d clk q qb vdd vss
 X0 qb q vss vss sky130_fd_pr__nfet_01v8 ad=0.1855 pd=1.93 as=0.1855 ps=1.93 w=0.7 l=0.15
+X1 mb m vss vss sky130_fd_pr__nfet_01v8 ad=0.1155 pd=1.03 as=0.1155 ps=1.03 w=0.7 l=0.15
+X2 q s vss vss sky130_fd_pr__nfet_01v8 ad=0.217 pd=2.02 as=0.1155 ps=1.03 w=0.7 l=0.15
 .ends dff
 .subckt row_decoder16 a0 a0b a1 a1b a2 a2b a3 a3b en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 X0 wl5 n5 vdd vdd sky130_fd_pr__pfet_01v8 ad=0.29 pd=2.73 as=0.29 ps=2.73 w=1.1 l=0.15
