@@ -6,12 +6,19 @@ CARGO   ?= cargo
 SIRLAY  := target/release/sirlay
 SIGNOFF ?= signoff
 
-.PHONY: views test signoff crosscheck devices study pex-study clean
+.PHONY: views layouts pex test signoff crosscheck devices study pex-study clean
 
 # ---- views of every signed-off cell, and the array's reduced rc netlist
-views:
+views: layouts pex
+
+# The reduced netlist of older layouts is removed, so that no run takes it
+# for the new ones when the extraction below cannot match them.
+layouts:
 	$(CARGO) build --release --locked
 	$(SIRLAY) build
+	rm -f build/pex/array16x16.spice
+
+pex: layouts
 	$(SIGNOFF) extract signoff/sram_full.toml array16x16
 	mkdir -p build/pex
 	cp build/extracted/array16x16.spice build/pex/array16x16_full.spice

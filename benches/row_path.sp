@@ -43,9 +43,7 @@
 * master latch is shut, and is sampled at the next rising edge.
 *
 * en rises 100 ps before the first edge, so that every word line is low at
-* the operating point. With the rest row's line high there, most corners fell
-* back on gmin stepping, which about doubled their CPU time and stopped
-* sf_cold at 30 minutes. Some corners still need it with en low.
+* the operating point, where the switches below hold them.
 Vdd   vdd  0  {vdd}
 Vss   vss  0  0
 Ven   en   0  pwl(0 0 {first / 2} 0 {first / 2 + edge} {vdd})

@@ -15,14 +15,11 @@ met2 supply lines of every column to met1 bars. The cell is drawn by
 ``src/cells/array.rs``.
 
 The load figures of section 3 come from ``signoff sim signoff/sram.toml
-array -j 4 --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot``
-at commit ``f35e790``, started at 03:45 UTC and ended at 03:54 UTC on
-2026-12-25. During that run only the tests and a failure message of
-``benches/array.py`` were edited in the working tree, and the runs of
-section 4 at commit ``ccc5e8c`` (03:55 to 04:06 UTC) gave the same figures
-to every printed digit. These figures are characterisation, apart from the
-two rows of section 3.2. All corners are at 1.8 V, and the bench runs on the
-array extracted by Magic with wire resistance and capacitance.
+array --corner tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot -j 3``
+at commit ``e0b7cf3``, started at 13:00:10 UTC and ended at 13:03:00 UTC on
+2026-12-25. These figures are characterisation, apart from the two rows of
+section 3.2. All corners are at 1.8 V, and the bench runs on the reduced rc
+netlist described at the start of section 3.
 
 1 Structure
 -----------
@@ -124,37 +121,86 @@ column. The ports are listed in the following table, in their order.
 3 Loads
 -------
 
+The array is signed off on a reduced rc netlist rather than on Magic's full
+extraction. ``make views`` extracts the array with ``signoff extract
+signoff/sram_full.toml array16x16``, a second configuration that lists the
+array without an ``extracted`` netlist, and copies the result to
+``build/pex/array16x16_full.spice``. ``pex/reduce.py`` then writes
+``build/pex/array16x16.spice``, which ``signoff/sram.toml`` names as the
+array's ``extracted`` netlist. The reduction makes two changes:
+
+- On vdd and vss, every supply resistor above 10 kOhm is dropped (986 on vdd
+  and 7,506 on vss). These resistors run through wells and diffusion beside
+  a metal path. Wherever two pieces of a supply net would otherwise part,
+  the lowest of the dropped resistors between them is added back.
+- Every coupling capacitor that touches no word line (wl, rwl) and does not
+  join two array lines (bl, blb, rbl, wl, rwl) is replaced by its full value
+  to vss at each signal end. An end on a supply is dropped.
+
+Devices, signal resistors and ports are unchanged, and the capacitors fall
+from 32,813 to 14,497. Section 4 of ``doc/runtime.rst`` gives the study that
+chose this reduction. ``make test`` also runs the array bench at ff_cold on
+both netlists, and ``benches/netlist_compare.py`` fails unless every
+compared figure agrees within 2%. It refuses two runs of the same netlist.
+``diff_1ns_mv`` is left out of the comparison, because it is a full swing.
+
 3.1 Bench
 ~~~~~~~~~
 
 The array bench is a command bench. ``benches/array.py`` finds the far end
-of wl8 in the extracted netlist, writes the stored states, fills in
+of wl8 in the netlist, writes the stored states, fills in
 ``benches/array.sp`` and runs ngspice once for each corner. The far end is
 the gate node of the access device that joins wl8 to ``xx9_16_qb``, the blb15
 side of cell x9_16, because blb15 (x = 114.81 um) lies right of bl15
 (x = 110.69 um). The driver stops with an error unless exactly one device
-matches, and also unless every storage net it sets is in the netlist. In
-this extraction the node is ``wl8__label14xt5``.
+matches, and also unless every storage net it sets by name is in the
+netlist. In the reduced netlist the node is ``wl8__label14xt5``.
 
 Every other bit line is tied to VDD and every other word line to ground.
 Cell x9_16 stores 0 on the bl15 side and every other live cell stores 1
-there, so the leakage of the column works against the differential. One
-transient of 1.7 ns, with a maximum step of 50 ps, holds three phases:
+there, so the leakage of the column works against the differential. The
+replica column and the replica cells hold the states given in section 1.
+The storage nets of the dummy ring and of the replica rows' cells in the
+live columns carry no name in the extraction. The driver finds these 142
+latches as cross-coupled pairs of NMOS pull-downs (function ``latches``)
+and stores 1 on the net whose name sorts first, because a latch left to the
+operating point sits near its metastable point.
+
+Every storage net is held to the rail it stores through a switch (ron
+100 Ohm, roff 1e12 Ohm) that is on while the operating point is found. The
+switch control falls 1 ps into the transient with an edge of 10 ps, so the
+switches open at about 6 ps. Only bl15, blb15 and rbl are set with ``.ic``,
+because ngspice scans every matrix row for each net listed in ``.ic`` at
+every Newton iteration of the operating point. With the 816 storage nets
+listed there, an iteration took about 4 s, and with the switches the
+operating point at tt takes 20 iterations and about 2 s. The switches must
+start on, because with them off the operating point fell back on gmin
+stepping. The driver fails the run if the operating point falls back from
+Newton's method to gmin stepping, source stepping or a transient operating
+point.
+
+One transient of 2.0 ns, with a maximum step of 50 ps, holds four phases:
 
 - With every word line low, a 40 uA current step discharges bl15 and rbl
   from VDD while blb15 is held. Each capacitance is the step current times
   the time to fall from VDD - 0.1 V to VDD - 0.4 V, over 0.3 V.
-- Both lines are precharged again through 1 Ohm switches, which then open.
-  wl8 is driven at its port by a ramp of 20 ps from 0 to 100%. The
-  word-line delay is the time from 50% at the port to 50% at the far end.
-  The differential is v(blb15) - v(bl15) 1 ns after the port crosses 50%.
-- bl15 and blb15 are held at VDD again with wl8 still high. The read current
-  is the current into bl15 250 ps later. The driver fails the run if that
-  current moved by 1% or more over the last 100 ps.
+- Both lines are precharged again through 1 Ohm switches, and the switches
+  of bl15 and blb15 then open. wl8 is driven at its port by a ramp of 20 ps
+  from 0 to 100%. The word-line delay is the time from 50% at the port to
+  50% at the far end. ``diff_10ps_mv`` is v(blb15) - v(bl15) 10 ps after the
+  far end crosses 50%, and ``diff_1ns_mv`` is the same difference 1 ns after
+  the port crosses 50%.
+- bl15 and blb15 are held at VDD again at 1.45 ns with wl8 still high. The
+  read current is the current into bl15 250 ps later.
+- At 1.75 ns one source raises rwl0 to rwl3 together with a ramp of 20 ps,
+  while rbl is held at VDD through its precharge switch. The replica current
+  is the current into rbl 250 ps later, at 2.0 ns.
 
-The integration is Gear's, because the trapezoidal rule rang in the current
-of the precharge switch after it closed on a discharged bit line. The figures
-are given in the following table.
+The driver fails the run if the read current or the replica current moved
+by 1% or more over its last 100 ps. The integration is Gear's, because the
+trapezoidal rule rang in the current of the precharge switch after it
+closed on a discharged bit line. The figures are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -163,70 +209,132 @@ are given in the following table.
      - bl_cap_ff
      - replica_cap_ff
      - wl_delay_ps
+     - diff_10ps_mv
      - diff_1ns_mv
      - read_current_ua
+     - replica_current_ua
    * - tt
-     - 18.995
-     - 21.032
-     - 3.3266
-     - 1822.8
-     - 343.66
+     - 18.9996
+     - 21.0342
+     - 3.3194
+     - 104.747
+     - 1822.14
+     - 343.600
+     - 1299.41
    * - ss_cold
-     - 19.486
-     - 21.627
-     - 3.2893
-     - 1821.9
-     - 337.09
+     - 19.4920
+     - 21.6239
+     - 3.2819
+     - 93.219
+     - 1821.17
+     - 337.021
+     - 1271.74
    * - ss_hot
-     - 19.529
-     - 21.757
-     - 3.2937
-     - 1824.3
-     - 270.21
+     - 19.5981
+     - 21.7516
+     - 3.2866
+     - 75.907
+     - 1823.42
+     - 270.174
+     - 1032.45
    * - ff_cold
-     - 18.324
-     - 20.226
-     - 3.3593
-     - 1820.8
-     - 441.87
+     - 18.3275
+     - 20.2297
+     - 3.3522
+     - 146.054
+     - 1819.86
+     - 441.770
+     - 1649.79
    * - ff_hot
-     - 18.401
-     - 20.317
-     - 3.3656
-     - 1823.4
-     - 364.92
+     - 18.4046
+     - 20.3218
+     - 3.3587
+     - 122.309
+     - 1822.64
+     - 364.852
+     - 1379.43
    * - sf_cold
-     - 17.823
-     - 19.622
-     - 3.3263
-     - 1821.5
-     - 418.23
+     - 17.8274
+     - 19.6255
+     - 3.3192
+     - 139.657
+     - 1820.55
+     - 418.123
+     - 1567.86
    * - sf_hot
-     - 17.895
-     - 19.580
-     - 3.3320
-     - 1824.0
-     - 341.18
+     - 17.8984
+     - 19.7104
+     - 3.3263
+     - 115.872
+     - 1823.40
+     - 341.115
+     - 1295.21
    * - fs_cold
-     - 19.978
-     - 22.224
-     - 3.3224
-     - 1821.5
-     - 354.64
+     - 19.9828
+     - 22.2220
+     - 3.3158
+     - 97.167
+     - 1820.75
+     - 354.577
+     - 1333.03
    * - fs_hot
-     - 20.090
-     - 22.359
-     - 3.3316
-     - 1823.6
-     - 287.09
+     - 20.0949
+     - 22.3570
+     - 3.3195
+     - 79.901
+     - 1822.98
+     - 287.059
+     - 1093.17
 
 The capacitances follow the junction capacitance of the kit's corners, which
 is highest at fs and ss and lowest at sf. The word-line delay moves by 2.3%
 over the corners, because the extracted wiring is the same at every corner
-and only the gate capacitance changes. bl15 is fully discharged long before
-the differential is read, so ``diff_1ns_mv`` is VDD plus the coupling of wl8
-onto blb15, less the few millivolts left on bl15. The read current drifted
-by at most 0.30% over its last 100 ps (sf_hot).
+and only the gate capacitance changes. ``diff_10ps_mv`` follows the read
+current, from 75.9 mV at ss_hot to 146.1 mV at ff_cold. bl15 is fully
+discharged long before 1 ns, so ``diff_1ns_mv`` is VDD plus the coupling of
+wl8 onto blb15, less the few millivolts left on bl15. The replica current is
+3.73 (ff_cold) to 3.82 (ss_hot) times the read current. At every corner
+Newton's method found the operating point without gmin stepping.
+
+Magic's full extraction, run at tt with ``benches/array.py`` outside
+signoff at 12:37 UTC on 2026-12-25 in the flow of the same commit, gave the
+figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - reduced
+     - full
+     - difference
+   * - bl_cap_ff
+     - 18.9996
+     - 18.9947
+     - +0.03%
+   * - replica_cap_ff
+     - 21.0342
+     - 21.0299
+     - +0.02%
+   * - wl_delay_ps
+     - 3.3194
+     - 3.3249
+     - -0.17%
+   * - diff_10ps_mv
+     - 104.747
+     - 104.89
+     - -0.14%
+   * - diff_1ns_mv
+     - 1822.14
+     - 1822.66
+     - -0.03%
+   * - read_current_ua
+     - 343.600
+     - 343.67
+     - -0.02%
+   * - replica_current_ua
+     - 1299.41
+     - 1299.75
+     - -0.03%
 
 3.2 Rows
 ~~~~~~~~
@@ -246,29 +354,26 @@ ss_cold and ff_hot, with the limits given in the following table.
    * - wl_delay
      - array.wl_delay_ps
      - at most 4.2 ps
-     - 3.3656 ps at ff_hot
+     - 3.3587 ps at ff_hot
      - 25%
    * - bl_cap
      - array.bl_cap_ff
      - at most 24 fF
-     - 19.486 fF at ss_cold
+     - 19.4920 fF at ss_cold
      - 23%
 
-Each limit is a design value with margin over the measured worst. Over all
-nine corners the bit-line capacitance is greatest at fs_hot, 20.090 fF, which
-is also inside the limit. The whole run ``signoff run signoff/sram.toml -j 4``
-at commit ``256dcc5``, started at 04:08 UTC and ended at 04:12 UTC on
-2026-12-25, met both rows, with 3.3658 ps at ff_hot and 19.485 fF at
-ss_cold. Its extraction numbered the net pieces differently from the one
-above, which moved every array figure by at most 0.011%.
+Each limit is a design value with margin over the measured worst. The run
+of section 3 reported both rows met. Over all nine corners the word-line
+delay is also greatest at ff_hot, and the bit-line capacitance is greatest
+at fs_hot, 20.0949 fF, which is also inside the limit.
 
 4 Time step
 -----------
 
-The bench was run at tt with its maximum step of 50 ps and once with a
-maximum step of 10 ps, each as ``python3 benches/array.py [--max-step 10p]``
-in the environment that signoff gives a tt run, at commit ``ccc5e8c`` from
-03:55 UTC on 2026-12-25. The figures are compared in the following table.
+The bench was run at tt once more with a maximum step of 10 ps, as
+``python3 benches/array.py --max-step 10p`` at commit ``e0b7cf3`` at
+13:05 UTC on 2026-12-25, on the netlist and header of the tt run of
+section 3. The figures of both steps are compared in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -278,44 +383,52 @@ in the environment that signoff gives a tt run, at commit ``ccc5e8c`` from
      - 10 ps
      - difference
    * - bl_cap_ff
-     - 18.9952
-     - 18.9914
+     - 18.9996
+     - 18.9951
      - 0.02%
    * - replica_cap_ff
-     - 21.0324
-     - 21.0312
-     - 0.01%
+     - 21.0342
+     - 21.0333
+     - 0.00%
    * - wl_delay_ps
-     - 3.3266
-     - 3.3251
-     - 0.05%
+     - 3.3194
+     - 3.3180
+     - 0.04%
+   * - diff_10ps_mv
+     - 104.747
+     - 104.351
+     - 0.38%
    * - diff_1ns_mv
-     - 1822.78
-     - 1822.78
+     - 1822.14
+     - 1822.13
      - 0.00%
    * - read_current_ua
-     - 343.662
-     - 343.817
-     - 0.05%
+     - 343.600
+     - 343.726
+     - 0.04%
+   * - replica_current_ua
+     - 1299.41
+     - 1299.48
+     - 0.01%
    * - accepted time points
-     - 109
-     - 229
+     - 153
+     - 295
      -
-   * - CPU time (s)
-     - 182
-     - 338
-     -
+
+The run of section 3 accepted 153 time points at each corner but ff_hot
+(155) and sf_hot (152). It took 380.8 s of CPU for the nine corners, with a
+peak of 2.06 GB a run, and the run with the 10 ps step took 70.1 s of CPU.
 
 5 Hand checks at tt
 -------------------
 
 The sums of junction area and perimeter, the wire capacitance of each line
-and the Elmore delay come from ``python3 benches/array.py loads
-build/signoff/sram/netlists/array16x16.spice 1.12`` (and 0.53 and 1.70 in
-place of 1.12), run at 04:22 UTC on 2026-12-25 on the netlist of the whole
-run of section 3.2. An earlier extraction of the same layout, by
-``signoff run signoff/sram.toml --only pex`` at commit ``f660260`` at
-02:52 UTC, gave the same sums and delays.
+and the Elmore delay come from ``python3 benches/array.py loads NETLIST
+1.12`` (and 0.53 and 1.70 in place of 1.12), run at 04:22 UTC on 2026-12-25
+on Magic's full extraction of the array. ``python3 benches/array.py loads
+build/pex/array16x16.spice 1.12`` gives the same sums and the same Elmore
+delay on the reduced netlist, because the reduction moves no capacitance
+off a bit line or a word line and changes no signal resistor.
 
 5.1 Bit-line capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -368,8 +481,8 @@ following table.
      - 21.01
    * - bench at tt
      -
-     - 18.995
-     - 21.032
+     - 18.9996
+     - 21.0342
 
 Both lines agree with the bench within 0.2%. The rbl figures use its 22
 drains, of 3.6396 um2 and 32.660 um.
@@ -403,11 +516,11 @@ table.
    * - full channel and overlaps, 1.70 fF
      - 4.90
    * - bench at tt, 50% to 50%
-     - 3.33
+     - 3.32
 
 The ramp of 20 ps is about five times the line's time constant, so the 50%
 delay approaches the first moment itself rather than 0.69 times it. For one
-pole of 3.72 ps the delay under the ramp is 3.61 ps, 8% above the bench. A
+pole of 3.72 ps the delay under the ramp is 3.61 ps, 9% above the bench. A
 step would give about 0.69 x 3.72 ps = 2.56 ps.
 
 5.3 Read current
@@ -426,21 +539,51 @@ mobility is k' / Cox = 0.0234 m2/Vs and Esat L = 2 vsat L / mu = 0.716 V.
 The access current is W Cox vsat (VGS - VT)^2 / (VGS - VT + Esat L), and the
 pull-down current k' (W/L) ((VGS - VT) VDS - VDS^2 / 2) / (1 + VDS / (Esat L)).
 Equal currents give q = 157 mV and 300 uA, 13% below the bench's
-343.66 uA. The body effect and the series resistance are left out.
+343.60 uA. The body effect and the series resistance are left out.
 
 5.4 Differential
 ~~~~~~~~~~~~~~~~
 
+The port of wl8 is driven by a ramp of 0 to 1.8 V in 20 ps (90 mV/ps), and
+the far end follows 3.3 ps later, so the far end crosses 0.9 V at a time t0
+and reaches 1.8 V 10 ps later. The access device starts to conduct at its
+constant-current threshold of 0.627 V (``doc/devices.csv``), 3.03 ps before
+t0. With the alpha-power law I = I_read ((Vg - Vt) / (1.8 V - Vt))^1.3 and
+I_read = 343.6 uA, the charge drawn from bl15 up to t0 + 10 ps is
+I_read x 13.03 ps / 2.3 = 1.947 fC, which on 19.0 fF is 102.5 mV. The bench
+gives 104.75 mV, 2.2% above. blb15 receives the same coupling from wl8 as
+bl15, so the coupling cancels in the differential. Measured at the port's
+crossing instead of the far end's, or with the sense of the difference
+swapped, the figure would differ in size or in sign.
+
 At 344 uA the read current would discharge 19 fF by VDD in 0.10 ns, so bl15
-is near ground 1 ns after the word line rises (17.7 mV in the bench). wl8
-couples onto the floating blb15 through the N4 overlap of x9_16 (0.26 fF,
-with both terminals at VDD) and 0.10 fF of extracted wiring, which over
-19 fF gives a rise of 34 mV. The differential is then
-1800 + 34 - 18 = 1816 mV, against 1822.8 mV from the bench, where blb15 rose
-by 40.4 mV.
+is near ground 1 ns after the word line rises. wl8 couples onto the
+floating blb15 through the N4 overlap of x9_16 (0.26 fF, with both
+terminals at VDD) and 0.10 fF of extracted wiring, which over 19 fF gives a
+rise of 34 mV. The differential is then 1800 + 34 = 1834 mV less the few
+millivolts that the 15 cells storing 1 on bl15 leak onto it, against
+1822.14 mV from the bench.
+
+5.5 Replica current
+~~~~~~~~~~~~~~~~~~~
+
+The tt deck of the run of section 3 was run once more with only rwl0
+driven and rwl1 to rwl3 at ground. One replica cell then gives 340.21 uA,
+1.0% below the read current of one live cell in the same deck, 343.60 uA.
+Both are the same devices, and the replica cell stores 0 on rbl as the read
+cell does on bl15. The four cells give 1299.41 uA, which is 3.82 times one
+cell rather than 4. The four replica rows sit side by side at the top of
+the replica column, so their current shares the rbl wiring and the vss
+path of the top strap, and the drop there is four times larger. A factor of
+2 or a current taken with the wrong sign would fall far outside this.
 
 6 Open items
 ------------
+
+``diff_1ns_mv`` is saturated at 16 rows, because bl15 is fully discharged
+well before 1 ns. It shows only the coupling onto blb15 and the leakage
+onto bl15, and ``diff_10ps_mv`` is the figure that follows the read.
+Neither differential nor the replica current is held by a row yet.
 
 The far end of wl8 is not its slowest gate in this extraction. One of the
 four nodes that carry the wire capacitance of wl8 (8.34 fF each) is the gate

@@ -441,3 +441,84 @@ minutes, because the project's machines may have only 2 cores, and each
 bank bench is compared once with a run at a 10 ps maximum step. These
 stand-in figures are not from a CI run, and ``doc/runtime.rst`` replaces
 them with the first bank run (``sirlay:doc:runtime_banks``).
+
+
+4 Findings on the cheaper parasitic netlist
+-------------------------------------------
+
+A fourth round of review read the repair that cuts the simulation cost of
+the extracted blocks before the bank benches, against the runtime
+datasheet, the bench decks and the manual of signoff. The cases are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 27 10 24
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - status
+     - covering test or run
+   * - V1
+     - Once ``array16x16`` names its own netlist with ``extracted``, every
+       run through ``signoff/sram.toml``, ``signoff extract`` included, uses
+       that netlist, so the full extraction that CI compares against would
+       be the reduced one and a 2% comparison would pass by construction.
+     - serious
+     - The full extraction comes from a second configuration,
+       ``signoff/sram_full.toml``, that lists the array without
+       ``extracted``. The comparison refuses two runs of one netlist.
+     - built
+     - ``benches/netlist_compare.py`` tests ``test_one_netlist_twice`` and
+       ``test_run_folders``, and the two array runs at ff_cold that
+       ``make test`` compares in CI.
+   * - V2
+     - The array bench's figures cannot see the supply resistance.
+       ``bl_cap_ff`` and ``wl_delay_ps`` move by under 1%, and
+       ``diff_1ns_mv`` is a full swing, so a 2% bar on it passes 36 mV of
+       error. The replica bit line's current, which times sense enable, was
+       not compared.
+     - serious
+     - The array bench prints ``diff_10ps_mv``, the differential 10 ps
+       after the far end of ``wl8`` crosses half the supply, and
+       ``replica_current_ua`` with the four replica word lines high.
+       ``diff_1ns_mv`` is left out of the comparison.
+     - built
+     - ``benches/array.sp`` and the figure list of
+       ``benches/netlist_compare.py``; the study of ``doc/runtime.rst``.
+   * - V3
+     - Compared only at tt and the corner of lowest read current (ss_hot),
+       a reduction is judged where the supply drop is smallest. The drop
+       grows with the current, which is largest at ff_cold.
+     - serious
+     - Candidates are compared at tt, ss_hot and ff_cold, and CI compares
+       both netlists at ff_cold.
+     - built
+     - The study table of ``doc/runtime.rst`` and the CI comparison at
+       ff_cold.
+   * - V4
+     - The reduction would pass from the array to bank16 on the array's
+       evidence alone, so the bank's differentials at nine corners would
+       come from a netlist that no full extraction checked, with the
+       periphery's supply current on the same mesh.
+     - serious
+     - bank16 takes a reduced netlist only after its bank bench on both
+       netlists agrees within 2% on ``diff_mv`` and ``latch_diff_mv`` at tt
+       and at the corner of the smallest ``diff_mv``. CI keeps one full
+       bank run.
+     - not built yet
+     - Bank bench on both netlists, recorded in ``doc/bank16.rst``
+       (``sirlay:review:V4``).
+   * - V5
+     - The repair could close with any candidate inside 2%, however little
+       it saved, pricing only the column path and the bank bench, so the
+       budget could still fail when the bank lands.
+     - serious
+     - Every line of the budget table is priced from the chosen netlist,
+       the order of what gives way is applied, and what still does not fit
+       stands in ``signoff/pending`` with its figure.
+     - built
+     - The budget table of ``doc/runtime.rst`` and its rows in
+       ``signoff/pending``.

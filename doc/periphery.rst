@@ -601,24 +601,24 @@ edge, so the bench keeps 10 ps.
 
 The ``row_path`` bench times the whole row path, from a rising clock edge
 through four flip-flops and the decoder to the far end of a word line of the
-array. It is a command bench on three extracted cells, ``dff``,
-``row_decoder16`` and ``array16x16``, the array with wire resistance and
-capacitance. ``benches/row_path.py`` checks the ports of the flip-flop and
-the decoder, finds the far end of the measured word line, writes the stored
-states of the array, fills in ``benches/row_path.sp`` and runs ngspice once
-for each corner.
+array. It is a command bench on three cells. The flip-flop ``dff`` and the
+decoder ``row_decoder16`` are extracted by signoff, the decoder with wire
+resistance, and the array ``array16x16`` runs on its reduced rc netlist,
+``build/pex/array16x16.spice``, which ``pex/reduce.py`` writes from Magic's
+full extraction (``doc/array.rst``, section 3). ``benches/row_path.py``
+checks the ports of the flip-flop and the decoder, finds the far end of the
+measured word line, writes the stored states of the array, fills in
+``benches/row_path.sp`` and runs ngspice once for each corner.
 
 Four ``dff`` instances register the row-address bits from data sources and
-drive a0 to a3 from q and a0b to a3b from qb. The enable en rises at
-100 ps, before the first clock edge, and stays at VDD. Every bit line and
-rbl are held at VDD, and every replica word line is held at ground. The
-clock has a period of 1.6 ns and edges of 50 ps from 0 to 100%. Its
-first rising edge loads the rest row, the second loads the measured row,
-whose word line rises, and the third loads the rest row again, so that the
-measured line falls. Each data source moves a quarter period after a rising
-edge, while the master latch is shut. The slave outputs are held at the
-rest row during the operating point and then released, so the start does
-not depend on where the latches would settle.
+drive a0 to a3 from q and a0b to a3b from qb. The enable en is low at the
+start, rises at 100 ps, before the first clock edge, and stays at VDD. Every
+bit line and rbl are held at VDD, and every replica word line is held at
+ground. The clock has a period of 1.6 ns and edges of 50 ps from 0 to 100%.
+Its first rising edge, at 200 ps, loads the rest row, the second loads the
+measured row, whose word line rises, and the third loads the rest row again,
+so that the measured line falls. Each data source moves a quarter period
+after a rising edge, while the master latch is shut.
 
 The measured row is wl12 and the rest row is wl3, so every address bit
 changes at the measured edge. The row was chosen with a scratch copy of the
@@ -633,8 +633,8 @@ in Elmore delay, so the choice rests on the decoder.
 
 The far end is the gate node of the access device that joins wl12 to the
 blb15 side of cell x13_16, found as for wl8 in section 3.1 of
-``doc/array.rst``, and in this extraction it is ``wl12__label18xt5``. The
-figures are listed in the following table.
+``doc/array.rst``, and in the reduced netlist it is ``wl12__label18xt5``.
+The figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -658,43 +658,86 @@ figures are listed in the following table.
      - 50% of the third rising clock edge
      - 50% of the far end, falling
 
+While the operating point is found, switches of the model ``hold`` (ron
+100 Ohm, roff 1e12 Ohm), created in the on state, hold the nets listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - held at
+     - reason
+   * - a0 to a3 and a0b to a3b
+     - the rest row
+     - the start does not depend on where the latches would settle
+   * - m, mb and s of every flip-flop (``xflop0.m`` and so on)
+     - the rest row
+     - the master is transparent at the start and holds the data bit, which
+       is the rest row's
+   * - wl0 to wl15
+     - ground
+     - en is low at the start
+   * - every storage net of the array
+     - its stored level
+     - a latch left to the operating point sits near its metastable point
+
+The storage nets include the 142 unnamed latches of the dummy ring and of
+the replica rows' cells in the live columns. The driver finds them as
+cross-coupled pairs of NMOS pull-downs and stores 1 on the net whose name
+sorts first, as in section 3.1 of ``doc/array.rst``. The switch control
+falls 1 ps into the transient with the deck's 50 ps edge, so the switches
+open at about 26 ps, well before en rises at 100 ps and the first clock
+edge at 200 ps. The deck has no ``.ic`` statement.
+
+The switches are needed at -40 C, where Newton's method did not converge
+from the all-zero start with an NMOS on at zero drain voltage. The
+extracted decoder alone failed at sf_cold with fixed inputs, and converged
+in 32 iterations once its 16 word lines were held at 0 V through 100 Ohm,
+which fixes the drains of the 2.8 um NMOS of the word-line drivers. A
+single inverter of the kit with a 1.5 um NMOS needed gmin stepping at
+sf_cold and ff_cold (-40 C) as well, and not at -30 C. At ss_cold and
+fs_cold the latches of the flip-flops must be held too. The first signoff
+run at commit ``e0b7cf3`` fell back on gmin stepping at those two corners,
+and holding m, mb and s removed it.
+
+Switches are used in place of ``.ic``, because ngspice scans every matrix
+row for each net listed in ``.ic`` at every Newton iteration of the
+operating point, which took about 4 s an iteration with the 816 storage
+nets of the array. The switches start on, because a switch that starts off
+and closes during the operating point restarts Newton's method. In a trial
+with the switches off at the start, the operating point of the array fell
+back on gmin stepping.
+
 The driver fails the run if ngspice exits with an error or reports one, if
-a crossing is missing, printed twice, not a number or not finite, or if the
-crossings are out of order. The port and the far end must cross 10% and 50%
-after the second edge, the port before the far end, and the far end must
-reach 90% before the third edge and start to fall only after it. The unit
-tests of ``python3 benches/row_path.py test`` hold every one of these
-orderings 1 fs either side of its edge, and run from
-``tests/benches/run.sh``.
+the operating point falls back from Newton's method to gmin stepping,
+source stepping or a transient operating point, if a crossing is missing,
+printed twice, not a number or not finite, or if the crossings are out of
+order. It refuses a ``dff`` netlist without the nets m, mb and s before
+the run, because a switch on a missing net would create a new node and
+hold nothing. The port and the far end must cross 10% and 50% after the
+second edge, the port before the far end, and the far end must reach 90%
+before the third edge and start to fall only after it. The unit tests of
+``python3 benches/row_path.py test`` hold every one of these orderings
+1 fs either side of its edge, and run from ``tests/benches/run.sh``.
 
 The deck takes KLU and Gear integration from ``benches/array.sp``. The step
 is left to the integrator, with breakpoints at the corners of the clock and
 data sources and a maximum step of 1 ns. The truncation tolerance is set to 1
 in place of 7, for the reason given in section 6.4.
 
-The enable is held low through the operating point, so that every word line
-is low there, as in the array bench. In the runs at commit ``855ba81``, with
-en at VDD from the start, the line of the rest row was high at the operating
-point, and ngspice fell back on dynamic gmin stepping at tt, ss_cold,
-ff_hot, ss_hot, ff_cold and sf_hot. Whether it
-did depended on the extraction as well. ff_hot took 954 s of CPU with gmin
-stepping at commit ``855ba81`` and 510 s without it on a new extraction of
-the same cells at commit ``65f0686``, at 08:08 UTC. At sf_cold the operating
-point was still in gmin stepping when signoff stopped the run after 30
-minutes, and again after 13 minutes of CPU in a run of ngspice outside signoff. With en low,
-tt and ss_cold converged without it, in 411 and 456 s of CPU, while ff_hot
-and sf_cold still needed it and took 726 and 812 s (section 6.2).
-
 6.2 Figures
 ~~~~~~~~~~~
 
-The figures of the following table come from ``signoff sim signoff/sram.toml
-row_path --corner tt,ss_cold,ff_hot,sf_cold -j 4`` at commit ``84c1490``,
-started at 08:24 UTC and ended at 08:38 UTC on 2026-12-25. The cells are
-those of commit ``c639b73``, extracted by Magic in that run, the decoder and
-the array with wire resistance. The CPU time and the peak memory are those
-of the ngspice process of each corner, as the driver reports them, and the
-last column tells whether the operating point needed gmin stepping.
+The figures of the following table come from ``signoff sim
+signoff/sram.toml row_path --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot -j 5`` at
+commit ``69660fc``, started at 13:11:51 UTC and ended at 13:16:03 UTC on
+2026-12-25, with five runs side by side on the 8-core machine. The CPU time
+is that of the ngspice process of each corner as the driver reports it,
+with a peak of 2224 MB at every corner. The last two columns give the
+Newton iterations of the operating point and its time, the matrix load and
+factor time that ngspice reports before the transient.
 
 .. list-table::
    :header-rows: 1
@@ -706,129 +749,132 @@ last column tells whether the operating point needed gmin stepping.
      - fall_ps
      - fall_delay_ns
      - CPU (s)
-     - peak (MB)
-     - gmin stepping
+     - time points
+     - op iterations
+     - op (s)
    * - tt
-     - 0.922284
-     - 0.918426
-     - 201.270
-     - 155.998
-     - 0.720227
-     - 411
-     - 2262
-     - no
+     - 0.922267
+     - 0.918407
+     - 201.305
+     - 155.993
+     - 0.720233
+     - 94.8
+     - 299
+     - 26
+     - 2.4
    * - ss_cold
-     - 1.07440
-     - 1.07060
-     - 224.823
-     - 152.778
-     - 0.833509
-     - 456
-     - 2261
-     - no
-   * - ff_hot
-     - 0.804831
-     - 0.801168
-     - 186.667
-     - 152.416
-     - 0.631866
-     - 726
-     - 2262
-     - yes
-   * - sf_cold
-     - 0.954048
-     - 0.950333
-     - 225.883
-     - 142.011
-     - 0.740236
-     - 812
-     - 2262
-     - yes
-
-Both rows of section 6.3 were met in this run, with 1.0744 ns and
-224.823 ps at ss_cold. The run at commit ``855ba81`` (07:06 to 07:23 UTC),
-whose deck held en at VDD from the start, gave the same figures within 0.4%
-at tt, ss_cold and ff_hot, with gmin stepping at all three and 872 to 954 s
-of CPU.
-
-The word line itself adds 3.7 to 3.8 ps from its port to its far end, so
-almost all of the delay lies in the flip-flops and the decoder. The rise is
-about 28% slower than the fall at every corner, because the rising path
-waits for the qb inverters of the flip-flops and pulls the predecoder's
-NAND3 down through three NMOS in series, while the falling path starts from
-q and pulls the NAND3 up through one PMOS (section 6.5).
-
-The other corners were run as ``signoff sim signoff/sram.toml row_path
---corner ss_hot,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot -j 3`` at commit
-``855ba81``, with en at VDD from the start, from 07:28 UTC to 08:02 UTC on
-2026-12-25, with the figures given in the following table.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - delay_ns
-     - port_delay_ns
-     - rise_ps
-     - fall_ps
-     - fall_delay_ns
-     - CPU (s)
+     - 1.07412
+     - 1.07022
+     - 224.550
+     - 153.139
+     - 0.832574
+     - 96.9
+     - 307
+     - 29
+     - 2.6
    * - ss_hot
-     - 1.09233
-     - 1.08862
-     - 218.560
-     - 179.083
-     - 0.844771
-     - 808
+     - 1.09232
+     - 1.08857
+     - 219.434
+     - 179.512
+     - 0.845071
+     - 92.4
+     - 285
+     - 26
+     - 2.7
    * - ff_cold
-     - 0.793518
-     - 0.789757
-     - 184.907
-     - 133.684
-     - 0.627354
-     - 1289
+     - 0.793508
+     - 0.789719
+     - 185.370
+     - 133.677
+     - 0.627370
+     - 107.3
+     - 332
+     - 32
+     - 2.9
+   * - ff_hot
+     - 0.804816
+     - 0.801152
+     - 186.707
+     - 152.407
+     - 0.631708
+     - 100.4
+     - 320
+     - 33
+     - 3.1
    * - sf_cold
-     - no figure
-     -
-     -
-     -
-     -
-     - stopped at 30 min
+     - 0.954265
+     - 0.950357
+     - 226.575
+     - 142.034
+     - 0.739998
+     - 102.4
+     - 319
+     - 31
+     - 2.2
    * - sf_hot
-     - 0.933915
-     - 0.930157
-     - 214.646
-     - 163.809
-     - 0.725311
-     - 780
+     - 0.933894
+     - 0.930136
+     - 214.695
+     - 163.837
+     - 0.725377
+     - 97.1
+     - 298
+     - 25
+     - 2.8
    * - fs_cold
-     - 0.899324
-     - 0.895476
-     - 187.139
-     - 144.553
-     - 0.706886
-     - 467
+     - 0.899283
+     - 0.895413
+     - 187.196
+     - 144.540
+     - 0.706896
+     - 109.7
+     - 322
+     - 32
+     - 2.9
    * - fs_hot
-     - 0.941948
-     - 0.938010
-     - 190.962
-     - 169.507
-     - 0.736619
-     - 419
+     - 0.941547
+     - 0.937809
+     - 190.081
+     - 169.515
+     - 0.736639
+     - 101.7
+     - 302
+     - 27
+     - 4.6
+
+No corner fell back from Newton's method, and the operating point took 2 to
+5% of the analysis time of its run, which was 90 to 132 s a corner. Both
+rows of section 6.3 were met in this run.
+
+The previous version of the bench, on Magic's full extraction of the array,
+was run at commit ``519c96a`` from 12:05 to about 12:50 UTC on 2026-12-25 at
+every corner but ff_cold. Every figure was within 1 ps of the table above,
+and the largest differences are in the rise, 0.71 ps shorter at ss_cold and
+0.59 ps longer at fs_hot. That version fell back on gmin stepping at six of
+the eight corners, and ``doc/runtime.rst``, section 3, compares the two runs
+with their CPU time.
+
+The word line itself adds 3.7 to 3.9 ps from its port to its far end, so
+almost all of the delay lies in the flip-flops and the decoder. The rising
+word line reaches 50% 26 to 29% later after its clock edge than the falling
+one, because the rising path waits for the qb inverters of the flip-flops
+and pulls the predecoder's NAND3 down through three NMOS in series, while
+the falling path starts from q and pulls the NAND3 up through one PMOS
+(section 6.5).
 
 Over the nine corners the delay is greatest at ss_hot, 1.7% over ss_cold,
 because the NMOS of the ss corner is weaker hot than cold (k'n of 135.65
 against 227.07 uA/V2 in ``doc/devices.csv``), and least at ff_cold. The
-rise, which ends on the PMOS of the driver, is greatest at sf_cold, 0.5%
-over ss_cold. The run at sf_cold in this set had not finished when signoff
-stopped it after 30 minutes, and its figures above come from the run at
-commit ``84c1490``.
+rise, which ends on the PMOS of the driver, is greatest at sf_cold, 0.9%
+over ss_cold.
 
 6.3 Rows
 ~~~~~~~~
 
 Two rows of ``signoff/sram.toml`` hold the delay and the rise of the far end
-at tt, ss_cold and ff_hot, with the limits given in the following table.
+at tt, ss_cold and ff_hot, with the limits given in the following table. The
+worst figures are those of the run of section 6.2.
 
 .. list-table::
    :header-rows: 1
@@ -841,19 +887,18 @@ at tt, ss_cold and ff_hot, with the limits given in the following table.
    * - row_path_delay
      - row_path.delay_ns
      - at most 1.35 ns
-     - 1.07445 ns at ss_cold
+     - 1.07412 ns at ss_cold
      - 26%
    * - row_path_rise
      - row_path.rise_ps
      - at most 280 ps
-     - 224.786 ps at ss_cold
+     - 224.550 ps at ss_cold
      - 25%
 
-Each limit is a design value with margin over the measured worst of its
-corners, taken from the run at commit ``855ba81``. The greatest delay over
-the nine corners, 1.09233 ns at ss_hot, and the greatest rise, 225.883 ps at
-sf_cold, are inside the limits as well, so the margin, not the choice of
-corners, covers those two.
+Each limit is a design value with margin over the worst of its corners. The
+greatest delay over the nine corners, 1.09232 ns at ss_hot, and the greatest
+rise, 226.575 ps at sf_cold, are inside the limits as well, so the margin,
+not the choice of corners, covers those two.
 
 6.4 Time step
 ~~~~~~~~~~~~~
@@ -903,8 +948,9 @@ stepping. The figures are compared in the following table.
 
 Both rows move by less than 0.6%, far inside their margins, and the fall
 time, which no row holds, by 3.7%. The 10 ps run took 36% more CPU time.
-The fixed part of a run is large, because ngspice reads and expands the
-kit's models and the 3.8 MB array netlist before the operating point.
+The fixed part of those runs was large, because ngspice read and expanded
+the kit's models and the 3.8 MB full extraction of the array before the
+operating point.
 
 The truncation tolerance was tightened after a trial on a stand-in
 schematic of the decoder, with the extracted flip-flop and array, the rest

@@ -29,7 +29,7 @@ CUT_OHMS = 1e4
 
 # A terminal joins the mesh when hanging it moves a mesh node's resistance to
 # its port by more than this share.
-TOLERANCE = 1e-3
+TOLERANCE = 1e-2
 
 LINE = re.compile(r"(r?bl|blb|r?wl)\d+$")
 WORD_LINE = re.compile(r"r?wl\d+$")

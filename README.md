@@ -18,8 +18,8 @@ the PATH and `PDK_ROOT` pointing at the kits.
 
 | command      | what it does |
 |--------------|--------------|
-| `make views` | builds the crate and writes GDS, LEF and SPICE of every signed-off cell into `build/` |
-| `make test`  | rebuilds the views, runs `cargo test`, then the whole sign-off runs `signoff run signoff/sram.toml` and `signoff run signoff/primitives.toml` |
+| `make views` | builds the crate, writes GDS, LEF and SPICE of every signed-off cell into `build/`, and the array's reduced rc netlist into `build/pex/` |
+| `make test`  | rebuilds the views, runs `cargo test` and the script tests, then the whole sign-off runs `signoff run signoff/sram.toml` and `signoff run signoff/primitives.toml`, and compares the array bench on the reduced and the full netlist at ff_cold |
 
 CI runs `.ci/run`, which installs what is missing, calls `make test` and
 prints `signoff/pending`.
@@ -53,6 +53,19 @@ word-line drivers) is `doc/periphery.rst`.
 
 `views/` holds the committed SPICE and LEF views, which the sign-off runs
 hold equal to the built ones. GDS and extraction output are never committed.
+
+The array is signed off on a reduced rc netlist, because Magic's full
+extraction made each timepoint of an array simulation cost about 14 times
+its device evaluation. `make views` extracts the array with
+`signoff extract signoff/sram_full.toml array16x16`, a second configuration
+that lists the array without a netlist of its own, and `pex/reduce.py`
+drops the supply resistors above 10 kOhm that run beside a metal path and
+grounds the coupling capacitors that touch no word line. `signoff/sram.toml`
+names the result with `extracted`. `make test` runs the array bench on both
+netlists at ff_cold, and `benches/netlist_compare.py` fails unless every
+compared figure is within 2%. The study that chose the reduction is in
+`doc/runtime.rst`, and `make pex-study` rebuilds the netlists of its other
+attempts.
 
 ## 3 Primitives
 
@@ -120,10 +133,11 @@ post-processor. They are listed in the following table.
 | devices      | square-law and constant-current thresholds, mu_n/mu_p (no row) | none |
 | pair_offset  | offset_mv of `demo_pair`, 40 mismatch samples | none |
 | mirror_ratio | ratio of `demo_mirror`, nine corners | none |
-| array        | bl_cap_ff, replica_cap_ff, wl_delay_ps, read_current_ua, diff_1ns_mv of `array16x16` | `benches/array.py` (a command bench) |
+| array        | bl_cap_ff, replica_cap_ff, wl_delay_ps, diff_10ps_mv, diff_1ns_mv, read_current_ua, replica_current_ua of `array16x16` | `benches/array.py` (a command bench) |
 | dff          | setup_ns, hold_ns, clk_q_ns of `dff`, bounded searches at nine corners | `benches/dff.py` (a command bench) |
 | dff_static   | droop_mv of `dff` with the clock stopped in either phase | none |
 | decoder      | wrong_rows of `row_decoder16` over the 16 addresses and en low | none |
+| row_path     | delay_ns, port_delay_ns, rise_ps, fall_ps, fall_delay_ns from a clock edge through `dff` and `row_decoder16` to the far end of a word line of `array16x16` | `benches/row_path.py` (a command bench) |
 
 `benches/snm_crosscheck.sh` compares the butterfly SNM with the noise-source
 method at tt, and `write_trip_dc.sp` and `retention_snm.sp` are the second
@@ -154,5 +168,6 @@ The tools and crates used are listed in the following table.
 | ngspice       | 45 |
 | Magic, Netgen | 8.3.629, 1.5.321 |
 | KLayout       | 0.30 |
+| Python, numpy | 3.11, 2 (numpy for `pex/reduce.py check` and its tests) |
 | signoff       | 1.6 |
 | PDK           | sky130A under `$PDK_ROOT` |
