@@ -37,7 +37,7 @@ test: views
 	$(SIGNOFF) run signoff/sram.toml
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) sim signoff/sram.toml array --corner ff_cold
-	$(SIGNOFF) sim signoff/sram_full.toml array --corner ff_cold
+	$(SIGNOFF) sim signoff/sram_full.toml array --corner ff_cold -D full_netlist=build/pex/array16x16_full.spice
 	python3 benches/netlist_compare.py build/signoff/sram.sim.array/spec/array/ff_cold \
 	    build/signoff/sram_full.sim.array/spec/array/ff_cold
 

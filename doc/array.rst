@@ -297,8 +297,8 @@ wl8 onto blb15, less the few millivolts left on bl15. The replica current is
 Newton's method found the operating point without gmin stepping.
 
 Magic's full extraction, run at tt with ``benches/array.py`` outside
-signoff at 12:37 UTC on 2026-12-25 in the flow of the same commit, gave the
-figures in the following table.
+signoff from 12:40 UTC on 2026-12-25, with the deck of commit ``6c77dec``
+and the extraction of 12:04 UTC, gave the figures in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -426,9 +426,10 @@ The sums of junction area and perimeter, the wire capacitance of each line
 and the Elmore delay come from ``python3 benches/array.py loads NETLIST
 1.12`` (and 0.53 and 1.70 in place of 1.12), run at 04:22 UTC on 2026-12-25
 on Magic's full extraction of the array. ``python3 benches/array.py loads
-build/pex/array16x16.spice 1.12`` gives the same sums and the same Elmore
-delay on the reduced netlist, because the reduction moves no capacitance
-off a bit line or a word line and changes no signal resistor.
+build/pex/array16x16.spice 1.12``, run at 13:05 UTC on the netlist of the
+run of section 3, gives the same sums and the same Elmore delay on the
+reduced netlist, because the reduction moves no capacitance off a bit line
+or a word line and changes no signal resistor.
 
 5.1 Bit-line capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -567,8 +568,9 @@ millivolts that the 15 cells storing 1 on bl15 leak onto it, against
 5.5 Replica current
 ~~~~~~~~~~~~~~~~~~~
 
-The tt deck of the run of section 3 was run once more with only rwl0
-driven and rwl1 to rwl3 at ground. One replica cell then gives 340.21 uA,
+The tt deck of the run of section 3 was run once more at 13:05 UTC, with
+``ngspice -b`` on the same header and netlist, with only rwl0 driven and
+rwl1 to rwl3 at ground. One replica cell then gives 340.21 uA,
 1.0% below the read current of one live cell in the same deck, 343.60 uA.
 Both are the same devices, and the replica cell stores 0 on rbl as the read
 cell does on bl15. The four cells give 1299.41 uA, which is 3.82 times one
@@ -584,6 +586,14 @@ path of the top strap, and the drop there is four times larger. A factor of
 well before 1 ns. It shows only the coupling onto blb15 and the leakage
 onto bl15, and ``diff_10ps_mv`` is the figure that follows the read.
 Neither differential nor the replica current is held by a row yet.
+
+``diff_10ps_mv`` depends on the extraction run as well as on the layout.
+Two extractions of the same array, at 12:04 UTC and 13:12 UTC on
+2026-12-25, numbered the net pieces differently and gave 104.89 and
+108.15 mV at tt on the full netlist, while every other figure agreed within
+0.03%. The figures of section 3 come from the extraction of 12:54 UTC. The
+cause is not yet found, and it stands in ``signoff/pending`` as
+``sirlay:check:extraction_repeat``.
 
 The far end of wl8 is not its slowest gate in this extraction. One of the
 four nodes that carry the wire capacitance of wl8 (8.34 fF each) is the gate

@@ -468,8 +468,12 @@ in the following table.
        be the reduced one and a 2% comparison would pass by construction.
      - serious
      - The full extraction comes from a second configuration,
-       ``signoff/sram_full.toml``, that lists the array without
-       ``extracted``. The comparison refuses two runs of one netlist.
+       ``signoff/sram_full.toml``, that lists the array without a netlist
+       of its own, so ``signoff extract`` gives Magic's. Two extractions of
+       the array are not the same (``sirlay:check:extraction_repeat``), so
+       the comparison in CI names the full extraction that ``make views``
+       saved and reduced, with ``-D full_netlist``. The comparison refuses
+       two runs of one netlist.
      - built
      - ``benches/netlist_compare.py`` tests ``test_one_netlist_twice`` and
        ``test_run_folders``, and the two array runs at ff_cold that

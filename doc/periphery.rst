@@ -848,12 +848,11 @@ No corner fell back from Newton's method, and the operating point took 2 to
 rows of section 6.3 were met in this run.
 
 The previous version of the bench, on Magic's full extraction of the array,
-was run at commit ``519c96a`` from 12:05 to about 12:50 UTC on 2026-12-25 at
-every corner but ff_cold. Every figure was within 1 ps of the table above,
-and the largest differences are in the rise, 0.71 ps shorter at ss_cold and
-0.59 ps longer at fs_hot. That version fell back on gmin stepping at six of
-the eight corners, and ``doc/runtime.rst``, section 3, compares the two runs
-with their CPU time.
+was run at commit ``519c96a`` from 12:05 to 13:35 UTC on 2026-12-25. Every
+figure was within 1 ps of the table above, and the largest differences are
+in the rise, 0.71 ps shorter at ss_cold and 0.59 ps longer at fs_hot. That
+version fell back on gmin stepping at seven of the nine corners, and
+``doc/runtime.rst``, section 3, compares the two runs with their CPU time.
 
 The word line itself adds 3.7 to 3.9 ps from its port to its far end, so
 almost all of the delay lies in the flip-flops and the decoder. The rising
@@ -904,11 +903,10 @@ not the choice of corners, covers those two.
 ~~~~~~~~~~~~~
 
 The bench was run at tt as it stands and once with a maximum step of 10 ps,
-as ``python3 benches/row_path.py --max-step 10p`` in the environment that
-signoff gives a tt run, on the header and netlist of the tt run at commit
-``855ba81`` of section 6.2, at that commit from 07:22 UTC to 07:42 UTC on
-2026-12-25. Both runs held en at VDD from the start and needed gmin
-stepping. The figures are compared in the following table.
+as ``python3 benches/row_path.py [--max-step 10p]`` in the environment that
+signoff gives a tt run, with the deck of commit ``06c4179`` and the array's
+reduced rc netlist as ``make views`` wrote it at 13:12 UTC, side by side
+from 13:16 UTC to 13:20 UTC on 2026-12-25. The figures are compared in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -918,39 +916,38 @@ stepping. The figures are compared in the following table.
      - 10 ps
      - difference
    * - delay_ns
-     - 0.922464
-     - 0.917241
-     - 0.57%
+     - 0.922267
+     - 0.917168
+     - 0.55%
    * - port_delay_ns
-     - 0.918618
-     - 0.913521
-     - 0.56%
+     - 0.918406
+     - 0.913447
+     - 0.54%
    * - rise_ps
-     - 200.827
-     - 199.869
-     - 0.48%
+     - 201.298
+     - 199.881
+     - 0.70%
    * - fall_ps
-     - 155.963
-     - 150.469
-     - 3.65%
+     - 155.989
+     - 150.452
+     - 3.55%
    * - fall_delay_ns
-     - 0.720565
-     - 0.714967
-     - 0.78%
+     - 0.720231
+     - 0.714972
+     - 0.73%
    * - time points
-     - 275
-     - 560
+     - 299
+     - 573
      -
    * - CPU time (s)
-     - 872
-     - 1182
+     - 121
+     - 195
      -
 
-Both rows move by less than 0.6%, far inside their margins, and the fall
-time, which no row holds, by 3.7%. The 10 ps run took 36% more CPU time.
-The fixed part of those runs was large, because ngspice read and expanded
-the kit's models and the 3.8 MB full extraction of the array before the
-operating point.
+Both rows move by less than 0.8%, far inside their margins, and the fall
+time, which no row holds, by 3.6%. The same comparison on Magic's full
+extraction at commit ``855ba81`` gave 0.57% on the delay and 3.65% on the
+fall time.
 
 The truncation tolerance was tightened after a trial on a stand-in
 schematic of the decoder, with the extracted flip-flop and array, the rest

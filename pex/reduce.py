@@ -3,8 +3,6 @@
 # reduce.py -- cheaper parasitic netlist of the extracted array
 # ============================================================================
 
-import heapq
-import math
 import re
 import sys
 import tempfile
@@ -245,6 +243,10 @@ def decouple(capacitors, ground=GROUND):
 # ============================================================================
 def reduce(text, hang=False, source="the full netlist"):
     ports, devices, resistors, capacitors = parse(text)
+    for first, second, _ in resistors:
+        nets = {base(first), base(second)}
+        if len(nets) == 2 and nets & set(SUPPLIES):
+            raise ReduceError(f"a resistor joins {first} to {second}, a supply to another net")
     terminals = {node for tokens in devices for node in tokens[1:5] if base(node) in SUPPLIES}
     lines = [f"* {CELL}, reduced by pex/reduce.py from {source}; generated, do not edit",
              f".subckt {CELL} {' '.join(ports)}"]
@@ -275,10 +277,27 @@ def reduce(text, hang=False, source="the full netlist"):
     return "\n".join(lines) + "\n", notes
 
 
+def carrying(devices):
+    """Supply terminals that a device's drain or source current flows through.
+
+    Bodies, devices with drain and source both on supplies, and devices whose
+    gate is tied off (an NMOS to vss, a PMOS to vdd) carry no current, so
+    their resistance to the port moves no figure.
+    """
+    found = set()
+    for tokens in devices:
+        drain, gate, source = tokens[1:4]
+        off = "vss" if "nfet" in tokens[5] else "vdd"
+        if base(drain) in SUPPLIES and base(source) in SUPPLIES or base(gate) == off:
+            continue
+        found |= {node for node in (drain, source) if base(node) in SUPPLIES}
+    return found
+
+
 def check(full_text, reduced_text):
-    """Largest relative change of a supply terminal's DC resistance to its port, by supply."""
+    """Largest relative change of a current-carrying supply terminal's DC resistance to its port."""
     full, reduced = parse(full_text), parse(reduced_text)
-    terminals = {node for tokens in full[1] for node in tokens[1:5] if base(node) in SUPPLIES}
+    terminals = carrying(full[1])
     changes = {}
     for supply in SUPPLIES:
         before = port_resistance(graph_of(full[2], supply), supply)
@@ -504,6 +523,13 @@ class Files(unittest.TestCase):
         self.assertIn(("q__c1", "bl0__a1", 1e-15), parse(text)[3])
         self.assertIn("terminals hung", notes[1])
 
+    def test_carrying(self):
+        devices = parse(SMALL)[1]
+        self.assertEqual(carrying(devices), {"vss__t2", "vdd__t3"})
+        tied_off = [["X5", "q", "vdd__t7", "vdd__t8", "vdd", "sky130_fd_pr__pfet_01v8"],
+                    ["X6", "q", "vss__t9", "vss__t10", "vss", "sky130_fd_pr__nfet_01v8"]]
+        self.assertEqual(carrying(tied_off), set())
+
     def test_check(self):
         text, _ = reduce(SMALL)
         changes = check(SMALL, text)
@@ -518,7 +544,8 @@ class Files(unittest.TestCase):
                                   (".ends array16x16", "", "no .ends"),
                                   ("array16x16 bl0", "array8x8 bl0", "no .subckt"),
                                   ("wl0 vdd vss", "wl0 vdd", "no port vss"),
-                                  ("R8 vdd vdd__t3 50", "R8 vdd vdd__t3 0", "resistor of 0.0 Ohm")):
+                                  ("R8 vdd vdd__t3 50", "R8 vdd vdd__t3 0", "resistor of 0.0 Ohm"),
+                                  ("R8 vdd vdd__t3 50", "R8 vdd q__c1 50", "a supply to another net")):
             with self.subTest(new=new):
                 with self.assertRaisesRegex(ReduceError, pattern):
                     reduce(SMALL.replace(old, new, 1))

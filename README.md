@@ -61,9 +61,10 @@ its device evaluation. `make views` extracts the array with
 that lists the array without a netlist of its own, and `pex/reduce.py`
 drops the supply resistors above 10 kOhm that run beside a metal path and
 grounds the coupling capacitors that touch no word line. `signoff/sram.toml`
-names the result with `extracted`. `make test` runs the array bench on both
-netlists at ff_cold, and `benches/netlist_compare.py` fails unless every
-compared figure is within 2%. The study that chose the reduction is in
+names the result with `extracted`. `make test` runs the array bench at
+ff_cold on the reduced netlist and, through `signoff/sram_full.toml`, on the
+full extraction it was made from, and `benches/netlist_compare.py` fails
+unless every compared figure is within 2%. The study that chose the reduction is in
 `doc/runtime.rst`, and `make pex-study` rebuilds the netlists of its other
 attempts.
 
