@@ -21,6 +21,15 @@ is_number() {
     [[ $1 =~ ^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]]
 }
 
+# The one value printed as "name = value" in the text, or a failure
+one_value() {
+    local text=$1 name=$2 source=$3 value
+    value=$(awk -v name="$name" '$1 == name && $2 == "=" { print $3 }' <<<"$text")
+    [[ $(wc -w <<<"$value") -eq 1 ]] && is_number "$value" \
+        || fail "$source gave no single number for $name: '$value'"
+    printf '%s\n' "$value"
+}
+
 # ============================================================================
 # Bench run
 # ============================================================================
@@ -37,10 +46,7 @@ declare -A curve
 for node in q qb; do
     for name in a_${node}_v b_${node}_v c_${node}_v sinm_${node}_ua sinm_at_${node}_v \
                 wti_${node}_ua wti_at_${node}_v; do
-        value=$(awk -v name="$name" '$1 == name && $2 == "=" { print $3 }' <<<"$points")
-        [[ $(wc -w <<<"$value") -eq 1 ]] && is_number "$value" \
-            || fail "sirlay ncurve --points gave no single $name"
-        curve[$name]=$value
+        curve[$name]=$(one_value "$points" "$name" "sirlay ncurve --points")
     done
 done
 
@@ -81,10 +87,7 @@ for node in q qb; do
     for name in a_${node}_v b_${node}_v c_${node}_v \
                 sinm_${node}_ua sinm_${node}_below_ua sinm_${node}_above_ua \
                 wti_${node}_ua wti_${node}_below_ua wti_${node}_above_ua; do
-        value=$(awk -v name="$name" '$1 == name && $2 == "=" { print $3 }' <<<"$op_out")
-        [[ $(wc -w <<<"$value") -eq 1 ]] && is_number "$value" \
-            || fail "operating point $name missing or unreadable: '$value'"
-        op[$name]=$value
+        op[$name]=$(one_value "$op_out" "$name" "operating point")
     done
 done
 

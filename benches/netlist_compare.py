@@ -4,11 +4,18 @@
 # ============================================================================
 
 import hashlib
-import math
+import importlib.util
 import sys
 import tempfile
 import unittest
 from pathlib import Path
+
+# The array bench's readers and its once-printed-number check serve here too.
+_spec = importlib.util.spec_from_file_location("array_bench", Path(__file__).resolve().parent / "array.py")
+array_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(array_bench)
+CompareError = array_bench.BenchError
+read = array_bench.read_text
 
 USAGE = """\
 usage: netlist_compare.py REDUCED_RUN FULL_RUN   compare two array bench runs of signoff sim
@@ -22,10 +29,6 @@ COMPARED = ("bl_cap_ff", "replica_cap_ff", "wl_delay_ps", "diff_10ps_mv", "read_
             "replica_current_ua")
 
 
-class CompareError(Exception):
-    pass
-
-
 # ============================================================================
 # Runs
 # ============================================================================
@@ -34,16 +37,6 @@ def read_run(folder):
     folder = Path(folder)
     figures = read_figures(read(folder / "command.log", "bench output"))
     return figures, digest(read(folder / "cells.spice", "netlist"))
-
-
-def read(path, what):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise CompareError(f"{what} {path}: {error.strerror}")
-    if not text.strip():
-        raise CompareError(f"{what} {path} is empty")
-    return text
 
 
 def read_figures(text):
@@ -55,16 +48,9 @@ def read_figures(text):
             printed.setdefault(name, []).append(value.strip())
     figures = {}
     for name in COMPARED:
-        values = printed.get(name, [])
-        if len(values) != 1:
-            raise CompareError(f"{name} printed {len(values)} times, expected once")
-        try:
-            number = float(values[0])
-        except ValueError:
-            raise CompareError(f"{name} = {values[0]} is not a number")
-        if not math.isfinite(number) or number == 0:
-            raise CompareError(f"{name} = {values[0]} cannot be compared")
-        figures[name] = number
+        figures[name] = array_bench.one_number(name, printed.get(name, []))
+        if figures[name] == 0:
+            raise CompareError(f"{name} = 0 cannot be compared")
     return figures
 
 
@@ -191,8 +177,8 @@ class Reading(unittest.TestCase):
             read_figures(self.output().replace("wl_delay_ps = 3.3", "wl_delay_ps = 3.3.1"))
 
     def test_not_finite_or_zero(self):
-        for value in ("nan", "inf", "0"):
-            with self.assertRaisesRegex(CompareError, "cannot be compared"):
+        for value, pattern in (("nan", "not finite"), ("inf", "not finite"), ("0", "cannot be compared")):
+            with self.assertRaisesRegex(CompareError, pattern):
                 read_figures(self.output().replace("wl_delay_ps = 3.3", f"wl_delay_ps = {value}"))
 
     def test_digest_ignores_what_lies_outside(self):

@@ -3,12 +3,24 @@
 # reduce.py -- cheaper parasitic netlist of the extracted array
 # ============================================================================
 
+import importlib.util
 import re
 import sys
 import tempfile
 import unittest
 from collections import defaultdict
 from pathlib import Path
+
+# The array bench's netlist readers serve here too. A module named array
+# would shadow Python's own, so it is loaded from its path.
+_spec = importlib.util.spec_from_file_location(
+    "array_bench", Path(__file__).resolve().parent.parent / "benches" / "array.py")
+array_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(array_bench)
+ReduceError = array_bench.BenchError
+value_of = array_bench.value_of
+logical_lines = array_bench.logical_lines
+read = array_bench.read_text
 
 USAGE = """\
 usage: reduce.py FULL OUT              high supply resistors cut, coupling capacitors grounded
@@ -33,39 +45,11 @@ LINE = re.compile(r"(r?bl|blb|r?wl)\d+$")
 WORD_LINE = re.compile(r"r?wl\d+$")
 
 
-class ReduceError(Exception):
-    pass
-
-
 # ============================================================================
 # Netlist
 # ============================================================================
-def value_of(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
-    if not match:
-        raise ReduceError(f"not a number: {text}")
-    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}[match.group(2)]
-    return float(match.group(1)) * scale
-
-
 def base(node):
     return node.split("__")[0]
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ReduceError(f"continuation with nothing to continue: {raw}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def parse(text, cell=CELL):
@@ -354,16 +338,6 @@ def rename(raw_text, full_text):
         else:
             raise ReduceError(f"unread line in Magic's netlist: {' '.join(tokens)}")
     return "\n".join(lines) + "\n"
-
-
-def read(path, what):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ReduceError(f"{what} {path}: {error.strerror}")
-    if not text.strip():
-        raise ReduceError(f"{what} {path} is empty")
-    return text
 
 
 def main(arguments):
