@@ -187,10 +187,9 @@ def states(elements):
 
     The live cells, the replica column and the replica cells are set by
     name. The dummy ring and the replica rows' cells in the live columns
-    have no named nets, and a latch left to the operating point sits near
-    its metastable point, where Newton's method failed and ngspice fell
-    back on gmin stepping. Each such latch stores 1 on the net whose name
-    sorts first.
+    have no named nets, and a latch left to the operating point can sit
+    near its metastable point and draw current through both inverters.
+    Each such latch stores 1 on the net whose name sorts first.
     """
     wanted = {}
     for row in range(1, ROWS + 1):
@@ -233,10 +232,6 @@ def fill(template, header, netlist, far, stored, step):
     if left:
         raise BenchError(f"the deck has an unknown field {left.group(0)}")
     return template
-
-
-def chunks(items, size):
-    return [items[start:start + size] for start in range(0, len(items), size)]
 
 
 def parse_figures(text, names=FIGURES + DRIFTS):

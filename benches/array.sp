@@ -86,7 +86,9 @@ Srbl      sup_rbl  rbl    pc_rbl  0  precharge
 * uic must not be added. Every storage net is held instead through a switch
 * that opens 1 ps into the transient, because ngspice scans every matrix row
 * for each net given in .ic at every Newton iteration of the operating point,
-* which cost about 4 s an iteration with the storage nets listed there.
+* which cost about 4 s an iteration with the storage nets listed there. The
+* switches start on, because one that closes during the operating point
+* restarts Newton's method.
 .ic v(bl15)={vdd} v(blb15)={vdd} v(rbl)={vdd}
 .param release = 1p
 .model hold sw vt=0.5 vh=0 ron=100 roff=1e12

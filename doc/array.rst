@@ -164,7 +164,7 @@ The storage nets of the dummy ring and of the replica rows' cells in the
 live columns carry no name in the extraction. The driver finds these 142
 latches as cross-coupled pairs of NMOS pull-downs (function ``latches``)
 and stores 1 on the net whose name sorts first, because a latch left to the
-operating point sits near its metastable point.
+operating point can sit near its metastable point.
 
 Every storage net is held to the rail it stores through a switch (ron
 100 Ohm, roff 1e12 Ohm) that is on while the operating point is found. The

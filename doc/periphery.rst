@@ -680,7 +680,7 @@ the following table.
      - en is low at the start
    * - every storage net of the array
      - its stored level
-     - a latch left to the operating point sits near its metastable point
+     - a latch left to the operating point can sit near its metastable point
 
 The storage nets include the 142 unnamed latches of the dummy ring and of
 the replica rows' cells in the live columns. The driver finds them as
