@@ -1,230 +1,717 @@
 .. ===========================================================================
-.. runtime.rst -- measured wall time and memory of the CI run
+.. runtime.rst -- simulation cost, CI time and the budget
 .. ===========================================================================
 
 Runtime of the CI run
 =====================
 
-The CI run builds the crate from source, writes the views, runs the unit
-tests, the SNM cross-check, the N-curve characterisation and the whole
-sign-off runs of the cells and the primitives. The bit-cell tile and the
-16x16 array are signed off so far, and the array bench is the longest step.
-The bank benches, which dominate the planned budget, stand in
-``signoff/pending`` as ``sirlay:doc:runtime_banks`` until a bank exists.
+The CI run builds the crate from source, writes the views, extracts the
+array and writes its reduced rc netlist, runs the unit and script tests,
+the SNM cross-check and the N-curve characterisation, the whole sign-off
+runs of the cells and the primitives, and the array bench on the reduced
+and on the full netlist at ff_cold. The benches on the extracted array and
+row path are the dearest steps. The bank benches, which the budget of
+section 5 prices, are not built yet.
 
-1 Measured steps
-----------------
+A run costs devices times timepoints times the cost of a timepoint. On an
+extracted block with wire resistance the cost of a timepoint is set by the
+factoring of the circuit matrix, not by the devices, and an operating point
+that falls back on gmin stepping pays that factoring hundreds of times.
+Sections 3 and 4 give the two repairs made for this, and section 2 their
+effect.
 
-Each step was timed with ``/usr/bin/time -f "%e s %M KB"`` on a clean clone
-of commit ``0007311``, starting at 22:20 UTC on 2026-12-24, one step after
-the other with nothing else running. The 8-core figures are from the machine
-as it is, and the 2-core figures from the same steps under ``taskset -c
-0,1``. Peak memory is the largest resident set of one process of the step,
-the larger of the two passes. The cargo build starts from an empty
-``CARGO_HOME`` and an empty ``target/``, so it includes fetching the crates.
-The steps are listed in the following table.
+1 Whole CI run
+--------------
+
+``.ci/run`` on a clean clone of commit ``a575982`` beside the project, with
+an empty ``HOME``, ``CI=true`` and the whole run held to two cores by
+``taskset -c 0,1``, from 13:44:15 UTC to 14:00:56 UTC on 2026-12-25, took
+1,001 s (16 min 41 s) of wall time and 1,457 s (24.3 minutes) of CPU, with a
+peak of 2.28 GB, and exited with 0. Both sign-off runs ended in ``SIGNOFF
+OPEN`` with only the rows of ``signoff/pending`` open, and the netlist
+comparison passed with at most 0.17%. Inside the cell sign-off, LVS, the
+extraction and DRC took 12, 13 and 16 s of wall time, the spec check 416 s
+and the four planted faults 257 s. The same run of commit ``519c96a``, before
+the two repairs, took 36 min 25 s and 59.9 CPU minutes on two cores, with
+1,639 s in the spec check and 380 s in the faults.
+
+The steps of ``make test`` were timed one by one in a second run, on a
+clean clone of commit ``4528a98`` beside the project with the same empty
+``HOME``, ``CI=true`` and ``taskset -c 0,1``, from 14:25:08 UTC to 14:45:02
+UTC on 2026-12-25. Each command of the ``views`` and ``test`` targets ran in
+turn under GNU ``time``, which gave its wall time, its CPU time (user and
+system, its children included) and the peak resident memory of its largest
+process. The run took 1,193 s of wall time and 1,752 s (29.2 minutes) of
+CPU, more than the run above, most of it in the cell sign-off, whose spec
+check took 478 s and its faults 351 s against 416 s and 257 s above. The
+difference between the two runs is not explained here. The steps are given
+in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - step
      - command
-     - wall time, 8 cores (s)
-     - wall time, 2 cores (s)
-     - peak memory (MB)
-   * - build, release, cold
+     - wall (s)
+     - CPU (s)
+     - peak (MB)
+   * - crate build, cold
      - ``cargo build --release --locked``
-     - 16.9
-     - 49.9
-     - 332
+     - 51.1
+     - 94.3
+     - 321
    * - views
-     - ``target/release/sirlay build``
+     - ``sirlay build``
      - 0.0
      - 0.0
-     - 3
+     - 6
+   * - array extraction
+     - ``signoff extract signoff/sram_full.toml array16x16``
+     - 14.3
+     - 14.3
+     - 175
+   * - reduction
+     - ``pex/reduce.py``
+     - 2.9
+     - 2.8
+     - 50
    * - unit tests
      - ``cargo test --release --locked``
-     - 3.3
-     - 6.3
-     - 277
+     - 25.5
+     - 26.1
+     - 371
+   * - script tests
+     - sizing study test, cross-check, device table and bench tests
+     - 14.6
+     - 16.0
+     - 103
    * - SNM cross-check
-     - ``bash benches/snm_crosscheck.sh``
-     - 9.4
-     - 9.3
-     - 132
-   * - N-curve, nine corners
-     - ``signoff sim signoff/sram.toml ncurve``
-     - 3.1
-     - 4.1
-     - 108
-   * - sign-off
+     - ``benches/snm_crosscheck.sh``
+     - 8.7
+     - 8.8
+     - 127
+   * - N-curve
+     - ``signoff sim signoff/sram.toml ncurve`` and ``benches/ncurve_op.sh``
+     - 4.6
+     - 6.9
+     - 107
+   * - cell sign-off
      - ``signoff run signoff/sram.toml``
-     - 43.1
-     - 105.6
-     - 410
+     - 830.4
+     - 1,290.5
+     - 2,224
+   * - primitive sign-off
+     - ``signoff run signoff/primitives.toml``
+     - 76.0
+     - 127.2
+     - 398
+   * - array bench, reduced netlist, ff_cold
+     - ``signoff sim signoff/sram.toml array --corner ff_cold``
+     - 43.8
+     - 43.9
+     - 2,011
+   * - array bench, full extraction, ff_cold
+     - ``signoff sim signoff/sram_full.toml array --corner ff_cold -D ...``
+     - 120.9
+     - 121.0
+     - 2,048
+   * - netlist comparison
+     - ``benches/netlist_compare.py``
+     - 0.2
+     - 0.2
+     - 42
 
-Inside the sign-off run of the CI run below, DRC in Magic and KLayout took
-4 s, the spec check 28 s and the two planted faults 9 s on 8 cores. The
-second fault was added after the step table above was measured. The spec check
-runs the butterfly bench 49 times (nine corners and 40 mismatch samples at
-tt), and the write-trip, retention and cellarea benches at nine corners, each
-on the extracted tile. The retention search is the longest bench, about 16 s
-of one core for each corner (tt, in the 8-core pass above).
+Inside the cell sign-off, the report gave 13 s for LVS, 13 s for the
+extraction, 14 s for DRC, 478 s for the spec check and 351 s for the four
+planted faults. The spec check's runs, each timed from the first to the last
+file of its run folder (two runs side by side on the two cores, so close to
+their CPU time), took 280 s for the row path at three corners, 268 s for
+the decoder at nine, 117 s for the array at three, 93 s for retention, 50 s
+for the 49 butterfly runs, 42 s for the flip-flop, 13 s for the write trip
+and 10 s for the static flip-flop check. Of the faults, the swapped decoder
+lines took 307 s, the flip-flop keeper phase 44 s, the weak pull-down 38 s
+and the bit-line short 23 s, each timed the same way. The netlist
+comparison passed with at most 0.17% (``wl_delay_ps``).
 
-The primitive demo cells added a second sign-off run and one more test
-script. Both were timed in the same way on commit ``ce98d47`` at 02:00 UTC
-on 2026-12-25, and are listed in the following table.
+2 Cost of a timepoint
+---------------------
+
+The cost of a timepoint was measured at tt with ngspice's own accounting
+(``rusage all``, which both bench decks print) on the array and row path
+benches, each run as its driver in the environment that signoff gives a tt
+run. The four array runs ran side by side from 13:13 UTC and the five row
+path runs from 13:16 UTC on 2026-12-25, on the netlists that ``make views``
+and ``make pex-study`` wrote at 13:12 UTC with the benches of commit
+``06c4179``. ngspice's timers count wall time, so the split is that of a
+loaded machine, and the CPU column is the process's own. Device evaluation
+is ngspice's matrix load time, and factoring its factor time, each over the
+accepted time points of the transient. The netlists are listed in the
+following table and described in section 4.
 
 .. list-table::
    :header-rows: 1
 
-   * - step
-     - command
-     - wall time, 8 cores (s)
-     - wall time, 2 cores (s)
-     - peak memory (MB)
-   * - primitive sign-off
-     - ``signoff run signoff/primitives.toml``
-     - 19.2
-     - 49.9
-     - 410
-   * - testbench cases
-     - ``bash tests/benches/run.sh``
-     - 11.5
-     - 11.0
-     - 104
+   * - bench
+     - array netlist
+     - equations
+     - fill-in (non-zeroes)
+     - time points
+     - device evaluation (ms a point)
+     - factoring (ms a point)
+     - point over device evaluation
+     - CPU (s)
+     - peak (MB)
+   * - array
+     - full extraction
+     - 23,814
+     - 1,843,998
+     - 141
+     - 66
+     - 1,053
+     - 17
+     - 168
+     - 2,048
+   * - array
+     - Magic's own (attempt 1)
+     - 28,486
+     - 449,800
+     - 165
+     - 53
+     - 58
+     - 2.1
+     - 26
+     - 2,006
+   * - array
+     - leaves (attempt 2)
+     - 23,814
+     - 1,405,108
+     - 141
+     - 62
+     - 825
+     - 14
+     - 135
+     - 2,035
+   * - array
+     - reduced (attempt 3, signed off)
+     - 23,814
+     - 694,380
+     - 153
+     - 56
+     - 179
+     - 4.2
+     - 41
+     - 2,011
+   * - row path
+     - full extraction
+     - 26,070
+     - 1,911,537
+     - 299
+     - 95
+     - 1,303
+     - 15
+     - 448
+     - 2,269
+   * - row path
+     - Magic's own (attempt 1)
+     - 30,742
+     - 494,327
+     - 304
+     - 115
+     - 128
+     - 2.1
+     - 75
+     - 2,219
+   * - row path
+     - leaves (attempt 2)
+     - 26,070
+     - 1,473,895
+     - 299
+     - 95
+     - 1,066
+     - 12
+     - 361
+     - 2,253
+   * - row path
+     - reduced (attempt 3, signed off)
+     - 26,070
+     - 737,869
+     - 299
+     - 102
+     - 337
+     - 4.3
+     - 121
+     - 2,223
 
-The 8-core primitive run was taken on commit ``46188b1`` at 01:52 UTC, with
-the same cells and benches. Commit ``9ed8dba`` adds eight variant cells,
-which check DRC, LVS, extraction and LEF only, and its primitive run took
-18.6 s on 8 cores with a peak of 405 MB. Inside it, DRC of the four demo cells took 4 s,
-the spec check 5 s (the pair offset bench 40 times at tt and the mirror
-ratio bench at nine corners) and the two planted faults 14 s.
+The reduced netlist cuts the cost of a timepoint by about four, but a
+timepoint still costs about four times its device evaluation, against the
+target of about twice. This stands in ``signoff/pending`` as
+``sirlay:runtime:rc_timepoint``. Magic's own netlist reaches about twice,
+and section 4 gives why it is not taken. The peak memory of a run is set by
+the kit's models, about 2.0 GB of the 2.2 GB, so the reduction saves little
+of it.
 
-The array ``array16x16`` added its extraction and the ``array`` bench to
-the cell sign-off run. ``signoff run signoff/sram.toml --only
-drc,lvs,pex,lef`` on the tree of commit ``f660260`` (02:48 UTC on
-2026-12-25, 8 cores) took 26.3 s of wall time with a peak of 414 MB, of
-which the extraction with wire resistance (``pex``) took 23 s. The bench
-is far dearer than its device count suggests, because the 25,000 resistors
-and 33,000 capacitors of the extracted array fill its matrix in from
-215,000 to about 2 million entries. One corner takes 0.5 to 0.8 s a
-timepoint and about 47 s for the operating point. Each corner was timed
-with ``/usr/bin/time -v python3 benches/array.py`` at commit ``ccc5e8c``
-(03:55 to 04:06 UTC, four at a time on 8 cores), as listed in the
-following table.
+3 Operating point of the row path
+---------------------------------
+
+The row path bench found its operating point by Newton's method at every
+corner after the change of ``doc/periphery.rst`` section 6.1, which holds
+the latches, the word lines and the array's storage nets through switches
+while the operating point is found. Before it, seven of the nine corners fell
+back on gmin stepping. The runs compared are listed below.
+
+- Before: ``signoff sim signoff/sram.toml row_path`` at commit ``519c96a``,
+  on Magic's full extraction of the array, from 12:05 UTC (tt, ss_cold,
+  ff_hot, five runs side by side), 12:31 UTC (ss_hot, sf_cold, sf_hot,
+  fs_cold, fs_hot, six side by side with three other runs) and 13:12 UTC
+  (ff_cold, again side by side with other runs) on 2026-12-25.
+- After: ``signoff sim signoff/sram.toml row_path --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot -j 5`` at
+  commit ``69660fc``, on the array's reduced rc netlist, from 13:11:51 UTC
+  to 13:16:03 UTC on 2026-12-25.
+
+CPU time is that of the ngspice process of each corner, as the driver
+reports it, and it is inflated by the runs beside it, most in the first
+set. The operating point of the after run is its Newton iterations and
+ngspice's load and factor time before the transient. The CPU times are
+given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - wall time (s)
-     - CPU time (s)
-     - peak memory (MB)
+     - CPU before (s)
+     - gmin stepping before
+     - CPU after (s)
+     - operating point after (iterations, s)
    * - tt
-     - 184.7
-     - 181.8
-     - 2,047
+     - 740
+     - yes
+     - 94.8
+     - 26, 2.4
    * - ss_cold
-     - 169.0
-     - 166.2
-     - 2,047
+     - 369
+     - no
+     - 96.9
+     - 29, 2.6
    * - ss_hot
-     - 197.3
-     - 193.8
-     - 2,046
+     - 428
+     - no
+     - 92.4
+     - 26, 2.7
    * - ff_cold
-     - 183.2
-     - 181.0
-     - 2,047
+     - 1,289
+     - yes
+     - 107.3
+     - 32, 2.9
    * - ff_hot
-     - 219.8
-     - 217.3
-     - 2,047
+     - 865
+     - yes
+     - 100.4
+     - 33, 3.1
    * - sf_cold
-     - 200.2
-     - 196.7
-     - 2,047
+     - 1,188
+     - yes
+     - 102.4
+     - 31, 2.2
    * - sf_hot
-     - 240.7
-     - 238.9
-     - 2,047
+     - 951
+     - yes
+     - 97.1
+     - 25, 2.8
    * - fs_cold
-     - 191.3
-     - 188.9
-     - 2,047
+     - 1,093
+     - yes
+     - 109.7
+     - 32, 2.9
    * - fs_hot
-     - 221.6
-     - 220.6
-     - 2,047
-   * - tt, 10 ps maximum step
-     - 340.0
-     - 337.7
-     - 2,046
+     - 1,093
+     - yes
+     - 101.7
+     - 27, 4.6
 
-The sign-off run uses the bench only at tt, ss_cold and ff_hot, the corners
-of its two rows, which is about 10 CPU minutes. With a peak of 2.05 GB a
-run, the 23 GB of this machine hold ten array runs side by side, so the
-default of one run a core stays inside memory on 8 cores (16.4 GB). The
-nine-corner characterisation of ``doc/array.rst`` (``signoff sim
-signoff/sram.toml array -j 4``) took 8 min 26 s of wall time and 1,481 s
-of CPU time, extraction included, and runs outside CI.
+The operating point now takes 2 to 5% of a run. Most of the saving beyond it
+comes from the reduced netlist of section 4. The printed figures of both
+runs are given in the following table, as before and after, with the
+largest difference of a corner last.
 
-The row path added its cells to the extraction and three benches to the
-spec check. The flip-flop bench runs 39 trials a corner in one ngspice
-process, 4.7 to 6.2 s of CPU a corner, and the nine corners of ``signoff
-sim signoff/sram.toml dff -j 9`` at commit ``c7b1632`` took 48 s of CPU
-with extraction. The ``dff_static`` bench took 15 s of CPU for its nine
-corners (commit ``79ac4e2``). One tt corner of the ``decoder`` bench, on
-the decoder extracted with wire resistance, took 27.5 s of wall time and a
-peak of 211 MB when its deck of the whole sign-off run at commit
-``fad68ba`` was run again directly with ``/usr/bin/time``, which lets ngspice use
-two threads, so the nine corners cost about 4 CPU minutes in the run. The
-whole cell sign-off ``signoff run signoff/sram.toml -j 6`` at commit
-``fad68ba`` (06:55 to 07:05 UTC on 2026-12-25, 8 cores) took 10 min 29 s of
-wall time and 24 min 49 s of CPU, with 303 s in the spec check and 320 s in
-the four planted faults, two of which simulate their row at nine corners.
+.. list-table::
+   :header-rows: 1
 
-The ``row_path`` bench runs the four extracted flip-flops, the decoder and
-the array extracted with wire resistance in one deck, and is the dearest
-bench of the cell sign-off. At tt, ss_cold and ff_hot, the corners of its
-rows, the ngspice process took 411, 456 and 726 s of CPU with a peak of
-about 2.26 GB, in ``signoff sim signoff/sram.toml row_path --corner
-tt,ss_cold,ff_hot,sf_cold -j 4`` at commit ``84c1490`` (08:24 to 08:38 UTC
-on 2026-12-25), so it adds about 27 CPU minutes to the sign-off run. Most of
-a run is the operating point, and ff_hot (and sf_cold, 812 s) still fall
-back on gmin stepping there (``doc/periphery.rst``, section 6.1). The other
-corners run outside CI.
+   * - corner
+     - delay_ns
+     - port_delay_ns
+     - rise_ps
+     - fall_ps
+     - fall_delay_ns
+     - largest difference
+   * - tt
+     - 0.922273, 0.922267
+     - 0.918415, 0.918407
+     - 201.237, 201.305
+     - 155.987, 155.993
+     - 0.720211, 0.720233
+     - 0.07 ps (rise)
+   * - ss_cold
+     - 1.07423, 1.07412
+     - 1.07048, 1.07022
+     - 223.842, 224.550
+     - 152.989, 153.139
+     - 0.832567, 0.832574
+     - 0.71 ps (rise)
+   * - ss_hot
+     - 1.09233, 1.09232
+     - 1.08858, 1.08857
+     - 219.381, 219.434
+     - 179.516, 179.512
+     - 0.845051, 0.845071
+     - 0.05 ps (rise)
+   * - ff_cold
+     - 0.793513, 0.793508
+     - 0.789724, 0.789719
+     - 185.311, 185.370
+     - 133.679, 133.677
+     - 0.627352, 0.627370
+     - 0.06 ps (rise)
+   * - ff_hot
+     - 0.804695, 0.804816
+     - 0.801028, 0.801152
+     - 186.952, 186.707
+     - 152.406, 152.407
+     - 0.631872, 0.631708
+     - 0.25 ps (rise)
+   * - sf_cold
+     - 0.954306, 0.954265
+     - 0.950321, 0.950357
+     - 226.360, 226.575
+     - 142.021, 142.034
+     - 0.740016, 0.739998
+     - 0.22 ps (rise)
+   * - sf_hot
+     - 0.933889, 0.933894
+     - 0.930132, 0.930136
+     - 214.639, 214.695
+     - 163.843, 163.837
+     - 0.725359, 0.725377
+     - 0.06 ps (rise)
+   * - fs_cold
+     - 0.899288, 0.899283
+     - 0.895420, 0.895413
+     - 187.140, 187.196
+     - 144.537, 144.540
+     - 0.706880, 0.706896
+     - 0.06 ps (rise)
+   * - fs_hot
+     - 0.941570, 0.941547
+     - 0.937832, 0.937809
+     - 190.667, 190.081
+     - 169.510, 169.515
+     - 0.736620, 0.736639
+     - 0.59 ps (rise)
 
-2 Whole CI run
---------------
+Every figure stays within 1 ps and 1% of the run before. With the switches
+and Magic's full extraction (the deck of commit ``6c77dec``, which held the
+word lines and the flip-flop outputs but not yet the latches, run outside
+signoff from 12:39 UTC), tt, ss_hot, ff_cold and sf_cold gave the same
+figures within 0.2 ps, so the switches alone do not move them.
 
-``.ci/run`` on a clean clone of commit ``fa412c2`` (the row path merged,
-before the deck held en low through the operating point), with an empty
-``HOME`` and ``CI=true``, took 1,168 s of wall time and 58.5 CPU minutes on
-8 cores, from 08:10 to 08:29 UTC on 2026-12-25, with a peak of 2.3 GB. Its
-cell sign-off spent 934 s in the spec check, which waits on the three
-row_path corners, and 141 s in the faults, and ended in ``SIGNOFF OPEN``.
-``.ci/run`` on a clean clone of commit ``670b153``, with the deck that holds
-en low through the operating point, took 1,433 s of wall time and 72.7 CPU
-minutes on 8 cores, from 08:42 to 09:06 UTC on 2026-12-25, with a peak of
-2.3 GB. Its spec check took 1,147 s, longer than the 934 s before, so at
-least one row_path corner of this extraction spent longer in gmin stepping
-than the runs of ``doc/periphery.rst``. The two-core case was not measured
-after the row path. The spec check waits on three row_path corners of up to
-about 19 minutes each, which two cores take in two rounds, so the two-core
-run is estimated at 45 to 55 minutes, inside the 60 minutes but with little
-margin, and it stands in ``signoff/pending`` as
-``sirlay:doc:runtime_rowpath`` until it is measured or the operating point
-of the row path is made cheaper.
-The runs below predate the row path.
+4 Parasitic netlist of the array
+--------------------------------
 
-``.ci/run`` on a clean clone of commit ``ba92156`` with an empty ``HOME``
-and ``CI=true``, beside the project, took 4 min 50 s of wall time and
-16 CPU minutes on 8 cores, ending at 04:38 UTC on 2026-12-25, and 9 min 21 s
-with the whole run held to two cores by ``taskset -c 0,1``, ending at 04:49
-UTC. In the two-core run the spec check of the cell sign-off took 403 s, most
-of it the array bench at three corners. Both had a peak of 2.05 GB (one
-array run) and exited with 0, and both sign-off runs ended in ``SIGNOFF
-OPEN``. The earlier run of commit ``17814a6``, before the array, took 110 s
-on 8 cores and 236 s on two.
+4.1 Attempts
+~~~~~~~~~~~~
+
+Three ways to cut the cost of a timepoint of ``array16x16`` were tried, each
+against Magic's full extraction as ``signoff extract
+signoff/sram_full.toml array16x16`` writes it. That configuration lists the
+array without ``extracted``, because once ``signoff/sram.toml`` names the
+reduced netlist every run through it uses that netlist. The attempts are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - netlist
+     - built by
+   * - 1, Magic's own
+     - Magic's rc extraction as Magic writes it (``extresist`` with threshold
+       0 and no simplification), before signoff's own merging of the net
+       pieces. Magic lumps each net's capacitance to ground, and its nets
+       are given signoff's names.
+     - ``pex/magic_rc.tcl`` and ``pex/reduce.py rename`` (``make pex-study``)
+   * - 2, leaves
+     - The supply resistors above 10 kOhm dropped, and every supply terminal
+       of a device hung from the metal mesh by one resistor that keeps its
+       own DC resistance to the port. A terminal stays in the mesh if
+       hanging it moves a mesh node's resistance by more than 1%.
+     - ``pex/reduce.py leaves`` (``make pex-study``)
+   * - 3, reduced
+     - The supply resistors above 10 kOhm dropped, and every coupling
+       capacitor that touches no word line and joins no two array lines
+       moved to ground at both ends.
+     - ``pex/reduce.py`` (``make views``)
+
+Half of the 12,536 resistors of vss are above 10 kOhm. They run through
+wells and diffusion beside a metal path, and a resistor is added back
+wherever dropping it would part the net. The second attempt came from the
+finding that the supply resistance is worth 6% of the read current and that
+shorting the short segments of the rail moved it by 3%, so that the
+resistance along the rail and each device's own path to it must stay. It
+kept the resistance, but the mesh was not where the fill-in came from. The
+third came from the accounting of section 2. The 32,813 coupling
+capacitors, most of them between storage nets and the bit and word lines,
+tie the array into a two-dimensional web that the factoring fills in. The
+capacitors on the word lines set the word-line delay and the early
+differential, so they stay. Merging the pieces of each storage net into one
+node as well was tried and left out, because it raised the read current by
+1.4% and ``diff_10ps_mv`` by 2.1% at tt.
+
+4.2 Figures
+~~~~~~~~~~~
+
+Each attempt was compared with the full extraction on the array and row
+path benches at tt, ss_hot (lowest read current) and ff_cold (highest read
+current, largest supply drop). ``diff_1ns_mv`` is a full swing and is left
+out. The runs were made with the benches of commit ``06c4179`` outside
+signoff, in the environment that signoff gives each corner, on the netlists
+that ``make views`` and ``make pex-study`` wrote at 13:12 UTC on 2026-12-25
+from one extraction, four to six side by side from 13:13 UTC to 13:40 UTC.
+The largest difference of each attempt from the full
+extraction, over the three corners, is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 1, Magic's own
+     - 2, leaves
+     - 3, reduced
+   * - array.bl_cap_ff
+     - +19.23% (ff_cold)
+     - +0.00% (ff_cold)
+     - +0.03% (ff_cold)
+   * - array.replica_cap_ff
+     - +23.67% (ff_cold)
+     - -0.00% (tt)
+     - +0.02% (ff_cold)
+   * - array.wl_delay_ps
+     - -10.64% (ss_hot)
+     - -0.11% (ff_cold)
+     - -0.16% (ss_hot)
+   * - array.diff_10ps_mv
+     - -11.55% (ff_cold)
+     - -0.02% (ff_cold)
+     - -0.16% (ff_cold)
+   * - array.read_current_ua
+     - +1.39% (ff_cold)
+     - -0.02% (ff_cold)
+     - -0.02% (ff_cold)
+   * - array.replica_current_ua
+     - +2.24% (ff_cold)
+     - +1.78% (ff_cold)
+     - -0.03% (ss_hot)
+   * - row_path.delay_ns
+     - +2.74% (ff_cold)
+     - +0.00% (ff_cold)
+     - -0.00% (ff_cold)
+   * - row_path.port_delay_ns
+     - +2.80% (ff_cold)
+     - +0.00% (ff_cold)
+     - -0.00% (ff_cold)
+   * - row_path.rise_ps
+     - +23.28% (ff_cold)
+     - +0.01% (ff_cold)
+     - +0.03% (ff_cold)
+   * - row_path.fall_ps
+     - +19.48% (ss_hot)
+     - +0.00% (ff_cold)
+     - -0.00% (ss_hot)
+   * - row_path.fall_delay_ns
+     - +2.82% (tt)
+     - +0.00% (ff_cold)
+     - +0.00% (ff_cold)
+
+Magic's own netlist has 19% more bit-line capacitance and 11% less
+word-line delay, because Magic lumps each piece's coupling to ground and
+its pieces differ from those of signoff's extraction, and its far-end rise
+is 23% slower. It is not taken. The leaves keep every figure within 2%, but
+the replica current comes to 1.78% at ff_cold, near the bar, because
+the four replica cells share the contacts of the top strap row, and the
+cost falls by only a fifth. The reduced netlist keeps every figure within
+0.16% at the three corners and cuts the cost a timepoint by about four,
+so it is taken, and ``signoff/sram.toml`` names it with ``extracted``. It
+holds 1,419 fF of wiring capacitance in signoff's ``pex`` check, and it
+matches the schematic, because it changes no device and no net.
+
+The dropped supply resistors move the DC resistance to its port of a supply
+terminal that carries the current of a live cell by a median of 0.45% on
+vss and under 0.001% on vdd, and by at most 4.6% on vss and 14.7% on vdd,
+the source of a pull-up reached through 15 kOhm, as ``python3
+pex/reduce.py check`` gave at 13:33 UTC on 2026-12-25 on the netlists of
+13:12 UTC. The pull-ups carry no read current, and no bench figure moved by
+more than 0.16%.
+
+CI runs the array bench at ff_cold after the sign-off runs, on the reduced
+netlist and on the full extraction that ``make views`` saved and reduced,
+which ``signoff/sram_full.toml`` takes with ``-D full_netlist``, and
+``benches/netlist_compare.py`` fails unless every compared figure is within
+2%. At commit ``06c4179``, from 13:37 UTC on 2026-12-25, the same comparison
+against a second extraction that the full configuration made itself moved
+``diff_10ps_mv`` by 2.8% and failed, while the comparison against the
+extraction the netlist was reduced from passed with at most 0.16%. The
+comparison refuses two runs of one netlist, and its unit tests hold a case
+just past 2% either way on every figure, the worst of unequal values in both
+orders, and missing, garbled and repeated figures.
+
+Two extractions of the same array by ``signoff extract``, at 12:04 UTC and
+13:12 UTC on 2026-12-25, numbered the pieces of the nets differently and
+gave the same figures within 0.03% except ``diff_10ps_mv``, which moved from
+104.89 to 108.15 mV at tt on the full netlist. Within one extraction the
+reduced and the full netlist agree within 0.16% on it. The same netlist with
+its lines shuffled gave the same figures to every digit, and the devices of
+cell x9_16 hang on net pieces of the same resistances in both extractions,
+so the two differ in the circuit and not in the arithmetic. The datasheet figures
+of ``diff_10ps_mv`` are those of one extraction, and the cause is not yet
+known, so it stands in ``signoff/pending`` as
+``sirlay:check:extraction_repeat``.
+
+bank16 takes a reduced netlist only after its bank bench on both netlists
+agrees within 2% on ``diff_mv`` and ``latch_diff_mv`` at tt and at the
+corner of the smallest ``diff_mv``. Until then it is signed off on Magic's
+full extraction (``sirlay:review:V4``).
+
+5 Budget
+--------
+
+The whole CI is budgeted at 100 CPU minutes, because CI may run on 2 cores
+and must end within 60 minutes. The budget of each step and its price are
+given in the following table, measured in the CI run of section 1 where the
+step runs today and estimated from the reduced netlist for the benches not
+yet built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - budget (CPU min)
+     - priced (CPU min)
+     - source of the price
+   * - crate build, release, cold
+     - 3
+     - 1.6
+     - measured, section 1
+   * - ``sirlay build``
+     - under 1
+     - 0.0
+     - measured, section 1
+   * - DRC, LVS and extraction of all cells
+     - 15
+     - about 6
+     - 1.0 measured for today's cells (the cell sign-off's DRC, LVS and
+       extraction, the array's extraction and reduction, section 1); bank16
+       estimated at three times and bank16p at four times the array's 40 s
+       of DRC, LVS and extraction
+   * - cell benches, nine corners, read_snm_mc
+     - 5
+     - 2.6
+     - measured, section 1 (butterfly, retention, write trip, area)
+   * - primitive, periphery and array benches
+     - 10
+     - 14.1
+     - measured, section 1: decoder, flip-flop, array and row path in the
+       cell sign-off (11.9) and the whole primitive sign-off (2.1)
+   * - column path bench, nine corners
+     - none
+     - about 6
+     - estimated at the array bench's 40 s a corner; the bench is not written
+   * - sense_offset, 40 samples
+     - 3
+     - about 2
+     - estimated at 3 s a sample, from the 1 s of a butterfly sample and
+       ten latch decisions a sample; the bench is not written
+   * - bank, nine corners, 9 cycles
+     - 8
+     - 91
+     - estimated: 9 cycles of 150 points at 0.45 s
+   * - bank_part, nine corners, 9 cycles
+     - 12
+     - 132
+     - estimated: 9 cycles of 150 points at 0.65 s
+   * - pattern, three corners, 45 cycles
+     - 10
+     - 152
+     - estimated: 45 cycles of 150 points at 0.45 s
+   * - pattern_part, three corners, 45 cycles
+     - 15
+     - 219
+     - estimated: 45 cycles of 150 points at 0.65 s
+   * - energy, tt, both banks
+     - 5
+     - 44
+     - estimated: a sequence of 16 cycles of 150 points on each bank at tt
+       (0.45 and 0.65 s), reads and writes of both polarities in all four
+       banks
+   * - faults
+     - 10
+     - 7
+     - measured, section 1: the cell sign-off's four faults (6.9); the
+       primitive faults are in the primitive sign-off above
+   * - unit and script tests, SNM cross-check, N-curve
+     - none
+     - 1.0
+     - measured, section 1
+   * - array bench on both netlists, ff_cold
+     - none
+     - 2.8
+     - measured, section 1
+   * - bank bench on bank16's full extraction, one corner
+     - none
+     - about 42
+     - estimated: 9 cycles of 150 points at 1.85 s, the bank16 price times
+       the array's ratio of full to reduced CPU (168 s to 41 s, section 2)
+   * - whole CI
+     - 100
+     - about 720
+     - the sum; today's CI without the banks is 29.2 measured
+
+The bank estimates start from the row path bench on the reduced netlist,
+which holds the array, the decoder and four flip-flops (26,070 equations)
+and cost 0.40 s of CPU a time point at tt (121 s for 299 points, section 2,
+which includes the load of the deck). bank16 adds the column path, 13 input
+registers and the control, about 400 devices, so it is taken at 0.45 s a
+point, and bank16p, with about 4,100 devices, at 0.65 s. The row path took
+about 100 points a cycle of 1.6 ns with its step left to the integrator.
+A bank cycle of 10 ns holds the clock, the word-line pulse, the precharge,
+the sense enable and a write, so it is taken at 150 points. The cycles are
+those that the review rows ask for: 9 for the bank bench (standby, a write
+and a read of each polarity, the cycle with rd_en and wr_en high and its
+read-back, and the guard word first and last) and 45 for each march.
+
+The order of what gives way was applied. Every bench already leaves its
+step to the integrator, so its points follow its edges and not the clock
+period, and raising the maximum step or shortening the period saves little.
+No cycle of the marches repeats a case, because each covers a row, a mux
+position, a polarity or a review case. The bank benches then need about
+640 CPU minutes against the 50 that the budget gives them.
+Within those lines a bank bench could spend about 120 points a corner and a
+march about 440, under one cycle and about three cycles, which cannot cover
+their cases. The overrun stands in ``signoff/pending`` as
+``sirlay:budget:banks`` with these figures, and the cost of a timepoint
+must come down by about ten before the banks fit. With the run of the bank
+bench on bank16's full extraction that CI is to keep, the whole CI is
+priced at about 720 CPU minutes against 100. Of the lines measured today,
+the primitive, periphery and array benches take 14.1 CPU minutes against
+their 10, most of it the row path and the decoder, and the measured lines
+together take 29.2 minutes.
+
+6 Memory and parallel runs
+--------------------------
+
+The peak of one run is 2.0 GB for the array bench and 2.3 GB for the row
+path bench, most of it the kit's models. ``signoff`` starts one run a core,
+so 8 runs on this machine take at most 18.4 GB of its 23 GB, and 2 runs on
+a 2-core machine take 4.6 GB, so CI calls ``signoff run`` without ``-j``.
+A bank run is estimated at 2.5 GB (bank16) and 2.7 GB (bank16p) from the
+same model load and its extra nodes, which allows 8 at once in 23 GB.
+``-j N`` for the bank benches is set from the measured peak of the first
+bank run (``sirlay:review:U1``).
