@@ -30,6 +30,7 @@ test: views
 	python3 benches/sizing_study.py test
 	bash tests/crosscheck/run.sh
 	bash tests/devices_table/run.sh
+	bash tests/ncurve_op/run.sh
 	bash tests/benches/run.sh
 	bash benches/snm_crosscheck.sh
 	$(SIGNOFF) sim signoff/sram.toml ncurve

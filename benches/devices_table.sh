@@ -11,14 +11,8 @@ corners=(tt ss_cold ss_hot ff_cold ff_hot sf_cold sf_hot fs_cold fs_hot)
 figures=(vtn_pd_mv vtn_ax_mv vtp_mv kn_ua_per_v2 kp_ua_per_v2 mu_ratio
          vtn_pd_cc_mv vtn_ax_cc_mv vtp_cc_mv)
 
-fail() {
-    echo "devices_table: FAIL: $*" >&2
-    exit 1
-}
-
-is_number() {
-    [[ $1 =~ ^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]]
-}
+# fail, is_number and one_value
+source benches/lib.sh
 
 # ============================================================================
 # Device sizes

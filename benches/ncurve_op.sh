@@ -12,23 +12,8 @@ sirlay=target/release/sirlay
 crossing_tol_v=1e-5
 peak_tol_ua=0.01
 
-fail() {
-    echo "ncurve_op: FAIL: $*" >&2
-    exit 1
-}
-
-is_number() {
-    [[ $1 =~ ^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]]
-}
-
-# The one value printed as "name = value" in the text, or a failure
-one_value() {
-    local text=$1 name=$2 source=$3 value
-    value=$(awk -v name="$name" '$1 == name && $2 == "=" { print $3 }' <<<"$text")
-    [[ $(wc -w <<<"$value") -eq 1 ]] && is_number "$value" \
-        || fail "$source gave no single number for $name: '$value'"
-    printf '%s\n' "$value"
-}
+# fail, is_number and one_value
+source benches/lib.sh
 
 # ============================================================================
 # Bench run

@@ -11,14 +11,8 @@ noise_deck=benches/snm_noise.sp
 abs_tol_mv=5
 rel_tol=0.02
 
-fail() {
-    echo "snm_crosscheck: FAIL: $*" >&2
-    exit 1
-}
-
-is_number() {
-    [[ $1 =~ ^-?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]]
-}
+# fail, is_number and one_value
+source benches/lib.sh
 
 # ============================================================================
 # Device sizes
@@ -100,12 +94,10 @@ fi
 declare -A noise
 for figure in hold_snm_q_high_mv hold_snm_q_low_mv read_snm_q_high_mv read_snm_q_low_mv \
               hold_snm_mv read_snm_mv; do
-    values=$(awk -v name="$figure" '$1 == name && $2 == "=" { print $3 }' <<<"$noise_out")
-    if [[ $(wc -w <<<"$values") -ne 1 ]] || ! is_number "$values"; then
+    noise[$figure]=$(one_value "$noise_out" "$figure" "the noise-source deck") || {
         grep -iE 'error|warning' <<<"$noise_out" >&2 || true
-        fail "noise-source $figure missing or unreadable: '$values'"
-    fi
-    noise[$figure]=$values
+        exit 1
+    }
 done
 
 echo

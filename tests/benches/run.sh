@@ -107,9 +107,8 @@ figure() {
         awk -v figure="$figure" '$1 == figure && $2 == "=" { print $3 }'
 }
 
-is_number() {
-    [[ $1 =~ ^[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]]
-}
+# is_number, as the bench scripts read figures
+source "$root/benches/lib.sh"
 
 # within VALUE WANT TOLERANCE
 within() {

@@ -10,7 +10,7 @@ trap 'rm -rf "$work"' EXIT
 
 # ---- a copy of the files the cross-check reads, and stand-in tools
 mkdir -p "$work/tree/benches" "$work/tree/views/spice" "$work/bin" "$work/pdk/sky130A/libs.tech/combined"
-cp "$root/benches/snm_crosscheck.sh" "$root/benches/snm_noise.sp" "$work/tree/benches/"
+cp "$root/benches/lib.sh" "$root/benches/snm_crosscheck.sh" "$root/benches/snm_noise.sp" "$work/tree/benches/"
 cp "$root/views/spice/cell6t_tile.spice" "$work/tree/views/spice/"
 touch "$work/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 

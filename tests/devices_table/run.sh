@@ -10,7 +10,7 @@ trap 'rm -rf "$work"' EXIT
 
 # ---- a copy of the files the script reads, and a stand-in signoff
 mkdir -p "$work/tree/benches" "$work/tree/views/spice" "$work/tree/doc" "$work/bin"
-cp "$root/benches/devices_table.sh" "$root/benches/devices.sp" "$work/tree/benches/"
+cp "$root/benches/lib.sh" "$root/benches/devices_table.sh" "$root/benches/devices.sp" "$work/tree/benches/"
 cp "$root/views/spice/cell6t_tile.spice" "$work/tree/views/spice/"
 cat > "$work/bin/signoff" <<'STUB'
 #!/usr/bin/env bash
