@@ -77,6 +77,16 @@ fn words(text: &str) -> Vec<String> {
 }
 
 impl Segment {
+    /// Fingers of the longer row, which sets the segment's width
+    pub fn fingers(&self) -> usize {
+        self.n_gates.len().max(self.p_gates.len())
+    }
+
+    /// Gate nets of finger i in the NMOS and PMOS rows, either absent where that row is shorter
+    fn gates_at(&self, i: usize) -> (Option<&String>, Option<&String>) {
+        (self.n_gates.get(i), self.p_gates.get(i))
+    }
+
     /// Columns and gates of each row as space-separated nets, left to right.
     pub fn new(n_columns: &str, n_gates: &str, p_columns: &str, p_gates: &str) -> Segment {
         Segment { n_columns: words(n_columns), n_gates: words(n_gates), p_columns: words(p_columns), p_gates: words(p_gates) }
@@ -88,16 +98,13 @@ impl Segment {
     }
 
     fn validate(&self, index: usize) -> Result<(), String> {
-        let fingers = self.n_gates.len();
-        if fingers == 0 {
+        if self.n_gates.is_empty() && self.p_gates.is_empty() {
             return Err(format!("segment {index} has no finger"));
         }
-        if self.p_gates.len() != fingers {
-            return Err(format!("segment {index} has {fingers} NMOS and {} PMOS fingers", self.p_gates.len()));
-        }
-        for (what, columns) in [("NMOS", &self.n_columns), ("PMOS", &self.p_columns)] {
-            if columns.len() != fingers + 1 {
-                return Err(format!("segment {index}: {} {what} columns for {fingers} fingers", columns.len()));
+        for (what, columns, gates) in [("NMOS", &self.n_columns, &self.n_gates), ("PMOS", &self.p_columns, &self.p_gates)] {
+            let expected = if gates.is_empty() { 0 } else { gates.len() + 1 };
+            if columns.len() != expected {
+                return Err(format!("segment {index}: {} {what} columns for {} fingers", columns.len(), gates.len()));
             }
         }
         let rails = |columns: &[String], wrong: &str| columns.iter().any(|c| c == wrong);
@@ -120,6 +127,12 @@ pub struct Logic {
     pub segments: Vec<Segment>,
     /// Fewest tracks in each region, so that cells of one family share a height
     pub min_tracks: [usize; 4],
+    /// Outline width, for a cell drawn at a pitch; the contents must fit inside
+    pub width: Option<i64>,
+    /// Spine x of chosen nets, each given a spine even where it needs none
+    pub pinned: BTreeMap<String, i64>,
+    /// Nets whose spines run from the bottom edge to the top edge, to abut above and below
+    pub through: Vec<String>,
 }
 
 /// Track regions, bottom to top
@@ -170,20 +183,22 @@ pub fn assign_tracks(runs: &mut [Run]) -> usize {
     ends.len()
 }
 
-/// Spine x for each net, in order of the nets' mean terminal x, each at the free slot
-/// nearest that mean.
-fn place_spines(wanted: &[(String, i64)], first: i64) -> BTreeMap<String, i64> {
-    let mut order: Vec<&(String, i64)> = wanted.iter().collect();
+/// Spine x for each net: a pinned net at its own x, every other in order of the nets' mean
+/// terminal x, each at the free slot nearest that mean. A slot closer than a spine pitch to
+/// a pinned spine is not free.
+fn place_spines(wanted: &[(String, i64)], first: i64, pinned: &BTreeMap<String, i64>) -> BTreeMap<String, i64> {
+    let mut order: Vec<&(String, i64)> = wanted.iter().filter(|(net, _)| !pinned.contains_key(net)).collect();
     order.sort_by_key(|(net, x)| (*x, net.clone()));
+    let mut placed: BTreeMap<String, i64> = pinned.clone();
     let mut taken: Vec<i64> = Vec::new();
-    let mut placed = BTreeMap::new();
+    let blocked = |slot: i64| pinned.values().any(|&x| (first + slot * SPINE_PITCH - x).abs() < SPINE_PITCH);
     for (net, mean) in order {
         let slot_of = |x: i64| ((x - first) as f64 / SPINE_PITCH as f64).round().max(0.0) as i64;
         let mut best: Option<i64> = None;
         let centre = slot_of(*mean);
-        for distance in 0..=(wanted.len() as i64 + centre) {
+        for distance in 0..=(wanted.len() as i64 + 2 * pinned.len() as i64 + centre) {
             for slot in [centre - distance, centre + distance] {
-                if slot >= 0 && !taken.contains(&slot) && best.is_none() {
+                if slot >= 0 && !taken.contains(&slot) && !blocked(slot) && best.is_none() {
                     best = Some(slot);
                 }
             }
@@ -200,7 +215,17 @@ fn place_spines(wanted: &[(String, i64)], first: i64) -> BTreeMap<String, i64> {
 
 impl Logic {
     pub fn new(name: &str, ports: &str, nfet: Finger, pfet: Finger, segments: Vec<Segment>) -> Logic {
-        Logic { name: name.to_string(), ports: words(ports), nfet, pfet, segments, min_tracks: [1, 1, 0, 1] }
+        Logic {
+            name: name.to_string(),
+            ports: words(ports),
+            nfet,
+            pfet,
+            segments,
+            min_tracks: [1, 1, 0, 1],
+            width: None,
+            pinned: BTreeMap::new(),
+            through: Vec::new(),
+        }
     }
 
     pub fn validate(&self) -> Result<(), String> {
@@ -223,8 +248,15 @@ impl Logic {
                 return Err(format!("{}: {rail} must be a port", self.name));
             }
         }
+        let mut pins: Vec<(&String, &i64)> = self.pinned.iter().collect();
+        pins.sort_by_key(|p| *p.1);
+        for pair in pins.windows(2) {
+            if pair[1].1 - pair[0].1 < SPINE_PITCH {
+                return Err(format!("{}: spines of {} and {} are pinned less than {SPINE_PITCH} nm apart", self.name, pair[0].0, pair[1].0));
+            }
+        }
         let nets = self.nets();
-        for port in &self.ports {
+        for port in self.ports.iter().filter(|p| *p != "vdd" && *p != "vss") {
             if !nets.contains(port) {
                 return Err(format!("{}: port {port} reaches no device", self.name));
             }
@@ -258,7 +290,7 @@ impl Logic {
         for segment in &self.segments {
             starts.push(x);
             let (n, _) = self.rows(segment);
-            x += (segment.n_gates.len() as i64) * n.pitch() + 2 * row::END + SEGMENT_GAP;
+            x += (segment.fingers() as i64) * n.pitch() + 2 * row::END + SEGMENT_GAP;
         }
         starts
     }
@@ -293,11 +325,18 @@ impl Logic {
             for (j, net) in segment.p_columns.iter().enumerate() {
                 add(net, Region::Pmos, x0 + row::END + j as i64 * pitch);
             }
-            for (i, (gn, gp)) in segment.n_gates.iter().zip(&segment.p_gates).enumerate() {
+            for i in 0..segment.fingers() {
                 let x = x0 + row::END + i as i64 * pitch + pitch / 2;
-                add(gn, Region::LowerChannel, x);
-                if gn != gp {
-                    add(gp, Region::UpperChannel, x);
+                match segment.gates_at(i) {
+                    (Some(gn), Some(gp)) if gn == gp => add(gn, Region::LowerChannel, x),
+                    (gn, gp) => {
+                        if let Some(gn) = gn {
+                            add(gn, Region::LowerChannel, x);
+                        }
+                        if let Some(gp) = gp {
+                            add(gp, Region::UpperChannel, x);
+                        }
+                    }
                 }
             }
         }
@@ -308,12 +347,17 @@ impl Logic {
             let mut regions: Vec<Region> = list.iter().map(|t| t.region).collect();
             regions.sort();
             regions.dedup();
-            if regions.len() > 1 || self.ports.contains(net) {
+            if regions.len() > 1 || self.ports.contains(net) || self.pinned.contains_key(net) {
                 let mean = list.iter().map(|t| t.x).sum::<i64>() / list.len() as i64;
                 wanted.push((net.clone(), mean));
             }
         }
-        let spines = place_spines(&wanted, MARGIN + SPINE / 2);
+        for net in self.pinned.keys() {
+            if !terminals.contains_key(net) {
+                return Err(format!("{}: pinned net {net} reaches no device", self.name));
+            }
+        }
+        let spines = place_spines(&wanted, MARGIN + SPINE / 2, &self.pinned);
 
         // ---- runs on met2, one a net a region
         let mut runs: Vec<Run> = Vec::new();
@@ -364,9 +408,16 @@ impl Logic {
 
         let last = self.segments.len() - 1;
         let (n_last, _) = self.rows(&self.segments[last]);
-        let diff_end = starts[last] + self.segments[last].n_gates.len() as i64 * n_last.pitch() + 2 * row::END;
+        let diff_end = starts[last] + self.segments[last].fingers() as i64 * n_last.pitch() + 2 * row::END;
         let spine_end = spines.values().max().map(|x| x + SPINE / 2 + 150).unwrap_or(0);
-        let width = tech::snap_up((diff_end + MARGIN).max(spine_end));
+        let needed = tech::snap_up((diff_end + MARGIN).max(spine_end));
+        let width = match self.width {
+            Some(width) if width < needed => {
+                return Err(format!("{}: the devices and spines need {needed} nm, wider than the {width} nm pitch", self.name))
+            }
+            Some(width) => width,
+            None => needed,
+        };
         let mut layout = Layout::new(Rect::new(0, 0, width, height));
 
         // ---- rails and taps
@@ -402,19 +453,24 @@ impl Logic {
         let risers_half = row::STRIPE / 2;
         for (segment, &x0) in self.segments.iter().zip(&starts) {
             let (n, p) = self.rows(segment);
-            let n_drawn = n.draw(1)?;
-            let p_drawn = p.draw(1)?;
+            let pitch = n.pitch();
+            let n_drawn = if n.fingers() > 0 { Some(n.draw(1)?) } else { None };
+            let p_drawn = if p.fingers() > 0 { Some(p.draw(1)?) } else { None };
             let n_place = Transform::translate(x0, n_diff);
             let mut p_place = mirror(p_diff + wp);
             p_place.offset.x = x0;
-            add_all(&mut layout, &n_drawn.shapes, &n_place);
-            add_all(&mut layout, &p_drawn.shapes, &p_place);
+            if let Some(drawn) = &n_drawn {
+                add_all(&mut layout, &drawn.shapes, &n_place);
+            }
+            if let Some(drawn) = &p_drawn {
+                add_all(&mut layout, &drawn.shapes, &p_place);
+            }
 
             // stripes out to the rails and down or up to the tracks
-            let n_stripe = (n_diff + n_drawn.stripe.0, n_diff + n_drawn.stripe.1);
-            let p_stripe = (p_diff + wp - p_drawn.stripe.1, p_diff + wp - p_drawn.stripe.0);
+            let n_stripe = n_drawn.as_ref().map(|d| (n_diff + d.stripe.0, n_diff + d.stripe.1)).unwrap_or((0, 0));
+            let p_stripe = p_drawn.as_ref().map(|d| (p_diff + wp - d.stripe.1, p_diff + wp - d.stripe.0)).unwrap_or((0, 0));
             for (j, net) in segment.n_columns.iter().enumerate() {
-                let x = x0 + n_drawn.column_x[j];
+                let x = x0 + row::END + j as i64 * pitch;
                 let bottom = if net == "vss" { RAIL / 2 } else { track_of(&runs, net, Region::Nmos).map(|t| n_tracks[t] - row::VIA_END).unwrap_or(n_stripe.0) };
                 if bottom < n_stripe.0 {
                     layout.add(Layer::Met1, Rect::new(x - risers_half, bottom, x + risers_half, n_stripe.1));
@@ -424,7 +480,7 @@ impl Logic {
                 }
             }
             for (j, net) in segment.p_columns.iter().enumerate() {
-                let x = x0 + p_drawn.column_x[j];
+                let x = x0 + row::END + j as i64 * pitch;
                 let top = if net == "vdd" { height - RAIL / 2 } else { track_of(&runs, net, Region::Pmos).map(|t| p_tracks[t] + row::VIA_END).unwrap_or(p_stripe.1) };
                 if top > p_stripe.1 {
                     layout.add(Layer::Met1, Rect::new(x - risers_half, p_stripe.0, x + risers_half, top));
@@ -434,21 +490,23 @@ impl Logic {
                 }
             }
 
-            for (i, (gn, gp)) in segment.n_gates.iter().zip(&segment.p_gates).enumerate() {
-                let x = x0 + n_drawn.finger_x[i];
-                if gn == gp {
+            for i in 0..segment.fingers() {
+                let x = x0 + row::END + i as i64 * pitch + pitch / 2;
+                let (gn, gp) = segment.gates_at(i);
+                let joined = gn.is_some() && gn == gp;
+                if joined {
                     let half = self.nfet.length / 2;
                     layout.add(Layer::Poly, Rect::new(x - half, n_pad, x + self.nfet.length - half, p_pad));
                 }
                 let mcon = tech::MCON_SIZE.nm;
-                if let Some(t) = track_of(&runs, gn, Region::LowerChannel) {
+                if let Some(t) = gn.and_then(|gn| track_of(&runs, gn, Region::LowerChannel)) {
                     layout.add(Layer::Mcon, Rect::centred(x, n_pad, mcon, mcon));
                     let top = lower[t] + row::VIA_END;
                     layout.add(Layer::Met1, Rect::new(x - risers_half, n_pad - 85 - tech::MET1_ENC_MCON_END.nm, x + risers_half, top));
                     via1(&mut layout, x, lower[t]);
                 }
-                if gn != gp {
-                    if let Some(t) = track_of(&runs, gp, Region::UpperChannel) {
+                if !joined {
+                    if let Some(t) = gp.and_then(|gp| track_of(&runs, gp, Region::UpperChannel)) {
                         layout.add(Layer::Mcon, Rect::centred(x, p_pad, mcon, mcon));
                         let bottom = upper[t] - row::VIA_END;
                         layout.add(Layer::Met1, Rect::new(x - risers_half, bottom, x + risers_half, p_pad + 85 + tech::MET1_ENC_MCON_END.nm));
@@ -482,7 +540,10 @@ impl Logic {
                 low = low.min(n_tracks.first().copied().unwrap_or(low));
                 high = high.max(top_track);
             }
-            let spine = Rect::new(x - SPINE / 2, low - via2 / 2 - tech::MET3_ENC_VIA2.nm, x + SPINE / 2, high + via2 / 2 + tech::MET3_ENC_VIA2.nm);
+            let mut spine = Rect::new(x - SPINE / 2, low - via2 / 2 - tech::MET3_ENC_VIA2.nm, x + SPINE / 2, high + via2 / 2 + tech::MET3_ENC_VIA2.nm);
+            if self.through.contains(net) {
+                spine = Rect::new(spine.x0, 0, spine.x1, height);
+            }
             layout.add(Layer::Met3, spine);
             if self.ports.contains(net) {
                 layout.label(Layer::Met3, net, spine, true);
@@ -606,7 +667,7 @@ mod tests {
     #[test]
     fn spines_take_the_nearest_free_slot() {
         let wanted = vec![("a".to_string(), 1000), ("b".to_string(), 1000), ("c".to_string(), 0)];
-        let placed = place_spines(&wanted, 100);
+        let placed = place_spines(&wanted, 100, &BTreeMap::new());
         let xs: Vec<i64> = placed.values().copied().collect();
         assert_eq!(placed["c"], 100);
         let mut sorted = xs.clone();
@@ -679,15 +740,48 @@ mod tests {
     }
 
     #[test]
+    fn rows_of_unequal_length_share_a_segment() {
+        let (nf, pf) = fingers();
+        let logic = Logic::new("odd", "a b y vdd vss", nf, pf, vec![Segment::new("y vss", "a", "y vdd y vdd", "a b b")]);
+        let cell = logic.build().unwrap();
+        assert_eq!(cell.schematic.devices.iter().filter(|d| d.kind == MosKind::Nfet).count(), 1);
+        assert_eq!(cell.schematic.devices.iter().filter(|d| d.kind == MosKind::Pfet).count(), 3);
+        let pmos_only = Logic::new("pmos", "a y vdd vss", nf, pf, vec![Segment::new("", "", "y vdd", "a")]);
+        assert_eq!(pmos_only.build().unwrap().schematic.devices.len(), 1);
+    }
+
+    #[test]
+    fn pinned_spines_keep_their_x_and_others_keep_clear() {
+        let mut logic = nand2("pinned");
+        logic.pinned.insert("y".to_string(), 3000);
+        logic.through.push("y".to_string());
+        let cell = logic.build().unwrap();
+        let spines: Vec<&Rect> = cell.layout.on(Layer::Met3).collect();
+        let y = spines.iter().find(|r| (r.x0 + r.x1) / 2 == 3000).expect("pinned spine");
+        assert_eq!((y.y0, y.y1), (0, cell.layout.boundary.height()));
+        for other in spines.iter().filter(|r| (r.x0 + r.x1) / 2 != 3000) {
+            assert!(((other.x0 + other.x1) / 2 - 3000).abs() >= SPINE_PITCH, "{other:?}");
+        }
+    }
+
+    #[test]
     fn refuses_bad_descriptions() {
         let (nf, pf) = fingers();
         let bad = |segments| Logic::new("bad", "a y vdd vss", nf, pf, segments).build().unwrap_err();
         assert!(bad(vec![Segment::joined("vss y", "vdd y", "a b")]).contains("columns"));
-        assert!(bad(vec![Segment::new("vss y", "a", "vdd y vdd", "a b")]).contains("NMOS and 2 PMOS"));
+        assert!(bad(vec![Segment::new("", "", "", "")]).contains("no finger"));
+        assert!(bad(vec![Segment::new("vss y", "", "vdd y", "a")]).contains("2 NMOS columns for 0 fingers"));
         assert!(bad(vec![Segment::joined("vdd y", "vdd y", "a")]).contains("NMOS column to vdd"));
         assert!(bad(vec![Segment::joined("vss y", "vdd y", "vss")]).contains("gate to a rail"));
         assert!(bad(vec![Segment::joined("vss z", "vdd z", "a")]).contains("port y"));
         assert!(bad(vec![]).contains("no segment"));
+        let mut pinned = inv("pinned", 1);
+        pinned.pinned.insert("y".to_string(), 2000);
+        pinned.pinned.insert("a".to_string(), 2000 + SPINE_PITCH - 5);
+        assert!(pinned.build().unwrap_err().contains("apart"));
+        pinned.pinned.remove("a");
+        pinned.pinned.insert("z".to_string(), 5000);
+        assert!(pinned.build().unwrap_err().contains("z reaches no device"));
         let mut swapped = inv("swapped", 1);
         swapped.nfet = pf;
         assert!(swapped.build().unwrap_err().contains("NMOS"));

@@ -4,10 +4,12 @@
 
 pub mod array;
 pub mod cell6t;
+pub mod column;
 pub mod decoder;
 pub mod demo;
 pub mod logic;
 pub mod row_driver;
+pub mod sense_amp;
 pub mod tile;
 
 /// The strap row above the tile's cell
@@ -35,6 +37,12 @@ pub fn signed_off() -> (Library, Vec<&'static str>) {
         tops.push(logic::NAMES.iter().find(|n| **n == cell.name).expect("every gate is named"));
         lib.add(cell);
     }
+    for cell in column::cells().unwrap_or_else(|e| panic!("{e}")) {
+        tops.push([column::PRECHARGE, column::COLMUX, column::WRITE_DRIVER].into_iter().find(|n| *n == cell.name).expect("named"));
+        lib.add(cell);
+    }
+    lib.add(sense_amp::build().unwrap_or_else(|e| panic!("{e}")));
+    tops.push(sense_amp::NAME);
     lib.add(row_driver::RowDriver::default().build());
     tops.push(row_driver::NAME);
     let decoder = decoder::build(&lib).unwrap_or_else(|e| panic!("{e}"));
