@@ -1,16 +1,20 @@
 .. ===========================================================================
-.. periphery.rst -- datasheet of the row path
+.. periphery.rst -- datasheet of the row and column paths
 .. ===========================================================================
 
-Periphery: the row path
-=======================
+Periphery: the row and column paths
+===================================
 
 The row path registers the four row-address bits at the rising clock edge,
 predecodes them in two 2-to-4 predecoders gated by the word-line enable, and
 drives one of 16 word lines through a NAND2 and an inverter pitch-matched to
-the array. Every cell is drawn by the crate from the ``Row`` of the ``Mos``
-primitive, signed off in ``signoff/sram.toml`` with DRC, LVS and extraction,
-and placed by the bank of a later step.
+the array. The column path precharges every bit-line pair while the clock is
+low, selects one column of four for each data bit, and either writes it from
+the write driver or reads it into a latch sense amplifier. Every cell is
+drawn by the crate from the ``Row`` of the ``Mos`` primitive, the sense
+amplifier's latch pair from the ``MatchedPair`` primitive, and each is signed
+off in ``signoff/sram.toml`` with DRC, LVS and extraction and placed by the
+bank of a later step.
 
 1 Gate style
 ------------
@@ -1121,3 +1125,173 @@ estimates leave out the coupling of the wiring to nets that switch at the
 same time and the current of the opposing device while an input passes,
 and the currents of the narrower devices come from the table of the
 1.08 um access device and the 0.42 um pull-up.
+
+7 Column cells
+--------------
+
+7.1 Pitch
+~~~~~~~~~
+
+The column cells are drawn at the array's column pitch of 6.83 um, the
+width of ``cell6t``, so a group of four columns is 27.32 um wide. The
+precharge serves one column and is 6.83 um wide. The mux, the write driver
+and the sense amplifier serve one data bit, four columns, and are 27.32 um
+wide. The array mirrors every other column, so in a group that starts on an
+even array column the bit lines lie at the x positions in the following
+table, from the group's left edge. These are the centres of the array's
+met2 bit-line pins (``array16x16`` places live column 0 at 7.015 um, after
+the dummy column and the 0.185 um overhang of its outline).
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - blb (um)
+     - bl (um)
+   * - 0
+     - 1.355
+     - 5.475
+   * - 1
+     - 12.305
+     - 8.185
+   * - 2
+     - 15.015
+     - 19.135
+   * - 3
+     - 25.965
+     - 21.845
+
+``precharge`` and ``colmux4`` carry every bit line as a met3 spine from
+their bottom edge to their top edge at exactly these x positions, so the
+cells stack under the array and meet each met2 pin with one via2. The
+precharge of an odd column is placed mirrored. The x positions are given
+by ``column::bit_line_x`` and a unit test holds them to the array's LEF.
+
+7.2 Cells
+~~~~~~~~~
+
+The precharge, the mux and the write driver are ``Logic`` cells (section 1)
+with a fixed width and with the bit-line spines pinned. A segment of a
+``Logic`` cell may hold a different number of NMOS and PMOS fingers, or
+none of one kind, so the precharge is a single PMOS row. The cells are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - function
+     - size (um)
+     - devices
+   * - ``precharge``
+     - bl and blb to vdd and to each other while pre_b is low
+     - 6.83 x 5.23
+     - 3
+   * - ``colmux4``
+     - column k to sbl and sblb while sel\ *k* is high, and to wbl and
+       wblb while sel\ *k* and we are high
+     - 27.32 x 14.39
+     - 42
+   * - ``write_driver``
+     - wbl = din and wblb = not din while we is high, both floating
+       otherwise
+     - 27.32 x 9.11
+     - 20
+   * - ``sense_amp``
+     - latch of bl - blb at the rising edge of sae, dout = not qb and
+       doutb = not q
+     - 27.32 x 17.62
+     - 25
+
+The ports of each cell are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+   * - ``precharge``
+     - bl blb pre_b vdd vss
+   * - ``colmux4``
+     - bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel0 sel1 sel2 sel3 we sbl sblb
+       wbl wblb vdd vss
+   * - ``write_driver``
+     - din we wbl wblb vdd vss
+   * - ``sense_amp``
+     - bl blb sae pre_b dout doutb vdd vss
+
+7.3 Devices
+~~~~~~~~~~~
+
+Every gate length is 0.15 um except the latch pair's 0.35 um. The NMOS
+fingers are 1.5 um and the PMOS fingers 1.1 um, each inside one model bin.
+The devices of each cell are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - stage
+     - devices (drain, gate, source)
+   * - ``precharge``
+     - pull-ups and equaliser
+     - PMOS bl, pre_b, vdd and vdd, pre_b, blb and blb, pre_b, bl
+   * - ``colmux4``
+     - write enable inverter
+     - web = not we
+   * - ``colmux4``
+     - select of column k
+     - selb\ *k* = not sel\ *k*, wsel\ *k* = not (selb\ *k* or web)
+   * - ``colmux4``
+     - read pass of column k
+     - PMOS bl\ *k*, selb\ *k*, sbl and blb\ *k*, selb\ *k*, sblb
+   * - ``colmux4``
+     - write pass of column k
+     - NMOS bl\ *k*, wsel\ *k*, wbl and blb\ *k*, wsel\ *k*, wblb
+   * - ``write_driver``
+     - input inverters
+     - dinb = not din, web = not we
+   * - ``write_driver``
+     - tristate inverter on wbl, two stacks in parallel
+     - NMOS wbl, we, x and x, dinb, vss; PMOS wbl, web, y and y, dinb, vdd
+   * - ``write_driver``
+     - tristate inverter on wblb, two stacks in parallel
+     - NMOS wblb, we, x and x, din, vss; PMOS wblb, web, y and y, din, vdd
+   * - ``sense_amp``
+     - isolation
+     - PMOS bl, sae, q and qb, sae, blb
+   * - ``sense_amp``
+     - latch PMOS
+     - PMOS q, qb, vdd and qb, q, vdd
+   * - ``sense_amp``
+     - latch NMOS, ``MatchedPair`` common centroid, four 1.5/0.35 um
+       fingers a device and one dummy at each row end
+     - NMOS q, qb, tail and qb, q, tail
+   * - ``sense_amp``
+     - tail, two fingers
+     - NMOS tail, sae, vss
+   * - ``sense_amp``
+     - precharge of the latch nodes
+     - PMOS q, pre_b, vdd and vdd, pre_b, qb and qb, pre_b, q
+   * - ``sense_amp``
+     - output inverters
+     - dout = not qb, doutb = not q
+
+The mux opens its NMOS write pass only while we is high. A write leaves one
+write line low, and that line must never meet a bit line during a later
+read, which it would discharge. The read pass is PMOS, because an NMOS
+cannot pass a bit line near VDD. The write driver drives both lines while
+we is high, so the line of the stored 1 is held at VDD through the NMOS pass
+as far as that device conducts, and the precharge keeps it there.
+
+The sense amplifier's latch pair sits at the bottom of the cell and the rest
+of its devices in a ``Logic`` block above it. The pair's side connectors
+run up in met1 into a channel of three met2 jumpers, for q, qb and tail,
+which the block's spines reach from above through via2. The ties of the
+pair's dummies run up its outer edges to the block's vss rail. While pre_b
+is low the latch nodes are pulled to VDD and equalised. While sae is low the
+isolation devices join the latch nodes to the inputs, so they follow the
+selected bit lines. When sae rises the inputs are cut off and the tail fires
+the latch, so the bit lines never carry its swing. The latch nodes q and qb
+are labelled on their met3 spines in the cell's top, so a bench can measure
+the differential across them on the extracted cell.

@@ -39,6 +39,10 @@ The cells that are built are listed in the following table.
 | `dff`          | static master-slave flip-flop on the rising edge, outputs q and qb, no reset | GDS, LEF, SPICE |
 | `row_driver`   | NAND2 and word-line driver for a mirrored pair of rows, 1.81 um tall, gates along the row | GDS, LEF, SPICE |
 | `row_decoder16` | two predecoders and eight row drivers in the array's frame, word lines at the array's pins | GDS, LEF, SPICE |
+| `precharge`    | PMOS pull-ups and equaliser of one column, 6.83 um wide, bit lines through as met3 at the array's pin x | GDS, LEF, SPICE |
+| `colmux4`      | four columns to one data bit, PMOS read pass and NMOS write pass, 27.32 um wide | GDS, LEF, SPICE |
+| `write_driver` | tristate drivers of the write lines of one data bit, 27.32 um wide | GDS, LEF, SPICE |
+| `sense_amp`    | latch sense amplifier with isolated inputs on a common-centroid NMOS pair, latch nodes `q` and `qb` labelled, 27.32 um wide | GDS, LEF, SPICE |
 | `demo_pair`, `demo_mirror`, `demo_mos`, `demo_tapring`, `demo_mosaic` | one demo cell for each primitive of section 3 | GDS, LEF, SPICE |
 
 The device sizes are pull-down 1.62/0.15 um, access 1.08/0.15 um and
@@ -49,7 +53,8 @@ runs along the row in poly, is contacted at both cell edges and is strapped
 in met1 across every cell. The datasheet of the cell is `doc/cell6t.rst`,
 that of the array, with the loads that size the periphery, is
 `doc/array.rst`, and that of the row path (flip-flop, gates, predecoder and
-word-line drivers) is `doc/periphery.rst`.
+word-line drivers) and the column path (precharge, mux, write driver and
+sense amplifier) is `doc/periphery.rst`.
 
 `views/` holds the committed SPICE and LEF views, which the sign-off runs
 hold equal to the built ones. GDS and extraction output are never committed.
