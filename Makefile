@@ -32,9 +32,12 @@ test: views
 	bash tests/devices_table/run.sh
 	bash tests/ncurve_op/run.sh
 	bash tests/benches/run.sh
+	python3 benches/sense_offset.py test
+	bash tests/sense_offset/run.sh
 	bash benches/snm_crosscheck.sh
 	$(SIGNOFF) sim signoff/sram.toml ncurve
 	bash benches/ncurve_op.sh
+	bash benches/sense_offset_crosscheck.sh
 	$(SIGNOFF) run signoff/sram.toml
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) sim signoff/sram.toml array --corner ff_cold
