@@ -1200,8 +1200,8 @@ listed in the following table.
    * - ``sense_amp``
      - latch of bl - blb at the rising edge of sae, dout = not qb and
        doutb = not q
-     - 27.32 x 17.62
-     - 25
+     - 27.32 x 15.56
+     - 24
 
 The ports of each cell are listed in the following table.
 
@@ -1268,11 +1268,11 @@ The devices of each cell are listed in the following table.
        fingers a device and one dummy at each row end
      - NMOS q, qb, tail and qb, q, tail
    * - ``sense_amp``
-     - tail, two fingers
+     - tail, one finger in each half
      - NMOS tail, sae, vss
    * - ``sense_amp``
      - precharge of the latch nodes
-     - PMOS q, pre_b, vdd and vdd, pre_b, qb and qb, pre_b, q
+     - PMOS q, pre_b, vdd and qb, pre_b, vdd
    * - ``sense_amp``
      - output inverters
      - dout = not qb, doutb = not q
@@ -1284,14 +1284,222 @@ cannot pass a bit line near VDD. The write driver drives both lines while
 we is high, so the line of the stored 1 is held at VDD through the NMOS pass
 as far as that device conducts, and the precharge keeps it there.
 
-The sense amplifier's latch pair sits at the bottom of the cell and the rest
-of its devices in a ``Logic`` block above it. The pair's side connectors
-run up in met1 into a channel of three met2 jumpers, for q, qb and tail,
-which the block's spines reach from above through via2. The ties of the
-pair's dummies run up its outer edges to the block's vss rail. While pre_b
-is low the latch nodes are pulled to VDD and equalised. While sae is low the
+The sense amplifier's latch pair sits at the bottom of the cell. Above it
+sit two halves of one ``Logic`` block. The q half on the left holds the
+isolation device of bl, one tail finger under it on the same poly gate, the
+precharge and the latch PMOS of q, and the inverter of q. The qb half on the
+right is its mirror image with q and qb, bl and blb, and doutb and dout
+exchanged. The halves meet in met4 jumpers across the centre line, ordered
+so that sae runs between q and qb. The pair's side connectors run up in met1
+into a channel of three met2 jumpers, for q, tail and qb, which the halves'
+spines reach from above through via2, and the ties of the pair's dummies run
+up its outer edges to the vss rail. Because sae swings while the latch nodes
+float, the latch nodes must see the same coupling to it. A first drawing
+that routed both nodes in one block coupled 1.76 fF from sae to qb and
+0.45 fF to q, and had a systematic offset of +69.95 mV on the extracted
+netlist at tt. The mirrored drawing has -0.81 mV (section 8). While pre_b
+is low the latch nodes are pulled to VDD. While sae is low the
 isolation devices join the latch nodes to the inputs, so they follow the
 selected bit lines. When sae rises the inputs are cut off and the tail fires
 the latch, so the bit lines never carry its swing. The latch nodes q and qb
 are labelled on their met3 spines in the cell's top, so a bench can measure
 the differential across them on the extracted cell.
+
+8 Sense amplifier offset
+------------------------
+
+8.1 Bench
+~~~~~~~~~
+
+The ``sense_offset`` bench (``benches/sense_offset.sp``) searches for the
+input offset of the extracted ``sense_amp`` at tt, one mismatch sample a
+run. Both inputs are driven from ideal sources at VDD - 60 mV, the middle of
+a 120 mV split from a precharged line, and are moved apart by ``diff_mv`` =
+v(bl) - v(blb), half on each. The timing of one decision is listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - time (ns)
+   * - pre_b low, q and qb at VDD, sae low
+     - 0 to 0.3
+   * - pre_b rises (50 ps edge), q and qb settle onto the inputs
+     - 0.3 to 1.2
+   * - sae rises (50 ps edge), the latch fires
+     - 1.2
+   * - dout and doutb read
+     - 4.2
+
+A decision is 1 when dout is above VDD/2. Outputs less than 80% of VDD apart
+count as no decision and end the search, because a latch 0.1 mV from its
+trip point needs about 1 ns to resolve. The search takes the two ends of the
+bracket first, -300 mV (dout must be low) and +300 mV (dout must be high),
+then halves the bracket 12 times, to 0.146 mV. Every evaluation is written
+to ``sense_offset_steps.txt`` in the run folder, and ``benches/sense_offset.py``,
+the bench's post, prints ``offset_mv`` (the middle of the final bracket) and
+``abs_offset_mv`` only after it has checked that the log is a valid
+bisection: both ends first with the right decisions, every later step at the
+middle of the bracket left by the earlier ones, exactly 14 evaluations, a
+final bracket that touches neither end, and a run log with no error and no
+fallback to gmin or source stepping. Otherwise it prints no figure, so a
+search pinned at an end can never pass a row. The bracket reaches 2.5 times
+the limit of 120 mV on both sides.
+
+8.2 Results
+~~~~~~~~~~~
+
+``signoff sim signoff/sram.toml sense_offset --samples 40 -j 3`` on the
+extracted cell at tt, at commit ``0c79a44`` with the bench in the working
+tree, from 16:58:55 UTC on 2026-12-25, met both rows. The figures are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value (mV)
+     - limit (mV)
+   * - mean of offset_mv
+     - -0.432
+     -
+   * - sigma of offset_mv
+     - 4.690
+     -
+   * - mean + 3 sigma, row ``sense_offset``
+     - 13.637
+     - 120
+   * - largest abs_offset_mv (sample 22), row ``sense_offset_abs``
+     - 10.913
+     - 120
+   * - least and greatest offset_mv
+     - -10.913, +8.862
+     -
+   * - systematic offset, extracted, no mismatch
+     - -0.806
+     -
+   * - systematic offset, schematic, no mismatch
+     - +0.073
+     -
+
+The histogram of the 40 offsets, in bins of 2.5 mV, is given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bin (mV)
+     - samples
+   * - -12.5 to -10.0
+     - 2
+   * - -10.0 to -7.5
+     - 2
+   * - -7.5 to -5.0
+     - 1
+   * - -5.0 to -2.5
+     - 7
+   * - -2.5 to 0
+     - 10
+   * - 0 to +2.5
+     - 7
+   * - +2.5 to +5.0
+     - 7
+   * - +5.0 to +7.5
+     - 2
+   * - +7.5 to +10.0
+     - 2
+
+Note that signoff judges the ``3sigma`` row as the mean plus 3 sigma, so a
+negative systematic offset alone would not fail ``sense_offset``. The row
+``sense_offset_abs`` bounds both signs sample by sample. The planted fault
+``sense_isolation_enable`` gates the isolation device of the qb half with
+pre_b, so qb keeps its precharged level while the inputs settle. On a
+patched copy, ``signoff sim signoff/sram.toml sense_offset --samples 3``
+gave 182.15 to 190.36 mV, and both rows missed.
+
+8.3 Hand check
+~~~~~~~~~~~~~~
+
+The kit applies mismatch to the threshold alone. For ``nfet_01v8`` it adds
+``3.356 mV um * AGAUSS(0, 1, 1) / sqrt(W L)``, scaled by
+``(0.064/L + 0.992) (0.245/W + 0.965) (0.056/(W L) + 0.999)``, and for
+``pfet_01v8`` it adds ``5.856 mV um * AGAUSS(0, 1, 1) / sqrt(W L)`` with no
+geometry factor. A latch finger of 1.5/0.35 um then has a sigma of
+6.789 mV, a device of four fingers 3.394 mV, and the pair 4.80 mV, by the
+same steps as section 4.3 of ``doc/primitives.rst`` (whose 4.00 mV is for
+the 0.45 um fingers of ``demo_pair``). The sensitivity of the offset to each
+device's threshold was measured by a 20 mV source in series with its gate,
+searched in both signs on the nominal netlists at tt. The contributions
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - devices
+     - sigma a finger (mV)
+     - sensitivity, extracted
+     - contribution, schematic (mV)
+     - contribution, extracted (mV)
+   * - NMOS pair, 8 fingers
+     - 6.789
+     - 0.245
+     - 4.64
+     - 4.71
+   * - PMOS latch pair, 1.1/0.15 um
+     - 14.416
+     - 0.048
+     - 1.42
+     - 0.97
+   * - isolation PMOS
+     - 14.416
+     - 0.007
+     - 0.37
+     - 0.15
+   * - output inverter PMOS
+     - 14.416
+     - 0.007
+     - 0.52
+     - 0.15
+   * - root sum of squares
+     -
+     -
+     - 4.90
+     - 4.82
+
+The estimate of 4.8 mV lies inside the 95% range of a sigma from 40
+samples (0.82 to 1.28 times the measured value) for both the extracted run
+(4.69 mV) and a 40-sample run on the schematic (5.30 mV), and a factor of 2
+either way lies outside both.
+
+8.4 Second method
+~~~~~~~~~~~~~~~~~
+
+``benches/sense_offset_sweep.sp`` holds the same circuit and timing and
+takes one decision every 1 mV from -300 to +300 mV. It prints
+``sweep_offset_mv``, halfway between the two steps where dout first goes
+high, and ``sweep_flips``, the number of changes of decision.
+``benches/sense_offset_crosscheck.sh``, run by ``make test``, runs both
+benches on the same two mismatch samples (seed 11) and fails unless each
+figure is printed once, the sweep changes its decision exactly once, the two
+runs share their seed, circuit and netlist, and the two offsets agree within
+one sweep step. Seed 11 gives samples on both sides of zero, several steps
+from zero and from each other, so a swapped sign or a factor of 2 shows. The
+run on the working tree of this section, from 17:06 UTC on 2026-12-25, gave
+the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - search (mV)
+     - sweep (mV)
+     - difference (mV)
+   * - 110001
+     - -9.0088
+     - -9.5000
+     - -0.4912
+   * - 110002
+     - +4.6143
+     - +4.5000
+     - -0.1143

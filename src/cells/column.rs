@@ -37,7 +37,7 @@ pub fn bit_line_x(k: usize) -> (i64, i64) {
     let frame = Cell6t::default().frame();
     let left = k as i64 * frame.width;
     let (near, far) = (left + frame.bl_x, left + frame.width - frame.bl_x);
-    if k % 2 == 0 {
+    if k.is_multiple_of(2) {
         (far, near)
     } else {
         (near, far)
