@@ -371,15 +371,18 @@ pending row until its covering test or run lands; U5 closed with the array. The 
        (setup to 1 ns, hold from -1 to 0.5 ns, offset from -300 to
        300 mV). A search that ends at a bracket end prints no figure, and
        ``hold_ns`` is listed in ``as_printed``.
-     - half built
+     - built
      - The flip-flop bench (``benches/dff.py``) searches setup over 0 to
        1 ns and hold over -1 to 0.5 ns, prints nothing for a search pinned
        at its easy end, and lists ``hold_ns`` in ``as_printed``, with unit
        tests of every bracket end. A search that passes at its hard end
        lies below its bracket, so the other data value's figure, which is
        larger, is printed as the worst, as for the setup of a 1 (section 5
-       of ``doc/periphery.rst``). The sense_offset bench is still to come
-       (``sirlay:review:U3``, with ``sirlay:bench:sense_offset``).
+       of ``doc/periphery.rst``). The sense_offset bench searches -300 to
+       300 mV, checks both ends first, and its post prints no figure for a
+       final bracket that touches an end, with unit tests of both ends
+       pinned and of a wrong decision at either end (section 8 of
+       ``doc/periphery.rst``).
    * - U4
      - The bank's setup and hold were to come from the bare flip-flop, but
        inside the bank the clock passes a buffer to 13 input registers, the
