@@ -5,8 +5,8 @@
 // The latch's NMOS pair is a common-centroid `MatchedPair` at the bottom of
 // the cell. Above it sit two halves of one `Logic` block, the q half on the
 // left and its mirror image on the right with q and qb, bl and blb, doutb and
-// dout exchanged, so both latch nodes see the same wiring. Each half holds an
-// isolation device, a tail finger, the precharge and the PMOS of its latch
+// dout exchanged, so both latch nodes see the same wiring. Each half holds two
+// isolation fingers, two tail fingers, the precharge and the PMOS of its latch
 // node, and the output inverter of that node. The halves meet in met4 jumpers
 // across the centre line. The pair's side connectors run up in met1 into a
 // channel of three met2 jumpers, q, tail and qb, which the halves' spines
@@ -43,9 +43,10 @@ const ACROSS: [&str; 5] = ["tail", "pre_b", "q", "sae", "qb"];
 const ACROSS_WIDTH: i64 = 330;
 const ACROSS_PITCH: i64 = 900;
 
-/// The latch pair: 1.5 um by 0.35 um fingers, four a device, common centroid
+/// The latch pair: 0.9 um by 0.35 um fingers, four a device, common centroid. The
+/// offset needs far less area than this, and a wider pair only loads the latch nodes.
 pub fn pair() -> MatchedPair {
-    MatchedPair::new(MosKind::Nfet, 1500, 350, Pattern::CommonCentroid, 1).expect("the latch pair's sizes are legal")
+    MatchedPair::new(MosKind::Nfet, 900, 350, Pattern::CommonCentroid, 1).expect("the latch pair's sizes are legal")
 }
 
 /// The q half; the qb half is its mirror image with the nets exchanged.
@@ -53,8 +54,9 @@ pub fn half() -> Logic {
     let nfet = Finger::new(MosKind::Nfet, 1500, 150);
     let pfet = Finger::new(MosKind::Pfet, 1100, 150);
     let segments = vec![
-        // tail finger under the isolation device, one poly gate
-        Segment::new("tail vss", "sae", "bl q", "sae"),
+        // two tail fingers under two isolation fingers, on shared poly gates; the latch
+        // nodes lag the inputs through the isolation devices, so these are kept strong
+        Segment::new("tail vss tail", "sae sae", "bl q bl", "sae sae"),
         // precharge and latch PMOS
         Segment::new("", "", "q vdd q", "pre_b qb"),
         Segment::joined("doutb vss", "doutb vdd", "q"),
@@ -291,10 +293,10 @@ mod tests {
             let drain = if d.source == "tail" { &d.drain } else { &d.source };
             let expected = if d.gate == "q" { "qb" } else { "q" };
             assert_eq!(drain, expected, "{}", d.name);
-            assert_eq!(d.length, 350);
+            assert_eq!((d.width, d.length), (900, 350));
         }
         let on_sae = |kind| cell.schematic.devices.iter().filter(|d| d.gate == "sae" && d.kind == kind).count();
-        assert_eq!((on_sae(MosKind::Nfet), on_sae(MosKind::Pfet)), (2, 2));
+        assert_eq!((on_sae(MosKind::Nfet), on_sae(MosKind::Pfet)), (4, 4));
         let pullup = |node: &str, gate: &str| {
             cell.schematic.devices.iter().any(|d| d.kind == MosKind::Pfet && d.gate == gate && [&d.drain, &d.source].contains(&&node.to_string()))
         };

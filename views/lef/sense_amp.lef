@@ -3,13 +3,13 @@ MACRO sense_amp
     CLASS BLOCK  ;
     FOREIGN sense_amp  ;
     ORIGIN 0 0 ;
-    SIZE 27.32 BY 15.52 ;
+    SIZE 27.32 BY 14.73 ;
     PIN bl
         DIRECTION INOUT ;
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 9.4 8.805 9.73 14.885 ;
+                RECT 10.03 8.015 10.36 14.095 ;
         END
     END bl
     PIN blb
@@ -17,7 +17,7 @@ MACRO sense_amp
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 17.59 8.805 17.92 14.885 ;
+                RECT 16.96 8.015 17.29 14.095 ;
         END
     END blb
     PIN doutb
@@ -25,7 +25,7 @@ MACRO sense_amp
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 13.18 8.805 13.51 14.885 ;
+                RECT 13.18 8.015 13.51 14.095 ;
         END
     END doutb
     PIN dout
@@ -33,7 +33,7 @@ MACRO sense_amp
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 13.81 8.805 14.14 14.885 ;
+                RECT 13.81 8.015 14.14 14.095 ;
         END
     END dout
     PIN pre_b
@@ -41,7 +41,7 @@ MACRO sense_amp
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 11.29 8.805 11.62 14.885 ;
+                RECT 11.29 8.015 11.62 14.095 ;
         END
     END pre_b
     PIN sae
@@ -49,7 +49,7 @@ MACRO sense_amp
         USE SIGNAL ;
         PORT
             LAYER met3 ;
-                RECT 10.66 8.805 10.99 14.885 ;
+                RECT 9.4 8.015 9.73 14.095 ;
         END
     END sae
     PIN vss
@@ -57,7 +57,7 @@ MACRO sense_amp
         USE GROUND ;
         PORT
             LAYER met1 ;
-                RECT 0 8.17 27.32 8.65 ;
+                RECT 0 7.38 27.32 7.86 ;
         END
     END vss
     PIN vdd
@@ -65,231 +65,249 @@ MACRO sense_amp
         USE POWER ;
         PORT
             LAYER met1 ;
-                RECT 0 15.04 27.32 15.52 ;
+                RECT 0 14.25 27.32 14.73 ;
         END
     END vdd
     OBS
         LAYER li1 ;
-            RECT 9.42 8.425 13.44 8.595 ;
-            RECT 9.42 15.095 13.44 15.265 ;
-            RECT 9.46 9.245 9.63 10.595 ;
-            RECT 9.94 9.245 10.11 10.595 ;
-            RECT 9.7 10.88 9.87 11.22 ;
-            RECT 9.46 13.025 9.63 14.035 ;
-            RECT 9.94 13.025 10.11 14.035 ;
-            RECT 9.7 12.43 9.87 12.77 ;
-            RECT 10.5 13.025 10.67 14.035 ;
-            RECT 10.98 13.025 11.15 14.035 ;
-            RECT 11.46 13.025 11.63 14.035 ;
-            RECT 10.74 12.43 10.91 12.77 ;
-            RECT 11.22 12.43 11.39 12.77 ;
-            RECT 12.02 9.245 12.19 10.595 ;
-            RECT 12.5 9.245 12.67 10.595 ;
-            RECT 12.26 10.88 12.43 11.22 ;
-            RECT 12.02 13.025 12.19 14.035 ;
-            RECT 12.5 13.025 12.67 14.035 ;
-            RECT 12.26 12.43 12.43 12.77 ;
-            RECT 13.88 8.425 17.9 8.595 ;
-            RECT 13.88 15.095 17.9 15.265 ;
-            RECT 17.69 9.245 17.86 10.595 ;
-            RECT 17.21 9.245 17.38 10.595 ;
-            RECT 17.45 10.88 17.62 11.22 ;
-            RECT 17.69 13.025 17.86 14.035 ;
-            RECT 17.21 13.025 17.38 14.035 ;
-            RECT 17.45 12.43 17.62 12.77 ;
-            RECT 16.65 13.025 16.82 14.035 ;
-            RECT 16.17 13.025 16.34 14.035 ;
-            RECT 15.69 13.025 15.86 14.035 ;
-            RECT 16.41 12.43 16.58 12.77 ;
-            RECT 15.93 12.43 16.1 12.77 ;
-            RECT 15.13 9.245 15.3 10.595 ;
-            RECT 14.65 9.245 14.82 10.595 ;
-            RECT 14.89 10.88 15.06 11.22 ;
-            RECT 15.13 13.025 15.3 14.035 ;
-            RECT 14.65 13.025 14.82 14.035 ;
-            RECT 14.89 12.43 15.06 12.77 ;
-            RECT 11.655 0.205 11.825 1.555 ;
-            RECT 12.295 0.205 12.465 1.555 ;
-            RECT 12.935 0.205 13.105 1.555 ;
-            RECT 13.575 0.205 13.745 1.555 ;
-            RECT 14.215 0.205 14.385 1.555 ;
-            RECT 14.855 0.205 15.025 1.555 ;
-            RECT 15.495 0.205 15.665 1.555 ;
-            RECT 11.975 1.84 12.145 2.18 ;
-            RECT 12.615 1.84 12.785 2.18 ;
-            RECT 13.255 1.84 13.425 2.18 ;
-            RECT 13.895 1.84 14.065 2.18 ;
-            RECT 14.535 1.84 14.705 2.18 ;
-            RECT 15.175 1.84 15.345 2.18 ;
-            RECT 11.655 1.84 12.145 2.09 ;
-            RECT 11.655 0.205 11.825 2.09 ;
-            RECT 15.175 1.84 15.665 2.09 ;
-            RECT 15.495 0.205 15.665 2.09 ;
-            RECT 9.98 0.795 11.74 0.965 ;
-            RECT 15.58 0.795 17.34 0.965 ;
-            RECT 11.655 3.715 11.825 5.065 ;
-            RECT 12.295 3.715 12.465 5.065 ;
-            RECT 12.935 3.715 13.105 5.065 ;
-            RECT 13.575 3.715 13.745 5.065 ;
-            RECT 14.215 3.715 14.385 5.065 ;
-            RECT 14.855 3.715 15.025 5.065 ;
-            RECT 15.495 3.715 15.665 5.065 ;
-            RECT 11.975 3.09 12.145 3.43 ;
-            RECT 12.615 3.09 12.785 3.43 ;
-            RECT 13.255 3.09 13.425 3.43 ;
-            RECT 13.895 3.09 14.065 3.43 ;
-            RECT 14.535 3.09 14.705 3.43 ;
-            RECT 15.175 3.09 15.345 3.43 ;
-            RECT 11.655 3.18 12.145 3.43 ;
-            RECT 11.655 3.18 11.825 5.065 ;
-            RECT 15.175 3.18 15.665 3.43 ;
-            RECT 15.495 3.18 15.665 5.065 ;
-            RECT 9.98 4.305 11.74 4.475 ;
-            RECT 15.58 4.305 17.34 4.475 ;
+            RECT 9.42 7.635 13.44 7.805 ;
+            RECT 9.42 14.305 13.44 14.475 ;
+            RECT 9.46 8.455 9.63 9.805 ;
+            RECT 9.94 8.455 10.11 9.805 ;
+            RECT 10.42 8.455 10.59 9.805 ;
+            RECT 9.7 10.09 9.87 10.43 ;
+            RECT 10.18 10.09 10.35 10.43 ;
+            RECT 9.46 12.235 9.63 13.245 ;
+            RECT 9.94 12.235 10.11 13.245 ;
+            RECT 10.42 12.235 10.59 13.245 ;
+            RECT 9.7 11.64 9.87 11.98 ;
+            RECT 10.18 11.64 10.35 11.98 ;
+            RECT 10.98 12.235 11.15 13.245 ;
+            RECT 11.46 12.235 11.63 13.245 ;
+            RECT 11.94 12.235 12.11 13.245 ;
+            RECT 11.22 11.64 11.39 11.98 ;
+            RECT 11.7 11.64 11.87 11.98 ;
+            RECT 12.5 8.455 12.67 9.805 ;
+            RECT 12.98 8.455 13.15 9.805 ;
+            RECT 12.74 10.09 12.91 10.43 ;
+            RECT 12.5 12.235 12.67 13.245 ;
+            RECT 12.98 12.235 13.15 13.245 ;
+            RECT 12.74 11.64 12.91 11.98 ;
+            RECT 13.88 7.635 17.9 7.805 ;
+            RECT 13.88 14.305 17.9 14.475 ;
+            RECT 17.69 8.455 17.86 9.805 ;
+            RECT 17.21 8.455 17.38 9.805 ;
+            RECT 16.73 8.455 16.9 9.805 ;
+            RECT 17.45 10.09 17.62 10.43 ;
+            RECT 16.97 10.09 17.14 10.43 ;
+            RECT 17.69 12.235 17.86 13.245 ;
+            RECT 17.21 12.235 17.38 13.245 ;
+            RECT 16.73 12.235 16.9 13.245 ;
+            RECT 17.45 11.64 17.62 11.98 ;
+            RECT 16.97 11.64 17.14 11.98 ;
+            RECT 16.17 12.235 16.34 13.245 ;
+            RECT 15.69 12.235 15.86 13.245 ;
+            RECT 15.21 12.235 15.38 13.245 ;
+            RECT 15.93 11.64 16.1 11.98 ;
+            RECT 15.45 11.64 15.62 11.98 ;
+            RECT 14.65 8.455 14.82 9.805 ;
+            RECT 14.17 8.455 14.34 9.805 ;
+            RECT 14.41 10.09 14.58 10.43 ;
+            RECT 14.65 12.235 14.82 13.245 ;
+            RECT 14.17 12.235 14.34 13.245 ;
+            RECT 14.41 11.64 14.58 11.98 ;
+            RECT 11.655 0.45 11.825 1.12 ;
+            RECT 12.295 0.45 12.465 1.12 ;
+            RECT 12.935 0.45 13.105 1.12 ;
+            RECT 13.575 0.45 13.745 1.12 ;
+            RECT 14.215 0.45 14.385 1.12 ;
+            RECT 14.855 0.45 15.025 1.12 ;
+            RECT 15.495 0.45 15.665 1.12 ;
+            RECT 11.975 1.445 12.145 1.785 ;
+            RECT 12.615 1.445 12.785 1.785 ;
+            RECT 13.255 1.445 13.425 1.785 ;
+            RECT 13.895 1.445 14.065 1.785 ;
+            RECT 14.535 1.445 14.705 1.785 ;
+            RECT 15.175 1.445 15.345 1.785 ;
+            RECT 11.655 1.445 12.145 1.695 ;
+            RECT 11.655 0.335 11.825 1.695 ;
+            RECT 15.175 1.445 15.665 1.695 ;
+            RECT 15.495 0.335 15.665 1.695 ;
+            RECT 9.98 0.7 11.74 0.87 ;
+            RECT 15.58 0.7 17.34 0.87 ;
+            RECT 11.655 3.36 11.825 4.03 ;
+            RECT 12.295 3.36 12.465 4.03 ;
+            RECT 12.935 3.36 13.105 4.03 ;
+            RECT 13.575 3.36 13.745 4.03 ;
+            RECT 14.215 3.36 14.385 4.03 ;
+            RECT 14.855 3.36 15.025 4.03 ;
+            RECT 15.495 3.36 15.665 4.03 ;
+            RECT 11.975 2.695 12.145 3.035 ;
+            RECT 12.615 2.695 12.785 3.035 ;
+            RECT 13.255 2.695 13.425 3.035 ;
+            RECT 13.895 2.695 14.065 3.035 ;
+            RECT 14.535 2.695 14.705 3.035 ;
+            RECT 15.175 2.695 15.345 3.035 ;
+            RECT 11.655 2.785 12.145 3.035 ;
+            RECT 11.655 2.785 11.825 4.145 ;
+            RECT 15.175 2.785 15.665 3.035 ;
+            RECT 15.495 2.785 15.665 4.145 ;
+            RECT 9.98 3.61 11.74 3.78 ;
+            RECT 15.58 3.61 17.34 3.78 ;
         LAYER met1 ;
-            RECT 9.415 9.245 9.675 10.595 ;
-            RECT 9.895 9.245 10.155 10.595 ;
-            RECT 9.415 13.025 9.675 14.035 ;
-            RECT 9.895 13.025 10.155 14.035 ;
-            RECT 9.415 8.81 9.675 10.595 ;
-            RECT 9.895 8.41 10.155 10.595 ;
-            RECT 9.415 13.025 9.675 14.44 ;
-            RECT 9.895 13.025 10.155 14.88 ;
-            RECT 9.655 10.9 9.915 11.505 ;
-            RECT 10.455 13.025 10.715 14.035 ;
-            RECT 10.935 13.025 11.195 14.035 ;
-            RECT 11.415 13.025 11.675 14.035 ;
-            RECT 10.455 13.025 10.715 14.88 ;
-            RECT 10.935 13.025 11.195 15.28 ;
-            RECT 11.415 13.025 11.675 14.88 ;
-            RECT 10.695 11.705 10.955 12.75 ;
-            RECT 11.175 12.145 11.435 12.75 ;
-            RECT 11.975 9.245 12.235 10.595 ;
-            RECT 12.455 9.245 12.715 10.595 ;
-            RECT 11.975 13.025 12.235 14.035 ;
-            RECT 12.455 13.025 12.715 14.035 ;
-            RECT 11.975 8.81 12.235 10.595 ;
-            RECT 12.455 8.41 12.715 10.595 ;
-            RECT 11.975 13.025 12.235 14.44 ;
-            RECT 12.455 13.025 12.715 15.28 ;
-            RECT 12.215 10.9 12.475 11.505 ;
-            RECT 17.645 9.245 17.905 10.595 ;
-            RECT 17.165 9.245 17.425 10.595 ;
-            RECT 17.645 13.025 17.905 14.035 ;
-            RECT 17.165 13.025 17.425 14.035 ;
-            RECT 17.645 8.81 17.905 10.595 ;
-            RECT 17.165 8.41 17.425 10.595 ;
-            RECT 17.645 13.025 17.905 14.44 ;
-            RECT 17.165 13.025 17.425 14.88 ;
-            RECT 17.405 10.9 17.665 11.505 ;
-            RECT 16.605 13.025 16.865 14.035 ;
-            RECT 16.125 13.025 16.385 14.035 ;
-            RECT 15.645 13.025 15.905 14.035 ;
-            RECT 16.605 13.025 16.865 14.88 ;
-            RECT 16.125 13.025 16.385 15.28 ;
-            RECT 15.645 13.025 15.905 14.88 ;
-            RECT 16.365 11.705 16.625 12.75 ;
-            RECT 15.885 12.145 16.145 12.75 ;
-            RECT 15.085 9.245 15.345 10.595 ;
-            RECT 14.605 9.245 14.865 10.595 ;
-            RECT 15.085 13.025 15.345 14.035 ;
-            RECT 14.605 13.025 14.865 14.035 ;
-            RECT 15.085 8.81 15.345 10.595 ;
-            RECT 14.605 8.41 14.865 10.595 ;
-            RECT 15.085 13.025 15.345 14.44 ;
-            RECT 14.605 13.025 14.865 15.28 ;
-            RECT 14.845 10.9 15.105 11.505 ;
-            RECT 11.61 0.205 11.87 1.555 ;
-            RECT 12.25 0.205 12.51 1.555 ;
-            RECT 12.89 0.205 13.15 1.555 ;
-            RECT 13.53 0.205 13.79 1.555 ;
-            RECT 14.17 0.205 14.43 1.555 ;
-            RECT 14.81 0.205 15.07 1.555 ;
-            RECT 15.45 0.205 15.71 1.555 ;
-            RECT 12.57 1.845 12.83 2.165 ;
-            RECT 13.21 1.845 13.47 2.565 ;
-            RECT 13.85 1.845 14.11 2.565 ;
-            RECT 14.49 1.845 14.75 2.165 ;
-            RECT 9.98 0.735 10.27 1.025 ;
-            RECT 17.05 0.735 17.34 1.025 ;
-            RECT 11.61 3.715 11.87 5.065 ;
-            RECT 12.25 3.715 12.51 5.065 ;
-            RECT 12.89 3.715 13.15 5.065 ;
-            RECT 13.53 3.715 13.79 5.065 ;
-            RECT 14.17 3.715 14.43 5.065 ;
-            RECT 14.81 3.715 15.07 5.065 ;
-            RECT 15.45 3.715 15.71 5.065 ;
-            RECT 12.57 3.105 12.83 3.425 ;
-            RECT 13.21 2.705 13.47 3.425 ;
-            RECT 13.85 2.705 14.11 3.425 ;
-            RECT 14.49 3.105 14.75 3.425 ;
-            RECT 9.98 4.245 10.27 4.535 ;
-            RECT 17.05 4.245 17.34 4.535 ;
-            RECT 11.21 2.245 11.47 3.425 ;
-            RECT 15.85 1.845 16.11 3.025 ;
-            RECT 10.81 0.435 11.07 4.435 ;
-            RECT 16.25 0.835 16.51 4.835 ;
-            RECT 10.41 1.235 10.67 4.035 ;
-            RECT 16.65 1.235 16.91 4.035 ;
-            RECT 10.81 4.115 11.07 5.93 ;
-            RECT 15.85 2.705 16.11 5.93 ;
-            RECT 11.21 3.105 11.47 7.53 ;
-            RECT 16.25 4.515 16.51 7.53 ;
-            RECT 10.41 3.715 10.67 6.73 ;
-            RECT 16.65 3.715 16.91 6.73 ;
-            RECT 9.98 0.735 10.27 8.65 ;
-            RECT 17.05 0.735 17.34 8.65 ;
+            RECT 9.415 8.455 9.675 9.805 ;
+            RECT 9.895 8.455 10.155 9.805 ;
+            RECT 10.375 8.455 10.635 9.805 ;
+            RECT 9.415 12.235 9.675 13.245 ;
+            RECT 9.895 12.235 10.155 13.245 ;
+            RECT 10.375 12.235 10.635 13.245 ;
+            RECT 9.415 8.02 9.675 9.805 ;
+            RECT 9.895 7.62 10.155 9.805 ;
+            RECT 10.375 8.02 10.635 9.805 ;
+            RECT 9.415 12.235 9.675 13.65 ;
+            RECT 9.895 12.235 10.155 14.09 ;
+            RECT 10.375 12.235 10.635 13.65 ;
+            RECT 9.655 10.11 9.915 10.715 ;
+            RECT 10.135 10.11 10.395 10.715 ;
+            RECT 10.935 12.235 11.195 13.245 ;
+            RECT 11.415 12.235 11.675 13.245 ;
+            RECT 11.895 12.235 12.155 13.245 ;
+            RECT 10.935 12.235 11.195 14.09 ;
+            RECT 11.415 12.235 11.675 14.49 ;
+            RECT 11.895 12.235 12.155 14.09 ;
+            RECT 11.175 10.915 11.435 11.96 ;
+            RECT 11.655 11.355 11.915 11.96 ;
+            RECT 12.455 8.455 12.715 9.805 ;
+            RECT 12.935 8.455 13.195 9.805 ;
+            RECT 12.455 12.235 12.715 13.245 ;
+            RECT 12.935 12.235 13.195 13.245 ;
+            RECT 12.455 8.02 12.715 9.805 ;
+            RECT 12.935 7.62 13.195 9.805 ;
+            RECT 12.455 12.235 12.715 13.65 ;
+            RECT 12.935 12.235 13.195 14.49 ;
+            RECT 12.695 10.11 12.955 10.715 ;
+            RECT 17.645 8.455 17.905 9.805 ;
+            RECT 17.165 8.455 17.425 9.805 ;
+            RECT 16.685 8.455 16.945 9.805 ;
+            RECT 17.645 12.235 17.905 13.245 ;
+            RECT 17.165 12.235 17.425 13.245 ;
+            RECT 16.685 12.235 16.945 13.245 ;
+            RECT 17.645 8.02 17.905 9.805 ;
+            RECT 17.165 7.62 17.425 9.805 ;
+            RECT 16.685 8.02 16.945 9.805 ;
+            RECT 17.645 12.235 17.905 13.65 ;
+            RECT 17.165 12.235 17.425 14.09 ;
+            RECT 16.685 12.235 16.945 13.65 ;
+            RECT 17.405 10.11 17.665 10.715 ;
+            RECT 16.925 10.11 17.185 10.715 ;
+            RECT 16.125 12.235 16.385 13.245 ;
+            RECT 15.645 12.235 15.905 13.245 ;
+            RECT 15.165 12.235 15.425 13.245 ;
+            RECT 16.125 12.235 16.385 14.09 ;
+            RECT 15.645 12.235 15.905 14.49 ;
+            RECT 15.165 12.235 15.425 14.09 ;
+            RECT 15.885 10.915 16.145 11.96 ;
+            RECT 15.405 11.355 15.665 11.96 ;
+            RECT 14.605 8.455 14.865 9.805 ;
+            RECT 14.125 8.455 14.385 9.805 ;
+            RECT 14.605 12.235 14.865 13.245 ;
+            RECT 14.125 12.235 14.385 13.245 ;
+            RECT 14.605 8.02 14.865 9.805 ;
+            RECT 14.125 7.62 14.385 9.805 ;
+            RECT 14.605 12.235 14.865 13.65 ;
+            RECT 14.125 12.235 14.385 14.49 ;
+            RECT 14.365 10.11 14.625 10.715 ;
+            RECT 11.61 0 11.87 1.12 ;
+            RECT 12.25 0 12.51 1.12 ;
+            RECT 12.89 0 13.15 1.12 ;
+            RECT 13.53 0 13.79 1.12 ;
+            RECT 14.17 0 14.43 1.12 ;
+            RECT 14.81 0 15.07 1.12 ;
+            RECT 15.45 0 15.71 1.12 ;
+            RECT 12.57 1.45 12.83 1.77 ;
+            RECT 13.21 1.45 13.47 2.17 ;
+            RECT 13.85 1.45 14.11 2.17 ;
+            RECT 14.49 1.45 14.75 1.77 ;
+            RECT 9.98 0.64 10.27 0.93 ;
+            RECT 17.05 0.64 17.34 0.93 ;
+            RECT 11.61 3.36 11.87 4.48 ;
+            RECT 12.25 3.36 12.51 4.48 ;
+            RECT 12.89 3.36 13.15 4.48 ;
+            RECT 13.53 3.36 13.79 4.48 ;
+            RECT 14.17 3.36 14.43 4.48 ;
+            RECT 14.81 3.36 15.07 4.48 ;
+            RECT 15.45 3.36 15.71 4.48 ;
+            RECT 12.57 2.71 12.83 3.03 ;
+            RECT 13.21 2.31 13.47 3.03 ;
+            RECT 13.85 2.31 14.11 3.03 ;
+            RECT 14.49 2.71 14.75 3.03 ;
+            RECT 9.98 3.55 10.27 3.84 ;
+            RECT 17.05 3.55 17.34 3.84 ;
+            RECT 11.21 1.85 11.47 3.03 ;
+            RECT 15.85 1.45 16.11 2.63 ;
+            RECT 10.81 0 11.07 4.08 ;
+            RECT 16.25 0.4 16.51 4.48 ;
+            RECT 10.41 0.8 10.67 3.68 ;
+            RECT 16.65 0.8 16.91 3.68 ;
+            RECT 10.81 3.76 11.07 5.14 ;
+            RECT 15.85 2.31 16.11 5.14 ;
+            RECT 11.21 2.71 11.47 6.74 ;
+            RECT 16.25 4.16 16.51 6.74 ;
+            RECT 10.41 3.36 10.67 5.94 ;
+            RECT 16.65 3.36 16.91 5.94 ;
+            RECT 9.98 0.64 10.27 7.86 ;
+            RECT 17.05 0.64 17.34 7.86 ;
         LAYER met2 ;
-            RECT 11.92 8.83 13.53 9.11 ;
-            RECT 9.36 8.83 10.38 9.11 ;
-            RECT 11.9 11.205 12.53 11.485 ;
-            RECT 9.6 11.205 11.01 11.485 ;
-            RECT 10.64 11.725 11.64 12.005 ;
-            RECT 11.12 12.165 12.9 12.445 ;
-            RECT 9.36 14.14 9.75 14.42 ;
-            RECT 11.92 14.14 13.53 14.42 ;
-            RECT 9.84 14.58 12.27 14.86 ;
-            RECT 13.79 8.83 15.4 9.11 ;
-            RECT 16.94 8.83 17.96 9.11 ;
-            RECT 14.79 11.205 15.42 11.485 ;
-            RECT 16.31 11.205 17.72 11.485 ;
-            RECT 15.68 11.725 16.68 12.005 ;
-            RECT 14.42 12.165 16.2 12.445 ;
-            RECT 17.57 14.14 17.96 14.42 ;
-            RECT 13.79 14.14 15.4 14.42 ;
-            RECT 15.05 14.58 17.48 14.86 ;
-            RECT 12.54 1.875 16.14 2.135 ;
-            RECT 11.18 2.275 14.78 2.535 ;
-            RECT 10.38 1.265 16.94 1.525 ;
-            RECT 11.58 0.865 16.54 1.125 ;
-            RECT 10.78 0.465 15.74 0.725 ;
-            RECT 11.18 3.135 14.78 3.395 ;
-            RECT 12.54 2.735 16.14 2.995 ;
-            RECT 10.38 3.745 16.94 4.005 ;
-            RECT 10.78 4.145 15.74 4.405 ;
-            RECT 11.58 4.545 16.54 4.805 ;
-            RECT 10.755 5.63 16.165 5.91 ;
-            RECT 10.01 6.43 17.31 6.71 ;
-            RECT 11.155 7.23 16.565 7.51 ;
+            RECT 12.4 8.04 13.53 8.32 ;
+            RECT 9.36 8.04 11.01 8.32 ;
+            RECT 11.9 10.415 13.01 10.695 ;
+            RECT 9.38 10.415 10.45 10.695 ;
+            RECT 11.12 10.935 11.64 11.215 ;
+            RECT 11.6 11.375 12.9 11.655 ;
+            RECT 9.36 13.35 10.69 13.63 ;
+            RECT 12.4 13.35 13.53 13.63 ;
+            RECT 9.84 13.79 12.27 14.07 ;
+            RECT 13.79 8.04 14.92 8.32 ;
+            RECT 16.31 8.04 17.96 8.32 ;
+            RECT 14.31 10.415 15.42 10.695 ;
+            RECT 16.87 10.415 17.94 10.695 ;
+            RECT 15.68 10.935 16.2 11.215 ;
+            RECT 14.42 11.375 15.72 11.655 ;
+            RECT 16.63 13.35 17.96 13.63 ;
+            RECT 13.79 13.35 14.92 13.63 ;
+            RECT 15.05 13.79 17.48 14.07 ;
+            RECT 12.54 1.48 16.14 1.74 ;
+            RECT 11.18 1.88 14.78 2.14 ;
+            RECT 10.38 0.83 16.94 1.09 ;
+            RECT 11.58 0.43 16.54 0.69 ;
+            RECT 10.78 0.03 15.74 0.29 ;
+            RECT 11.18 2.74 14.78 3 ;
+            RECT 12.54 2.34 16.14 2.6 ;
+            RECT 10.38 3.39 16.94 3.65 ;
+            RECT 10.78 3.79 15.74 4.05 ;
+            RECT 11.58 4.19 16.54 4.45 ;
+            RECT 10.755 4.84 16.165 5.12 ;
+            RECT 10.355 5.64 16.965 5.92 ;
+            RECT 11.155 6.44 16.565 6.72 ;
         LAYER met3 ;
-            RECT 11.92 8.17 12.25 15.52 ;
-            RECT 12.55 8.805 12.88 14.885 ;
-            RECT 10.03 8.17 10.36 15.52 ;
-            RECT 15.7 8.805 16.03 14.885 ;
-            RECT 15.07 8.17 15.4 15.52 ;
-            RECT 14.44 8.805 14.77 14.885 ;
-            RECT 16.33 8.805 16.66 14.885 ;
-            RECT 16.96 8.17 17.29 15.52 ;
-            RECT 11.92 5.605 12.25 8.57 ;
-            RECT 10.03 6.405 10.36 8.57 ;
-            RECT 16.96 6.405 17.29 8.57 ;
-            RECT 15.07 7.205 15.4 8.57 ;
+            RECT 11.92 7.38 12.25 14.73 ;
+            RECT 12.55 8.015 12.88 14.095 ;
+            RECT 10.66 7.38 10.99 14.73 ;
+            RECT 15.7 8.015 16.03 14.095 ;
+            RECT 15.07 7.38 15.4 14.73 ;
+            RECT 14.44 8.015 14.77 14.095 ;
+            RECT 17.59 8.015 17.92 14.095 ;
+            RECT 16.33 7.38 16.66 14.73 ;
+            RECT 11.92 4.815 12.25 7.78 ;
+            RECT 10.66 5.615 10.99 7.78 ;
+            RECT 16.33 5.615 16.66 7.78 ;
+            RECT 15.07 6.415 15.4 7.78 ;
         LAYER met4 ;
-            RECT 10.03 9.085 17.29 9.415 ;
-            RECT 11.29 9.985 16.03 10.315 ;
-            RECT 11.92 10.885 14.77 11.215 ;
-            RECT 10.66 11.785 16.66 12.115 ;
-            RECT 12.55 12.685 15.4 13.015 ;
+            RECT 10.66 8.295 16.66 8.625 ;
+            RECT 11.29 9.195 16.03 9.525 ;
+            RECT 11.92 10.095 14.77 10.425 ;
+            RECT 9.4 10.995 17.92 11.325 ;
+            RECT 12.55 11.895 15.4 12.225 ;
     END
 END sense_amp
 END LIBRARY
