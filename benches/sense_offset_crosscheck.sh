@@ -17,8 +17,8 @@ source benches/lib.sh
 # Runs
 # ============================================================================
 # signoff sim takes no single sample, so two are run. Seed 11 draws two at
-# -9.0 and +4.6 mV, of opposite signs and several sweep steps from zero and
-# from each other, so a swapped sign or swapped samples would show.
+# -6.4 and -8.0 mV, six or more sweep steps from zero and more than one from
+# each other, so a swapped sign, a factor of 2 or swapped samples would show.
 sim_status=0
 sim_out=$(signoff sim signoff/sram.toml sense_offset sense_offset_sweep --corner tt \
     --samples "$samples" --seed "$seed" -j 2 --out "$out" 2>&1) || sim_status=$?

@@ -1351,9 +1351,9 @@ the limit of 120 mV on both sides.
 ~~~~~~~~~~~
 
 ``signoff sim signoff/sram.toml sense_offset --samples 40 -j 3`` on the
-extracted cell at tt, at commit ``0c79a44`` with the bench in the working
-tree, from 16:58:55 UTC on 2026-12-25, met both rows. The figures are listed
-in the following table.
+extracted cell at tt, at commit ``ff0db39``, from 18:00 UTC on 2026-12-25,
+met both rows. It took 88 s of wall time and 250 s of CPU (6.3 s a sample),
+with a peak of 109 MB. The figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1362,28 +1362,29 @@ in the following table.
      - value (mV)
      - limit (mV)
    * - mean of offset_mv
-     - -0.432
+     - -3.16
      -
    * - sigma of offset_mv
-     - 4.690
+     - 7.32
      -
    * - mean + 3 sigma, row ``sense_offset``
-     - 13.637
+     - 18.79
      - 120
-   * - largest abs_offset_mv (sample 22), row ``sense_offset_abs``
-     - 10.913
+   * - largest abs_offset_mv (sample 11), row ``sense_offset_abs``
+     - 23.22
      - 120
    * - least and greatest offset_mv
-     - -10.913, +8.862
+     - -23.22, +8.28
      -
    * - systematic offset, extracted, no mismatch
-     - -0.806
+     - -3.30
      -
    * - systematic offset, schematic, no mismatch
-     - +0.073
+     - -0.07
      -
 
-The histogram of the 40 offsets, in bins of 2.5 mV, is given in the
+The systematic offsets come from ``--samples 0`` runs of the same commit.
+The histogram of the 40 offsets, in bins of 5 mV, is given in the
 following table.
 
 .. list-table::
@@ -1391,32 +1392,40 @@ following table.
 
    * - bin (mV)
      - samples
-   * - -12.5 to -10.0
-     - 2
-   * - -10.0 to -7.5
-     - 2
-   * - -7.5 to -5.0
+   * - -25 to -20
      - 1
-   * - -5.0 to -2.5
+   * - -20 to -15
+     - 1
+   * - -15 to -10
+     - 4
+   * - -10 to -5
+     - 8
+   * - -5 to 0
+     - 13
+   * - 0 to +5
      - 7
-   * - -2.5 to 0
-     - 10
-   * - 0 to +2.5
-     - 7
-   * - +2.5 to +5.0
-     - 7
-   * - +5.0 to +7.5
-     - 2
-   * - +7.5 to +10.0
-     - 2
+   * - +5 to +10
+     - 6
 
 Note that signoff judges the ``3sigma`` row as the mean plus 3 sigma, so a
 negative systematic offset alone would not fail ``sense_offset``. The row
 ``sense_offset_abs`` bounds both signs sample by sample. The planted fault
-``sense_isolation_enable`` gates the isolation device of the qb half with
-pre_b, so qb keeps its precharged level while the inputs settle. On a
-patched copy, ``signoff sim signoff/sram.toml sense_offset --samples 3``
-gave 182.15 to 190.36 mV, and both rows missed.
+``sense_isolation_enable`` gates the isolation devices of the qb half with
+pre_b, so qb keeps its precharged level while the inputs settle. The
+search on the nominal extracted netlist of a patched copy gave 169.6 mV,
+and ``signoff sim signoff/sram.toml sense_offset --samples 3`` on a patched
+copy of the cell before its resize (commit ``8b07a7c``) gave 182.15 to
+190.36 mV, so both rows missed.
+
+Two earlier drawings were measured the same way. The first, which routed
+both latch nodes in one block (commit ``b3ecdb2``), gave a mean of
++70.42 mV, a sigma of 5.23 mV and a largest magnitude of 80.35 mV. The
+mirrored halves with a 1.5 um pair and one isolation finger a side (commit
+``0c79a44``) gave -0.43, 4.69 and 10.91 mV, but the latch nodes followed the
+inputs with a time constant of about 130 ps, and when the inputs fell by
+120 mV in 59 ps the latch held only 19 mV of it (section 9.4). The drawn
+cell doubles the isolation and tail devices and narrows the pair to 0.9 um,
+and the latch holds 36 mV in the same test, at the cost of a wider offset.
 
 8.3 Hand check
 ~~~~~~~~~~~~~~
@@ -1425,13 +1434,14 @@ The kit applies mismatch to the threshold alone. For ``nfet_01v8`` it adds
 ``3.356 mV um * AGAUSS(0, 1, 1) / sqrt(W L)``, scaled by
 ``(0.064/L + 0.992) (0.245/W + 0.965) (0.056/(W L) + 0.999)``, and for
 ``pfet_01v8`` it adds ``5.856 mV um * AGAUSS(0, 1, 1) / sqrt(W L)`` with no
-geometry factor. A latch finger of 1.5/0.35 um then has a sigma of
-6.789 mV, a device of four fingers 3.394 mV, and the pair 4.80 mV, by the
-same steps as section 4.3 of ``doc/primitives.rst`` (whose 4.00 mV is for
-the 0.45 um fingers of ``demo_pair``). The sensitivity of the offset to each
-device's threshold was measured by a 20 mV source in series with its gate,
-searched in both signs on the nominal netlists at tt. The contributions
-are listed in the following table.
+geometry factor. A latch finger of 0.9/0.35 um then has an area term of
+5.980 mV and factors of 1.1749, 1.2372 and 1.1768, so a sigma of
+10.229 mV. A device of four fingers has 5.115 mV and the pair 7.23 mV, by
+the same steps as section 4.3 of ``doc/primitives.rst``. The sensitivity of
+the offset to each device's threshold was measured on the 1.5 um pair of
+commit ``0c79a44``, by a 20 mV source in series with each gate, searched in
+both signs on the nominal netlists at tt. The contributions are listed in
+the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1441,7 +1451,7 @@ are listed in the following table.
      - sensitivity, extracted
      - contribution, schematic (mV)
      - contribution, extracted (mV)
-   * - NMOS pair, 8 fingers
+   * - NMOS pair, 8 fingers of 1.5/0.35 um
      - 6.789
      - 0.245
      - 4.64
@@ -1467,10 +1477,12 @@ are listed in the following table.
      - 4.90
      - 4.82
 
-The estimate of 4.8 mV lies inside the 95% range of a sigma from 40
-samples (0.82 to 1.28 times the measured value) for both the extracted run
-(4.69 mV) and a 40-sample run on the schematic (5.30 mV), and a factor of 2
-either way lies outside both.
+The pair carries about 96% of the variance, and the other devices add 2 to
+5% to the sigma. For the drawn 0.9 um pair the estimate is therefore 7.2 to
+7.4 mV, against 7.32 mV from the 40 samples, and the 1.5 um pair's estimate
+of 4.8 mV stood against its measured 4.69 mV. A factor of 2 either way lies
+outside the 95% range of a sigma from 40 samples (0.82 to 1.28 times the
+measured value) in both cases.
 
 8.4 Second method
 ~~~~~~~~~~~~~~~~~
@@ -1483,10 +1495,10 @@ high, and ``sweep_flips``, the number of changes of decision.
 benches on the same two mismatch samples (seed 11) and fails unless each
 figure is printed once, the sweep changes its decision exactly once, the two
 runs share their seed, circuit and netlist, and the two offsets agree within
-one sweep step. Seed 11 gives samples on both sides of zero, several steps
-from zero and from each other, so a swapped sign or a factor of 2 shows. The
-run on the working tree of this section, from 17:06 UTC on 2026-12-25, gave
-the figures in the following table.
+one sweep step. Seed 11 gives two samples six or more sweep steps from
+zero and more than one step from each other, so a swapped sign, a factor of
+2 or swapped samples would show. The run at commit ``ff0db39``, from 18:09
+UTC on 2026-12-25, gave the figures in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1496,10 +1508,322 @@ the figures in the following table.
      - sweep (mV)
      - difference (mV)
    * - 110001
-     - -9.0088
-     - -9.5000
-     - -0.4912
+     - -6.3721
+     - -6.5000
+     - -0.1279
    * - 110002
-     - +4.6143
-     - +4.5000
-     - -0.1143
+     - -7.9834
+     - -7.5000
+     - +0.4834
+
+9 Column path timing
+--------------------
+
+9.1 Bench
+~~~~~~~~~
+
+The ``column_path`` bench (``benches/column_path.py`` with its deck
+``benches/column_path.sp``) runs one data bit of the column path on the
+extracted cells, loaded by the far column of the array's reduced rc
+netlist. A ``precharge`` cell sits on each of the 16 live columns, and one
+``colmux4`` joins columns 12 to 15 to one ``write_driver`` and one
+``sense_amp``. sel3 is held high, so bl15 and blb15 are the selected pair
+and cell x9_16 on wl8 is the cell written and read. wl8 is driven at its
+port by an ideal ramp of 20 ps, every other word line and the replica word
+lines are held at ground, and rbl is held at VDD. we rises and falls with
+wl8. pre_b, din and sae come from ideal sources with 50 ps edges, and dout
+and doutb carry 10 fF each.
+
+The first transient holds three cycles, listed in the following table. Each
+starts as pre_b rises, the word line rises 200 ps later and falls 1.5 ns
+after that, and pre_b falls 200 ps after the word line. The precharge after
+each write lasts 6 ns, longer than the 5 ns of the 10 ns clock, so that a
+precharge which misses its row is still measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cycle
+     - pre_b rises (ns)
+     - wl8 rises (ns)
+     - action
+   * - read
+     - 0.5
+     - 0.7
+     - x9_16 holds 0 on the bl15 side, sae low
+   * - write 1
+     - 4.4
+     - 4.6
+     - din = 1, blb15 pulled to ground
+   * - write 0
+     - 12.3
+     - 12.5
+     - din = 0, bl15 pulled to ground
+
+The read finds the time at which v(sblb) - v(sbl) reaches 120 mV, the
+offset limit. A second transient repeats the read and starts the rise of
+sae at that time. The far end of wl8 is found as in section 3.1 of
+``doc/array.rst``, and the far end of each bit line is the piece at the
+drain of the access device of the top live cell, x16_16. The figures are
+defined in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - from
+     - to
+   * - precharge_ns
+     - pre_b falling through VDD/2 after a write
+     - the last rise of the far end of the line that the write pulled to
+       ground through VDD - 10 mV, worse of blb15 and bl15
+   * - write1_ns, write0_ns
+     - far end of wl8 rising through VDD/2
+     - the far cell's storage nodes crossing
+   * - write_ns
+     -
+     - the larger of write0_ns and write1_ns
+   * - sense_ns
+     - sae rising through VDD/2
+     - doutb rising through 90% of VDD
+
+The driver prints no figure when a line is not discharged before its
+precharge or does not settle within 10 mV of VDD in its window, when the
+cell does not hold the opposite value before a write or the written value
+after it, when the inputs at the start of sae are more than 5 mV from
+120 mV, when dout and doutb do not end at the rails, when a pair of
+crossings is out of order, when a measure fails or ngspice reports an
+error, and when the operating point falls back on gmin or source stepping.
+Every storage net of the array, dout, doutb and the inner nets m0 to m2 of
+the mux's select gates are held through switches released 1 ps into the
+transient, because at ff_cold the mux and the sense amplifier each fell back
+on gmin stepping without them. The deck uses Gear integration with
+trtol = 1 and a maximum step of 50 ps. With the default trtol and a 100 ps
+step the precharge time came out 15% short of a run with a 10 ps step.
+
+9.2 Figures
+~~~~~~~~~~~
+
+``signoff sim signoff/sram.toml column_path --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot,sf_cold,sf_hot,fs_cold,fs_hot -j 5`` at
+commit ``ff0db39``, from 18:02 to 18:08 UTC on 2026-12-25, gave the figures
+in the following table (ns). Every corner is at 1.8 V, and every operating
+point was reached by Newton's method.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - precharge_ns
+     - write0_ns
+     - write1_ns
+     - write_ns
+     - sense_ns
+   * - tt
+     - 0.679
+     - 0.546
+     - 0.545
+     - 0.546
+     - 0.415
+   * - ss_cold
+     - 0.791
+     - 0.628
+     - 0.628
+     - 0.628
+     - 0.506
+   * - ss_hot
+     - 0.770
+     - 0.653
+     - 0.654
+     - 0.654
+     - 0.476
+   * - ff_cold
+     - 0.618
+     - 0.467
+     - 0.467
+     - 0.467
+     - 0.369
+   * - ff_hot
+     - 0.589
+     - 0.485
+     - 0.485
+     - 0.485
+     - 0.358
+   * - sf_cold
+     - 0.763
+     - 0.552
+     - 0.551
+     - 0.552
+     - 0.472
+   * - sf_hot
+     - 0.718
+     - 0.543
+     - 0.542
+     - 0.543
+     - 0.431
+   * - fs_cold
+     - 0.637
+     - 0.539
+     - 0.540
+     - 0.540
+     - 0.393
+   * - fs_hot
+     - 0.629
+     - 0.588
+     - 0.589
+     - 0.589
+     - 0.395
+
+The project rows on these figures are listed in the following table. Both
+hold at all nine corners, so ``signoff run`` runs the bench at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - worst corner
+   * - ``precharge_time``
+     - column_path.precharge_ns
+     - 5.0 ns, half the 10 ns clock
+     - 0.791 ns at ss_cold
+   * - ``write_time``
+     - column_path.write_ns
+     - 0.81 ns, the design value
+     - 0.654 ns at ss_hot
+
+The write is slowest at the ss corners. sf_cold and fs_cold, where a slow
+PMOS or a weak access device works against the write, gave 0.552 and
+0.540 ns. The write time is set by the mux select rather than by the cell:
+wsel3 rises through the two series PMOS of its NOR and reaches the pass
+device's threshold about 186 ps after the word line at tt, and the read
+pass, which stays on during a write, pulls sblb and the sense amplifier's qb
+down with the line. The line of the pair that should stay high is read down
+to about 0.2 V by the cell before it flips, and the NMOS pass restores it
+only to about 1.05 V, so the precharge restores both lines after a write.
+pre_b rising lifts both bit lines about 90 mV above VDD through the gate
+overlap of the precharge devices, so every read starts near 1.89 V at tt.
+
+A run of the same bench at tt with a 10 ps maximum step, on the netlist of
+commit ``0c79a44`` at 17:38 UTC, changed precharge_ns by 3.0% (the 50 ps
+run is 21 ps shorter), write_ns by 0.7% and sense_ns by 2.1%.
+
+9.3 Hand check
+~~~~~~~~~~~~~~
+
+The hand checks use the device figures of ``doc/devices.csv`` at tt and the
+junction and overlap terms of section 5.1 of ``doc/array.rst``, and they are
+compared with a run of the bench on the same cells (commit ``0c79a44``,
+before the sense amplifier's resize, tt, 10 ps step, 17:38 UTC), whose
+figures were 0.708, 0.536 and 0.461 ns. A PMOS of 1.1/0.15 um has
+2.46 kOhm in its linear region and 241 uA in saturation.
+
+While pre_b is low after a write, bl15, blb15, sbl, sblb and the latch nodes
+are joined by devices that are on, and four PMOS pull them up, the two of
+the precharge cell and the two of the latch precharge. The network holds
+136.3 fF (38.0 fF of bit lines, 19.3 fF in the precharge cell and the mux,
+21.3 fF on sbl and sblb and 57.8 fF on q and qb), and the four pull-ups with
+their contacts give 740 Ohm, so its time constant is 101 ps. The written
+line starts at -0.07 V, and its own pull-up is saturated up to the PMOS
+threshold, which takes 28.6 fF x 0.685 V / 241 uA = 81 ps. The tail to
+within 10 mV then takes 101 ps x ln(1.185 V / 10 mV) = 481 ps, so the
+estimate is 0.563 ns, 1.26 times under the bench.
+
+The write of a 1 passes four stages, listed in the following table, timed
+from the far end of wl8 at half the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - hand estimate
+     - bench
+   * - web falls, 30.2 fF through 1.5 um NMOS at 514 uA
+     - 106 ps
+     - 43 ps to half the supply
+   * - wsel3 rises to the pass threshold, two series 1.1 um PMOS at
+       120.5 uA on 14.8 fF
+     - 86 ps, at 192 ps
+     - at 186 ps
+   * - blb15 falls from VDD to 0.6 V through the pass device at 211 uA on
+       33.6 fF
+     - 192 ps, at 383 ps
+     - at about 474 ps
+   * - the cell's qb (3 fF) falls by half the supply, access device
+       (318 uA) against the pull-up (92 uA)
+     - 12 ps, at 395 ps
+     - flip at 545 ps
+
+The estimate of 0.395 ns is 1.36 times under the bench. Most of the
+difference lies in the third stage, where wsel3 is still rising and the read
+pass drags sblb and qb down with the line.
+
+The sense delay is estimated in stages: sae from half the supply to the
+rail (25 ps), the common-mode fall of q, qb and the tail (64 fC at 1.03 mA,
+62 ps), regeneration from 53 mV to 0.3 V with gm = 1.44 mS on 47.0 fF
+(32.6 ps x ln(0.3 / 0.053) = 56 ps), the fall of q to 0.06 V through the NMOS
+whose gate qb is left near 1.0 V (127 + 63 ps), and the output inverter
+(17 ps), in all 0.350 ns, 1.32 times under the bench. qb stays near 1.0 V
+while q falls, because the latch PMOS pair is about ten times weaker than
+the NMOS pair. Regeneration alone would give 0.157 ns, three times under,
+so a check on gm and node capacitance alone would not hold this figure.
+A factor of 2 either way would fall outside every one of these ratios.
+
+9.4 Latch tracking
+~~~~~~~~~~~~~~~~~~
+
+The latch nodes follow the inputs through the isolation devices with a time
+constant of their resistance and the latch node's capacitance. In a read at
+the far column the inputs move apart by about 2 mV a ps, so the latch lags
+them, and the differential it holds when sae rises is less than that of the
+bit lines. The ``sense_track`` bench (``benches/sense_track.sp``) drops blb
+by 120 mV in 59 ps with bl at VDD and prints ``latch_diff_mv``, v(q) - v(qb)
+at the moment the inputs are 120 mV apart, and ``settled_mv``, the same
+difference 200 ps later. ``signoff sim signoff/sram.toml sense_track`` at
+the nine corners on the extracted cell of commit ``ff0db39``, at 18:09 UTC
+on 2026-12-25, gave the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - latch_diff_mv
+     - settled_mv
+   * - tt
+     - 35.7
+     - 113.3
+   * - ss_cold
+     - 33.1
+     - 111.1
+   * - ss_hot
+     - 32.8
+     - 111.0
+   * - ff_cold
+     - 38.6
+     - 115.0
+   * - ff_hot
+     - 38.4
+     - 115.0
+   * - sf_cold
+     - 32.9
+     - 110.8
+   * - sf_hot
+     - 33.5
+     - 111.6
+   * - fs_cold
+     - 38.4
+     - 114.9
+   * - fs_hot
+     - 37.3
+     - 114.3
+
+For a first-order lag behind a ramp of slope s that lasts t, the latch holds
+s (t - tau (1 - exp(-t / tau))). The tt figure of 35.7 mV fits tau = 80 ps.
+Two isolation fingers of 1.1/0.15 um with their contacts give about
+1.5 kOhm, and the latch node about 45 fF, so 68 ps by hand. A scratch copy
+of the deck on the cell of commit ``0c79a44``, with one isolation finger a
+side and the 1.5 um pair, gave 18.7 mV at tt, which fits tau = 130 ps, as the
+hand figure of 2.76 kOhm x 47 fF. The bank's sense timing must therefore be
+set from the differential across the latch nodes, which the bank bench
+prints as ``latch_diff_mv``, and not from the bit lines alone.

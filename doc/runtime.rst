@@ -622,13 +622,18 @@ yet built.
        cell sign-off (11.9) and the whole primitive sign-off (2.1)
    * - column path bench, nine corners
      - none
-     - about 6
-     - estimated at the array bench's 40 s a corner; the bench is not written
-   * - sense_offset, 40 samples
+     - 26.8
+     - measured, section 7: about 180 s a corner on the array's reduced
+       netlist
+   * - sense_offset, 40 samples, and its cross-check
      - 3
-     - about 2
-     - estimated at 3 s a sample, from the 1 s of a butterfly sample and
-       ten latch decisions a sample; the bench is not written
+     - 11.5
+     - measured, section 7: 4.2 for the 40 samples and 7.3 for the
+       cross-check's sweep
+   * - fault sense_isolation_enable
+     - none
+     - about 4
+     - estimated at the 40 samples of sense_offset
    * - bank, nine corners, 9 cycles
      - 8
      - 91
@@ -671,8 +676,8 @@ yet built.
        the array's ratio of full to reduced CPU (168 s to 41 s, section 2)
    * - whole CI
      - 100
-     - about 720
-     - the sum; today's CI without the banks is 29.2 measured
+     - about 755
+     - the sum; the CI of commit 4528a98, before the column path, took 29.2 measured
 
 The bank estimates start from the row path bench on the reduced netlist,
 which holds the array, the decoder and four flip-flops (26,070 equations)
@@ -699,7 +704,7 @@ their cases. The overrun stands in ``signoff/pending`` as
 ``sirlay:budget:banks`` with these figures, and the cost of a timepoint
 must come down by about ten before the banks fit. With the run of the bank
 bench on bank16's full extraction that CI is to keep, the whole CI is
-priced at about 720 CPU minutes against 100. Of the lines measured today,
+priced at about 755 CPU minutes against 100. Of the lines measured today,
 the primitive, periphery and array benches take 14.1 CPU minutes against
 their 10, most of it the row path and the decoder, and the measured lines
 together take 29.2 minutes.
@@ -715,3 +720,53 @@ A bank run is estimated at 2.5 GB (bank16) and 2.7 GB (bank16p) from the
 same model load and its extra nodes, which allows 8 at once in 23 GB.
 ``-j N`` for the bank benches is set from the measured peak of the first
 bank run (``sirlay:review:U1``).
+
+7 Column path benches
+---------------------
+
+The column path adds three benches, listed in the following table with the
+run that measured each. The time is that of ``/usr/bin/time -v`` around
+``signoff sim``, CPU as user and system time, and the peak is the largest
+process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - run
+     - wall (s)
+     - CPU (s)
+     - peak (MB)
+   * - ``column_path``, nine corners
+     - ``--corner`` all nine ``-j 5``, commit ``ff0db39``, 18:02 UTC
+     - 365
+     - 1,606
+     - 2,175
+   * - ``sense_offset``, 40 samples at tt
+     - ``--samples 40 -j 3``, commit ``ff0db39``, 18:00 UTC
+     - 88
+     - 250
+     - 109
+   * - cross-check, ``sense_offset`` and ``sense_offset_sweep`` on two
+       samples
+     - ``bash benches/sense_offset_crosscheck.sh``, commit ``0c79a44``
+       with the bench in the working tree, 17:06 UTC
+     - 220
+     - 437
+     - 125
+
+One corner of ``column_path`` takes 172 to 183 s of CPU for about 610 time
+points in its first transient and 125 in its second, at about 0.25 s a time
+point, and 2.1 GB. As for the array and row path benches, the cost is the
+factoring of the array's rc netlist, and about 13 s of each run is spent
+reading and expanding its deck. The two rows of the bench hold at all nine
+corners, so the cell sign-off runs it nine times. A sample of
+``sense_offset`` is 14 transients of the extracted sense amplifier, 5 to
+6 s. The cross-check's sweep takes 601 decisions a sample, about 217 s,
+and CI runs it once on two samples. The planted fault
+``sense_isolation_enable`` runs the 40 samples once more.
+
+Together the column path adds about 42 CPU minutes to CI against the 3 of
+its line in the budget of section 5, and the whole CI is priced at about
+755 CPU minutes. The overrun stands in ``signoff/pending`` with the
+bank benches.
