@@ -507,26 +507,9 @@ class Figures(unittest.TestCase):
             post(case("cycles_good.txt"), case("sense_good.txt") + "sae_at = 7.9e-10\n")
 
 
-class Run(unittest.TestCase):
-    def run_driver(self, arguments=(), netlist_text=None, header_text="* header\n.param vdd=1.8\n", path=None):
-        with tempfile.TemporaryDirectory() as folder:
-            Path(folder, "header.spice").write_text(header_text)
-            netlist = Path(folder, "cells.spice")
-            if netlist_text is not None:
-                netlist.write_text(netlist_text)
-            environment = dict(os.environ, SIGNOFF_DIR=folder, SIGNOFF_HEADER=str(Path(folder, "header.spice")),
-                               SIGNOFF_NETLIST=str(netlist))
-            if path is not None:
-                environment["PATH"] = path
-            done = subprocess.run([sys.executable, __file__, *arguments], env=environment, capture_output=True,
-                                  text=True, timeout=300, cwd=folder)
-            logged = Path(folder, "column_cycles.log").exists()
-        return done, logged
-
-    def assert_refused(self, done, pattern):
-        self.assertEqual(done.returncode, 1)
-        self.assertRegex(done.stderr, pattern)
-        self.assertEqual(done.stdout, "")
+class Run(row_bench.DriverRun, unittest.TestCase):
+    SCRIPT = __file__
+    LOG = "column_cycles.log"
 
     def test_failed_run(self):
         # The header holds no models, so ngspice refuses every device.

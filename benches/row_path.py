@@ -379,7 +379,13 @@ class Options(unittest.TestCase):
         self.assertIsNone(options(["--rows", "3"]))
 
 
-class Run(unittest.TestCase):
+class DriverRun:
+    """Runs a bench driver as signoff would, in a scratch folder; SCRIPT and LOG name the driver
+    and the log it must leave."""
+
+    SCRIPT = __file__
+    LOG = "row_path.log"
+
     def run_driver(self, arguments=(), netlist_text=None, header_text="* header\n.param vdd=1.8\n", path=None):
         with tempfile.TemporaryDirectory() as folder:
             Path(folder, "header.spice").write_text(header_text)
@@ -390,9 +396,9 @@ class Run(unittest.TestCase):
                                SIGNOFF_NETLIST=str(netlist))
             if path is not None:
                 environment["PATH"] = path
-            done = subprocess.run([sys.executable, __file__, *arguments], env=environment, capture_output=True,
+            done = subprocess.run([sys.executable, self.SCRIPT, *arguments], env=environment, capture_output=True,
                                   text=True, timeout=300, cwd=folder)
-            logged = Path(folder, "row_path.log").exists()
+            logged = Path(folder, self.LOG).exists()
         return done, logged
 
     def assert_refused(self, done, pattern):
@@ -400,6 +406,8 @@ class Run(unittest.TestCase):
         self.assertRegex(done.stderr, pattern)
         self.assertEqual(done.stdout, "")
 
+
+class Run(DriverRun, unittest.TestCase):
     def test_failed_run(self):
         # The header holds no models, so ngspice refuses every device.
         done, logged = self.run_driver(netlist_text=array_bench.with_storage(case("cells.spice")))

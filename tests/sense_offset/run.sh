@@ -46,13 +46,13 @@ exit "${SIM_STATUS:-0}"
 STUB
 chmod +x "$work/bin/signoff"
 
-for file in SOURCE search_1.log search_2.log sweep_1.log sweep_2.log; do
+for file in SOURCE search_1.txt search_2.txt sweep_1.txt sweep_2.txt; do
     [[ -s $cases/$file ]] || { echo "sense_offset: case file $cases/$file is missing or empty" >&2; exit 1; }
 done
-search_1=$(cat "$cases/search_1.log")
-search_2=$(cat "$cases/search_2.log")
-sweep_1=$(cat "$cases/sweep_1.log")
-sweep_2=$(cat "$cases/sweep_2.log")
+search_1=$(cat "$cases/search_1.txt")
+search_2=$(cat "$cases/search_2.txt")
+sweep_1=$(cat "$cases/sweep_1.txt")
+sweep_2=$(cat "$cases/sweep_2.txt")
 
 # figure TEXT NAME -- the value printed under NAME
 figure() {
