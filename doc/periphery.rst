@@ -1821,9 +1821,11 @@ on 2026-12-25, gave the figures in the following table.
 For a first-order lag behind a ramp of slope s that lasts t, the latch holds
 s (t - tau (1 - exp(-t / tau))). The tt figure of 35.7 mV fits tau = 80 ps.
 Two isolation fingers of 1.1/0.15 um with their contacts give about
-1.5 kOhm, and the latch node about 45 fF, so 68 ps by hand. A scratch copy
-of the deck on the cell of commit ``0c79a44``, with one isolation finger a
-side and the 1.5 um pair, gave 18.7 mV at tt, which fits tau = 130 ps, as the
+1.5 kOhm, and the latch node about 45 fF, so 68 ps by hand. The cell of
+commit ``0c79a44``, with one isolation finger a side and the 1.5 um pair,
+was run once in the same stimulus by ngspice outside signoff (an earlier
+form of this deck, with the tt header of the column_path run) on
+2026-12-25, and held 18.7 mV at tt, which fits tau = 130 ps, as does the
 hand figure of 2.76 kOhm x 47 fF. The bank's sense timing must therefore be
 set from the differential across the latch nodes, which the bank bench
 prints as ``latch_diff_mv``, and not from the bit lines alone.
