@@ -237,9 +237,11 @@ done
 
 # Each script's unit tests: the array driver's node finder, netlist checks,
 # figure parsing and latch finder; the flip-flop searches at and past their
-# bracket ends; the row path's crossing order; the netlist comparison past
-# 2% either way; the parasitic reduction on small hand networks.
-for script in benches/array.py benches/dff.py benches/row_path.py benches/netlist_compare.py pex/reduce.py; do
+# bracket ends; the row path's crossing order; the column path's figures
+# just past their rows; the netlist comparison past 2% either way; the
+# parasitic reduction on small hand networks.
+for script in benches/array.py benches/dff.py benches/row_path.py benches/column_path.py benches/netlist_compare.py \
+    pex/reduce.py; do
     name=$(basename "$script" .py)_driver
     mkdir -p "$work/$name"
     python3 "$root/$script" test > "$work/$name/out" 2>&1
