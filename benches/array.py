@@ -288,13 +288,19 @@ def run_ngspice(folder, deck, time_out=TIME_OUT_S, name="array"):
     return output
 
 
-def bench(step):
+def signoff_paths():
+    """Run folder, header and netlist that signoff names, the header checked readable."""
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not (folder and header and netlist):
         raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     read_text(header, "header")
+    return folder, header, netlist
+
+
+def bench(step):
+    folder, header, netlist = signoff_paths()
     elements = parse_array(read_text(netlist, "netlist"))
     deck = fill(read_text(DECK, "deck"), header, netlist, far_node(elements), states(elements), step)
     figures = parse_figures(run_ngspice(folder, deck))

@@ -461,12 +461,7 @@ def sweep_lines(rows):
 # Bench
 # ============================================================================
 def bench(action, max_step=None):
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    read_text(header, "header")
+    folder, header, netlist = array_bench.signoff_paths()
     check_netlist(read_text(netlist, "netlist"))
     deck = fill(read_text(DECK, "deck"), header, netlist)
 

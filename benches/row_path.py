@@ -160,12 +160,7 @@ def figures(crossings):
 
 
 def bench(step, rest, measured):
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not (folder and header and netlist):
-        raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    array_bench.read_text(header, "header")
+    folder, header, netlist = array_bench.signoff_paths()
     text = array_bench.read_text(netlist, "netlist")
     check_cells(text)
     elements = array_bench.parse_array(text)

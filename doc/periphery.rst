@@ -1281,8 +1281,9 @@ The mux opens its NMOS write pass only while we is high. A write leaves one
 write line low, and that line must never meet a bit line during a later
 read, which it would discharge. The read pass is PMOS, because an NMOS
 cannot pass a bit line near VDD. The write driver drives both lines while
-we is high, so the line of the stored 1 is held at VDD through the NMOS pass
-as far as that device conducts, and the precharge keeps it there.
+we is high, but the NMOS pass lifts the line of the stored 1 only to about
+VDD less a threshold, so the precharge restores both lines after a write
+(section 9.2).
 
 The sense amplifier's latch pair sits at the bottom of the cell. Above it
 sit two halves of one ``Logic`` block. The q half on the left holds the
@@ -1411,10 +1412,10 @@ Note that signoff judges the ``3sigma`` row as the mean plus 3 sigma, so a
 negative systematic offset alone would not fail ``sense_offset``. The row
 ``sense_offset_abs`` bounds both signs sample by sample. The planted fault
 ``sense_isolation_enable`` gates the isolation devices of the qb half with
-pre_b, so qb keeps its precharged level while the inputs settle. The
-search on the nominal extracted netlist of a patched copy gave 169.6 mV,
-and ``signoff sim signoff/sram.toml sense_offset --samples 3`` on a patched
-copy of the cell before its resize (commit ``8b07a7c``) gave 182.15 to
+pre_b, so qb keeps its precharged level while the inputs settle. ``signoff
+sim signoff/sram.toml sense_offset --samples 3`` on a patched copy of
+commit ``37b1073`` at 19:14 UTC gave 151.68 to 174.68 mV, and on a patched
+copy of the cell before its resize (commit ``8b07a7c``) 182.15 to
 190.36 mV, so both rows missed.
 
 Two earlier drawings were measured the same way. The first, which routed
