@@ -286,6 +286,11 @@ table.
      - 287.059
      - 1093.17
 
+``diff_10ps_mv`` is not converged at the bench's 50 ps maximum step,
+because its time points lie several picoseconds apart across the word-line
+edge. Runs with a 2 ps maximum step give lower figures, so this column
+overstates the array's differential.
+
 The capacitances follow the junction capacitance of the kit's corners, which
 is highest at fs and ss and lowest at sf. The word-line delay moves by 2.3%
 over the corners, because the extracted wiring is the same at every corner
@@ -414,6 +419,9 @@ section 3. The figures of both steps are compared in the following table.
      - 153
      - 295
      -
+
+This comparison does not bound ``diff_10ps_mv``, which is not converged at
+either step (section 3).
 
 The run of section 3 accepted 153 time points at each corner but ff_hot
 (155) and sf_hot (152). It took 380.8 s of CPU for the nine corners, with a
@@ -551,9 +559,10 @@ and reaches 1.8 V 10 ps later. The access device starts to conduct at its
 constant-current threshold of 0.627 V (``doc/devices.csv``), 3.03 ps before
 t0. With the alpha-power law I = I_read ((Vg - Vt) / (1.8 V - Vt))^1.3 and
 I_read = 343.6 uA, the charge drawn from bl15 up to t0 + 10 ps is
-I_read x 13.03 ps / 2.3 = 1.947 fC, which on 19.0 fF is 102.5 mV. The bench
-gives 104.75 mV, 2.2% above. blb15 receives the same coupling from wl8 as
-bl15, so the coupling cancels in the differential. Measured at the port's
+I_read x 13.03 ps / 2.3 = 1.947 fC, which on 19.0 fF is 102.5 mV. The
+bench's figure is not converged (section 3), so this estimate is not
+compared with it. blb15 receives the same coupling from wl8 as bl15, so the
+coupling cancels in the differential. Measured at the port's
 crossing instead of the far end's, or with the sense of the difference
 swapped, the figure would differ in size or in sign.
 
@@ -584,7 +593,7 @@ path of the top strap, and the drop there is four times larger. A factor of
 
 ``diff_1ns_mv`` is saturated at 16 rows, because bl15 is fully discharged
 well before 1 ns. It shows only the coupling onto blb15 and the leakage
-onto bl15, and ``diff_10ps_mv`` is the figure that follows the read.
+onto bl15, and the read current is the figure that follows the read.
 Neither differential nor the replica current is held by a row yet.
 
 ``diff_10ps_mv`` depends on the extraction run as well as on the layout.

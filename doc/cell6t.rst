@@ -310,7 +310,7 @@ The figures are given in the following table.
    * - ss_hot
      - 144.6
    * - ff_cold
-     - 129.7
+     - 129.7 (gmin-held)
    * - ff_hot
      - 199.2
    * - sf_cold
@@ -318,9 +318,14 @@ The figures are given in the following table.
    * - sf_hot
      - 73.5
    * - fs_cold
-     - 221.2
+     - 221.2 (gmin-held)
    * - fs_hot
      - 336.7
+
+At ff_cold and fs_cold the figure is held by ngspice's default gmin
+(1e-12 S), which at -40 C carries more current than the cell's devices, so
+it lies below the supply at which the cell loses its state and is not the
+cell's retention voltage.
 
 The highest is 342.3 mV at sf_cold, against the 600 mV row. As a second
 simulation, ``benches/retention_snm.sp`` computes hold butterflies at tt on
@@ -584,7 +589,7 @@ table.
      - 648.01
      - 326.02
      - 727.42
-     - 129.7
+     - 129.7 (gmin-held)
      - all four met
    * - ff_hot
      - 606.49
@@ -608,7 +613,7 @@ table.
      - 700.20
      - 379.50
      - 618.33
-     - 221.2
+     - 221.2 (gmin-held)
      - all four met
    * - fs_hot
      - 644.79
@@ -622,7 +627,8 @@ Every one of the 36 figures meets its limit, so there is no miss at
 258.87 mV (sf_hot), the lowest write margin 618.33 mV (fs_cold, VDD minus
 the word-line trip voltage with VDD at 1.62 V) and the highest retention
 voltage 342.3 mV (sf_cold). The retention voltages equal those at 1.8 V at
-every corner. The search lowers the supply from VDD and returns to it, so
+every corner (the ff_cold and fs_cold figures are gmin-held, section 5). The
+search lowers the supply from VDD and returns to it, so
 the starting level does not enter the result. Under local
 mismatch at tt, with 40 fixed seeds, the read SNM at 1.62 V has a lowest
 value of 292.09 mV (sample 18) and a sample standard deviation of 9.29 mV.
